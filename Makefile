@@ -1,0 +1,35 @@
+# amity-null build and test targets
+
+PYTHON ?= python3
+BUILD  := build
+COSIM  := $(BUILD)/cosim/zcd_sequencer_cosim.so
+RTL    := rtl/zcd_sequencer.sv rtl/zcd_sequencer_cosim.v
+CONFIG := signoff/zcd.toml
+
+.PHONY: all cosim sim test pytest signoff clean
+
+all: cosim
+
+# SEQUENCER FOR D_COSIM
+# vlnggen names the library after the first .v file and works in the current folder.
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && cp ../../rtl/zcd_sequencer.sv ../../rtl/zcd_sequencer_cosim.v . && \
+	  ngspice vlnggen -- --top-module zcd_sequencer_cosim -Wno-fatal zcd_sequencer.sv zcd_sequencer_cosim.v > vlnggen.log 2>&1
+	test -f $(COSIM) || { tail -n 30 $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+cosim: $(COSIM)
+
+sim: cosim
+	signoff sim $(CONFIG) calibrate --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+test: cosim pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""Measurements that turn amity-null bench runs into figures."""

@@ -1,0 +1,145 @@
+"""Figures of the calibrate bench: calibration, detection pattern, trip point and power."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure.rawfile import RawFileError, read_raw
+from measure.waveform import MeasurementError, crossings, figure, first, sample, vector
+
+DETECT_MIN_V = 1.9e-3      # smallest pattern input that is judged (the 2 mV step, less edge rounding)
+STABLE_FRACTION = 0.375    # share of the period before an evaluation in which the input must be steady
+SAMPLE_MARGIN = 0.5e-9     # OUT is sampled this long before each following clock edge
+
+
+def clock_edges(time, clock, half):
+    rising = crossings(time, clock, half, +1)
+    falling = crossings(time, clock, half, -1)
+    if rising.size < 3 or falling.size < 3:
+        raise MeasurementError("fewer than three clock edges")
+    period = float(np.median(np.diff(rising)))
+    return rising, falling, period
+
+
+def phase_window(time, phase, value):
+    """First and last time at which the bench's phase marker equals value."""
+    inside = np.abs(phase - value) < 0.25
+    if not inside.any():
+        raise MeasurementError(f"phase {value} is missing from the run")
+    return float(time[inside][0]), float(time[inside][-1])
+
+
+def calibration(time, en, done, fail, rising, half):
+    """(cycles from EN to DONE or None, failed). A FAIL, or no DONE at all, is a failed calibration."""
+    t_en = first(crossings(time, en, half, +1))
+    if t_en is None:
+        raise MeasurementError("EN never rises")
+    t_done = first(crossings(time, done, half, +1), t_en)
+    failed = t_done is None or bool(np.any(fail[time >= t_en] > half))
+    if failed:
+        return None, True
+    cycles = int(np.count_nonzero((rising > t_en) & (rising <= t_done)))
+    return cycles, False
+
+
+def detection_errors(time, vin, out, falling, period, window, half):
+    """(wrong decisions, decisions judged) in the detection window. OUT is sampled in both clock phases."""
+    start, stop = window
+    errors = 0
+    judged = 0
+    for t_eval in falling:
+        late = t_eval + period - SAMPLE_MARGIN
+        if t_eval - STABLE_FRACTION * period < start or late > stop:
+            continue
+        before = sample(time, vin, np.linspace(t_eval - STABLE_FRACTION * period, t_eval, 8))
+        if np.min(np.abs(before)) < DETECT_MIN_V or np.ptp(np.sign(before)) != 0:
+            continue
+        expected = before[-1] > 0
+        held = sample(time, out, [t_eval + period / 2 - SAMPLE_MARGIN, late]) > half
+        judged += 1
+        if np.any(held != expected):
+            errors += 1
+    if judged == 0:
+        raise MeasurementError("no decision of the detection pattern could be judged")
+    return errors, judged
+
+
+def trip_point(time, vin, out, falling, period, window, half):
+    """Input at which the decision first changes during the ramp, midway between the two decisions."""
+    start, stop = window
+    evals = falling[(falling > start) & (falling + period / 2 < stop)]
+    if evals.size < 2:
+        raise MeasurementError("the ramp holds fewer than two decisions")
+    inputs = sample(time, vin, evals)
+    decisions = sample(time, out, evals + period / 2 - SAMPLE_MARGIN) > half
+    changed = np.nonzero(decisions != decisions[0])[0]
+    if changed.size == 0:
+        raise MeasurementError("the decision never changes during the ramp")
+    index = changed[0]
+    return 0.5 * (inputs[index - 1] + inputs[index])
+
+
+def supply_power(time, supply, current, falling, window):
+    """Mean power drawn from the supply over whole cycles of the window."""
+    start, stop = window
+    edges = falling[(falling >= start) & (falling <= stop)]
+    if edges.size < 2:
+        raise MeasurementError("the power window holds less than one cycle")
+    grid = np.linspace(edges[0], edges[-1], 20001)
+    power = -sample(time, supply, grid) * sample(time, current, grid)
+    return float(np.trapezoid(power, grid) / (grid[-1] - grid[0]))
+
+
+def analyse(data):
+    """Figures of one calibrate run as (name, value) pairs, and the reasons for any that are missing."""
+    time = vector(data, "time")
+    supply = vector(data, "v(vdd)")
+    half = 0.5 * float(np.median(supply[time > time[-1] / 2]))
+    rising, falling, period = clock_edges(time, vector(data, "v(clk)"), half)
+    vin = vector(data, "v(pattern)") - vector(data, "v(inn)")
+    out = vector(data, "v(out)")
+    phase = vector(data, "v(phase)")
+    figures = []
+    missing = []
+
+    cycles, failed = calibration(time, vector(data, "v(en)"), vector(data, "v(done)"),
+                                 vector(data, "v(fail)"), rising, half)
+    detect_window = phase_window(time, phase, 1.0)
+    errors, judged = detection_errors(time, vin, out, falling, period, detect_window, half)
+    figures.append(("detect_errors", errors + (1 if failed else 0)))
+    figures.append(("decisions_judged", judged))
+    if failed:
+        missing.append("cycles_to_done: the calibration ended in FAIL or never raised DONE")
+    else:
+        figures.append(("cycles_to_done", cycles))
+
+    try:
+        trip = trip_point(time, vin, out, falling, period, phase_window(time, phase, 2.0), half)
+        figures.append(("trip_point_mv", trip * 1e3))
+        figures.append(("offset_residual_mv", abs(trip) * 1e3))
+    except MeasurementError as error:
+        missing.append(f"offset_residual_mv: {error}")
+
+    current = vector(data, "i(vdd)", "vdd#branch")
+    figures.append(("power_uw", supply_power(time, supply, current, falling, detect_window) * 1e6))
+    return figures, missing
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "calibrate.raw")
+    try:
+        figures, missing = analyse(read_raw(path))
+    except (RawFileError, MeasurementError) as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(figure(name, value))
+    for reason in missing:
+        print(f"calibrate: not measured, {reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

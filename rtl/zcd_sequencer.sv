@@ -1,0 +1,124 @@
+// Offset calibration sequencer that steers the charge-packet trim of the zero-current-detect channel.
+module zcd_sequencer #(
+  parameter int SettleCycles = 4,   // inputs shorted, no packets
+  parameter int DitherCycles = 16,  // packets counted after the first reversal
+  parameter int MaxSteps     = 192  // packets before a calibration fails
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  input  logic dec,       // held comparator decision, 1 when the input looks positive
+  output logic short_in,  // SHORT: input tied to VCAL
+  output logic up,
+  output logic dn,
+  output logic done,
+  output logic fail
+);
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SETTLE,
+    STEER,
+    FINISHED
+  } state_t;
+
+  state_t          state;
+  logic [7:0]      count;      // settle cycles, then packets applied
+  logic            last_down;  // direction of the last packet
+  logic            dithering;  // first reversal seen
+  logic [4:0]      window;     // packets counted since the first reversal
+  logic signed [5:0] balance;  // up packets minus down packets in the window
+
+  // DECISION OF THIS EDGE
+  logic want_down;
+  logic reversal;
+  logic window_full;
+  logic ends_majority;
+
+  assign want_down     = dec;
+  assign reversal      = (count != 0) && (want_down != last_down);
+  assign window_full   = (window == 5'(DitherCycles));
+  assign ends_majority = (balance == 0) || (last_down ? (balance < 0) : (balance > 0));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= IDLE;
+      count     <= '0;
+      last_down <= 1'b0;
+      dithering <= 1'b0;
+      window    <= '0;
+      balance   <= '0;
+      short_in  <= 1'b0;
+      up        <= 1'b0;
+      dn        <= 1'b0;
+      done      <= 1'b0;
+      fail      <= 1'b0;
+    end else if (!en) begin
+      state     <= IDLE;
+      count     <= '0;
+      last_down <= 1'b0;
+      dithering <= 1'b0;
+      window    <= '0;
+      balance   <= '0;
+      short_in  <= 1'b0;
+      up        <= 1'b0;
+      dn        <= 1'b0;
+      done      <= 1'b0;
+      fail      <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          state    <= SETTLE;
+          count    <= 8'd1;
+          short_in <= 1'b1;
+        end
+
+        SETTLE: begin
+          // The edge of the first packet ends the last shorted cycle.
+          if (count == 8'(SettleCycles - 1)) begin
+            state <= STEER;
+            count <= '0;
+          end else begin
+            count <= count + 8'd1;
+          end
+        end
+
+        STEER: begin
+          // The run that a reversal ends was made by the last packet. Holding
+          // its state keeps the residual within the step of the majority
+          // direction, which is the smaller step.
+          if (dithering && window_full && reversal && ends_majority) begin
+            state    <= FINISHED;
+            short_in <= 1'b0;
+            up       <= 1'b0;
+            dn       <= 1'b0;
+            done     <= 1'b1;
+          end else if (count == 8'(MaxSteps)) begin
+            state    <= FINISHED;
+            short_in <= 1'b0;
+            up       <= 1'b0;
+            dn       <= 1'b0;
+            done     <= 1'b1;
+            fail     <= 1'b1;
+          end else begin
+            up        <= !want_down;
+            dn        <= want_down;
+            last_down <= want_down;
+            count     <= count + 8'd1;
+            if ((dithering || reversal) && !window_full) begin
+              dithering <= 1'b1;
+              window    <= window + 5'd1;
+              balance   <= want_down ? balance - 6'sd1 : balance + 6'sd1;
+            end
+          end
+        end
+
+        default: begin
+          up <= 1'b0;
+          dn <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+endmodule
