@@ -6,7 +6,7 @@ COSIM  := $(BUILD)/cosim/zcd_sequencer_cosim.so
 RTL    := rtl/zcd_sequencer.sv rtl/zcd_sequencer_cosim.v
 CONFIG := signoff/zcd.toml
 
-.PHONY: all cosim sim test pytest signoff clean
+.PHONY: all cosim sim test pytest signoff clean logic-bench reset-test
 
 all: cosim
 
@@ -19,6 +19,21 @@ $(COSIM): $(RTL)
 	test -f $(COSIM) || { tail -n 30 $(BUILD)/cosim/vlnggen.log; exit 1; }
 
 cosim: $(COSIM)
+
+# SEQUENCER TESTBENCHES
+$(BUILD)/logic/tb.vvp: rtl/zcd_sequencer.sv rtl/tb/zcd_sequencer_tb.sv
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/logic/reset.vvp: rtl/zcd_sequencer.sv rtl/tb/zcd_sequencer_reset_tb.sv
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $@ $^
+
+logic-bench: $(BUILD)/logic/tb.vvp
+	vvp -n $<
+
+reset-test: $(BUILD)/logic/reset.vvp
+	vvp -n $<
 
 sim: cosim
 	signoff sim $(CONFIG) calibrate --corner tt

@@ -33,7 +33,11 @@ vpattern pattern 0 pwl(0 0 4206n 0
 + 4927n 2m 4986n 2m 4987n -2m 5046n -2m 5047n -2.5m 5086n -2.5m 7086n 2.5m 7100n 2.5m)
 vphase phase 0 pwl(0 0 4200n 0 4200.001n 1 5046n 1 5046.001n 0 5086n 0 5086.001n 2 7086n 2 7086.001n 0)
 vnoise_on noise_on 0 pwl(0 1 5046n 1 5046.001n 0)
-vrandom random 0 dc 0 trrandom(2 20n 6n {noise_rms} 0)
+* The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
+* steps never coincide with the pattern's corners (ngspice stalls where they do).
+vrandom random_step 0 dc 0 trrandom(2 20n 3.5n {noise_rms} 0)
+rrandom random_step random 1k
+crandom random 0 0.1p
 bnoise inp_src pattern v = v(random) * v(noise_on)
 rinp inp_src inp 200
 vinn inn_src 0 0
@@ -48,6 +52,6 @@ cout out 0 20f
 set num_threads=1
 save time v(vdd) v(clk) v(pattern) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh)
 tran 20p 7100n 0 50p
-write $SIGNOFF_DIR/calibrate.raw time v(vdd) v(clk) v(pattern) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh)
+write calibrate.raw time v(vdd) v(clk) v(pattern) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh)
 .endc
 .end

@@ -1,0 +1,67 @@
+Clock-to-output delay at 2 mV overdrive, comparator with the trim held at vmid
+
+.param mode = 0
+.param trip = 0
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+iiref iref 0 10u
+vhold hold 0 {0.4 + 0}
+
+* CLOCK
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+
+* INPUT
+* mode 0: coarse ramp, 0.4 mV a cycle over +-30 mV
+* mode 1: fine ramp, 0.04 mV a cycle over trip +-1 mV
+* mode 2: trip +2 mV and trip -2 mV in turn, steps 1 ns after each rising clock edge
+vcoarse coarse 0 pwl(0 -30m 206n -30m 3206n 30m 3300n 30m)
+vfine fine 0 pwl(0 {trip - 1m} 206n {trip - 1m} 1206n {trip + 1m} 1300n {trip + 1m})
+vsquare square 0 pulse({trip - 2m} {trip + 2m} 206n 1n 1n 19n 40n)
+bpattern pattern 0 v = {mode} < 0.5 ? v(coarse) : ({mode} < 1.5 ? v(fine) : v(square))
+rinp pattern inp 200
+vinn inn_src 0 0
+rinn inn_src inn 200
+vshort short 0 0
+
+* COMPARATOR
+xinswitch inp inn inn short inp_int inn_int vdd 0 zcd_inswitch
+xpreamp inp_int inn_int hold hold iref outp outn vdd 0 zcd_preamp
+xlatch outp outn clk out vdd 0 zcd_latch
+xbias iref nbias vdd 0 zcd_bias
+cnbias nbias 0 50f
+cout out 0 20f
+
+.control
+set num_threads=1
+save time v(vdd) v(clk) v(pattern) v(out)
+
+* COARSE SEARCH
+tran 100p 3300n
+meas tran tflip when v(out)=0.9 rise=1 from=200n
+let eval = 15n + 20n * floor((tflip - 15n) / 20n)
+let slope = 60m / 3000n
+let coarse_trip = -30m + slope * (eval - 206n) - 0.2m
+set coarse = $&coarse_trip
+alterparam trip = $coarse
+alterparam mode = 1
+reset
+
+* FINE SEARCH
+tran 100p 1300n
+meas tran tflip when v(out)=0.9 rise=1 from=200n
+let eval = 15n + 20n * floor((tflip - 15n) / 20n)
+* Vectors stay with the plot that made them, so the coarse result is carried in a variable.
+let fine_trip = $coarse - 1m + 2m / 1000n * (eval - 206n) - 0.02m
+let trip_mv = fine_trip * 1000
+echo "trip_mv = $&trip_mv"
+alterparam trip = $&fine_trip
+alterparam mode = 2
+reset
+
+* DELAY
+tran 20p 1300n
+write delay.raw time v(vdd) v(clk) v(pattern) v(out)
+.endc
+.end

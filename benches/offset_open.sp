@@ -1,0 +1,36 @@
+Open-loop offset: comparator with the trim held at vmid, ramp input
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+iiref iref 0 10u
+vhold hold 0 {0.4 + 0}
+
+* CLOCK
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+
+* INPUT
+* Phase 2 is the ramp, 0.4 mV a cycle over +-30 mV.
+vpattern pattern 0 pwl(0 -30m 206n -30m 3206n 30m 3300n 30m)
+vphase phase 0 pwl(0 0 206n 0 206.001n 2 3206n 2 3206.001n 0)
+rinp pattern inp 200
+vinn inn_src 0 0
+rinn inn_src inn 200
+vshort short 0 0
+
+* COMPARATOR
+* Trim pair gates both at vmid, as Ch holds vmid
+xinswitch inp inn inn short inp_int inn_int vdd 0 zcd_inswitch
+xpreamp inp_int inn_int hold hold iref outp outn vdd 0 zcd_preamp
+xlatch outp outn clk out vdd 0 zcd_latch
+xbias iref nbias vdd 0 zcd_bias
+cnbias nbias 0 50f
+cout out 0 20f
+
+.control
+set num_threads=1
+save time v(vdd) v(clk) v(pattern) v(inn) v(out) v(phase)
+tran 100p 3300n
+write offset_open.raw time v(vdd) v(clk) v(pattern) v(inn) v(out) v(phase)
+.endc
+.end

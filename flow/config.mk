@@ -1,0 +1,35 @@
+export DESIGN_NAME     = zcd_sequencer
+export DESIGN_NICKNAME = zcd_sequencer
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/zcd_sequencer.sv
+export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The flow reads the period from the SDC without units, so give ABC picoseconds.
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# CORNERS
+SKY130_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# TIMING REPAIR
+# The output budgets count from the mean clock arrival, which exists only once
+# the tree is built. Repair therefore runs after the SDC is read again in POST_CTS_TCL.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
+export ZCD_SDC                = $(DESIGN_DIR)/constraint.sdc
+export HOLD_SLACK_MARGIN      = 0.1
+export SETUP_SLACK_MARGIN     = 0.05
+export TNS_END_PERCENT        = 100
+
+# The platform keeps each resize within its footprint, which leaves the output
+# buffers as buf_2 and the ports 30 ps short at ss_n40C_1v60. Override it so the
+# repair can pick clkbuf_2.
+override export MATCH_CELL_FOOTPRINT = 0

@@ -1,0 +1,5 @@
+# PHYSICAL FLOW
+.PHONY: flow
+
+flow:
+	bash flow/run_flow.sh

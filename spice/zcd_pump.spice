@@ -1,0 +1,197 @@
+* Charge-packet pump for the offset trim memory
+.subckt zcd_pump clk up dn vu vl pbias nbias vh vmid vdd vss
+
+* INPUT INVERTERS
+xn_clkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load
+xp_clkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the nfet for a mid-rail trip
+xn_clki clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_clki clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xn_upb upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_upb upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_upi upi upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_upi upi upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xn_dnb dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_dnb dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_dni dni dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_dni dni dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+* DELAY LINE
+* Each stage discharges its own MIM cap with 10 uA from two nbias units, so a
+* stage's delay follows C (vdd - trip) / I rather than gate speed. The pump
+* draws no current from pbias, which keeps the switching kicks off the
+* preamplifier's tail mirrors.
+xp_s1 s1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
+xn_s1 s1 clki m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
+xn_m1a m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xn_m1b m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55  $ charge switches open near 1.5 ns
+xn_t1 t1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_t1 t1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xp_s2 s2 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
+xn_s2 s2 t1 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
+xn_m2a m2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xn_m2b m2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ dump closes 1 ns later
+xn_t2 t2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_t2 t2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xp_s3 s3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
+xn_s3 s3 t2 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
+xn_m3a m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xn_m3b m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xc_s3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ dump opens 1 ns later
+xn_t3 t3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_t3 t3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xp_s4 s4 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
+xn_s4 s4 t3 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
+xn_m4a m4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xn_m4b m4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xc_s4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45  $ charge switches close 0.5 ns later
+xn_t4 t4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_t4 t4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+* TAP COMPLEMENTS
+xn_t3b t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_t3b t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_t4b t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_t4b t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+* CHARGE GATE
+* Each gate below takes one tap and the complement of a later one, the
+* trigger circuit of the paper on a CMOS implementation of the Modified
+* Riccati Rule (Figure 1). The line resets in order when CLK falls (t1
+* first), so neither gate can glitch on the way back.
+xp_gch1 gchg t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives two switch gates
+xp_gch2 gchg t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives two switch gates
+xn_gch1 gchg t1 ngch vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_gch2 ngch t4b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+
+* DUMP GATES
+xp_ndu1 ndu upi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_ndu2 ndu t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_ndu3 ndu t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_ndu1 ndu upi nu1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_ndu2 nu1 t2 nu2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_ndu3 nu2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_gdu gdu ndu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
+xp_gdu gdu ndu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xp_ndl1 ndl dni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_ndl2 ndl t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_ndl3 ndl t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_ndl1 ndl dni nl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_ndl2 nl1 t2 nl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_ndl3 nl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_gdl gdl ndl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
+xp_gdl gdl ndl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+* PACKET SWITCHES
+xn_chu vu gchg cu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
+xn_dmu cu gdu vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
+xn_chl vl gchg cl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
+xn_dml cl gdl vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
+
+* PACKET CAPACITORS
+xc_cu cu vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ the Ch unit, about 20 fF
+xc_cl cl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ the Ch unit, about 20 fF
+
+* VMID DIVIDER
+* About 0.6 uA from vu to vl at typical, eight equal segments
+xr_u1 vu vmu1 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_u2 vmu1 vmu2 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_u3 vmu2 vmu3 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_u4 vmu3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_l1 vmid vml1 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_l2 vml1 vml2 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_l3 vml2 vml3 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_l4 vml3 vl vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xc_mid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, holds vmid against kicks from the trim gate
+
+* NBIAS BYPASS
+xc_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, soaks up kicks from the delay line
+
+* HOLDING CAPACITOR
+* Lines from here to the end of the section are generated by zcd_pump_ch.py
+xc_h01 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h02 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h03 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h04 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h05 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h06 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h07 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h08 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h09 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h10 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h11 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h12 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h13 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h14 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h15 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h16 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h17 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h18 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h19 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h20 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h21 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h22 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h23 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h24 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h25 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h26 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h27 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h28 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h29 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h30 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h31 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h32 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h33 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h34 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h35 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h36 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h37 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h38 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h39 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h40 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h41 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h42 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h43 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h44 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h45 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h46 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h47 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h48 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h49 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h50 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h51 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h52 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h53 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h54 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h55 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h56 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h57 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h58 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h59 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h60 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h61 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h62 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h63 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+xc_h64 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
+
+* WIRE LOADS
+cw_vh vh vss 5f  $ wire estimate, vh runs to the trim gate
+cw_vmid vmid vss 5f  $ wire estimate, vmid runs to the trim gate
+cw_cu cu vss 0.5f  $ wire estimate
+cw_cl cl vss 0.5f  $ wire estimate
+cw_gchg gchg vss 1f  $ wire estimate
+cw_gdu gdu vss 0.5f  $ wire estimate
+cw_gdl gdl vss 0.5f  $ wire estimate
+cw_s1 s1 vss 0.5f  $ wire estimate
+cw_s2 s2 vss 0.5f  $ wire estimate
+cw_s3 s3 vss 0.5f  $ wire estimate
+cw_s4 s4 vss 0.5f  $ wire estimate
+cw_nbias nbias vss 3f  $ wire estimate
+.ends zcd_pump
