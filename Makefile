@@ -20,6 +20,8 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
+include flow/flow.mk
+
 # SEQUENCER TESTBENCHES
 $(BUILD)/logic/tb.vvp: rtl/zcd_sequencer.sv rtl/tb/zcd_sequencer_tb.sv
 	mkdir -p $(BUILD)/logic

@@ -3,7 +3,7 @@ Calibrate and detect: whole channel with the sequencer from Ch = 0 V
 * Noise stands in for the devices' own, which are silent in transient. Its rms value
 * is an estimate from .noise (benches/noise.sp, preamplifier and latch together),
 * drawn once a cycle from the run's seed.
-.param noise_rms = 0.25m
+.param noise_rms = 0.33m
 .model zcd_sequencer_model d_cosim simulation="$ROOT/build/cosim/zcd_sequencer_cosim.so" delay=1.2n
 .include "$ROOT/spice/zcd_channel.spice"
 

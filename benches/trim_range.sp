@@ -3,7 +3,7 @@ Trim range: whole channel with the sequencer from Ch = 0 V against an offset VCA
 * measure/trim_range.py sets these two and runs the deck twice.
 .param vcal_offset = 22m
 .param ramp_center = 22m
-.param noise_rms = 0.25m
+.param noise_rms = 0.33m
 .model zcd_sequencer_model d_cosim simulation="$ROOT/build/cosim/zcd_sequencer_cosim.so" delay=1.2n
 .include "$ROOT/spice/zcd_channel.spice"
 

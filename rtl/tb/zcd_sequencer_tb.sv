@@ -24,6 +24,7 @@ module zcd_sequencer_tb;
   real residual_mv;
   int  failures = 0;
   int  checks = 0;
+  real held_margin_mv = -1.0;  // smaller step less the held residual, review case
 
   zcd_sequencer dut (
     .clk, .rst_n, .en, .dec, .short_in, .up, .dn, .done, .fail
@@ -88,6 +89,8 @@ module zcd_sequencer_tb;
     return 1000.0 * gt * (down ? (trim_volts - VoltsLow) : (VoltsUp - trim_volts)) * Share;
   endfunction
 
+  real margin_mv;  // held step less the residual of the last calibration
+
   task automatic converging(input real offset, input real trim_gain, input bit exact_small_step,
                             input real start_volts = 0.0);
     int  cycles;
@@ -108,6 +111,7 @@ module zcd_sequencer_tb;
     check(cycles <= CycleLimit, $sformatf("%0d cycles at offset %0.2f mV", cycles, offset));
     check(residual_mv <= bound + 1e-6 && residual_mv >= -bound - 1e-6,
           $sformatf("residual %0.3f mV beyond the held step %0.3f mV", residual_mv, bound));
+    margin_mv = bound - (residual_mv < 0.0 ? -residual_mv : residual_mv);
     finish_calibration();
   endtask
 
@@ -143,6 +147,7 @@ module zcd_sequencer_tb;
     // balance at -12 mV. The packets then leave -0.40, +0.03 and -0.77 mV, and a
     // rule that stops on equal runs of one would hold -0.77 mV.
     converging(-12.0, 0.2, 1'b1, ((0.40 + 12.0) / 200.0 + VoltsMid - VoltsUp * Share) / (1.0 - Share));
+    held_margin_mv = margin_mv;
 
     // NO BALANCE
     calibrate(60.0, 0.2, 0.0, cycles, failed, last_down);
@@ -169,6 +174,7 @@ module zcd_sequencer_tb;
     en <= 1'b0;
     rst_n <= 1'b1;
 
+    $display("held_step_margin_mv = %0.4f", held_margin_mv);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
