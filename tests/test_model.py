@@ -1,0 +1,253 @@
+import json
+import math
+import os
+import shutil
+import subprocess
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from measure.waveform import MeasurementError
+from model import distribution, zcd_model
+from model.bench import parse_figures
+from model.zcd_model import LoopParameters, Sequencer, calibrate, packet, packets_to_reach, step_at_input
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+IDEAL = LoopParameters(packet_ratio=64.0, injection=0.0, gt=0.2, vos=0.0, noise=0.0)
+
+
+# PUMP
+
+def test_up_packets_from_zero_to_vl():
+    # (64/65)^n <= 2/3 first holds at n = 27, that is ceil(65 ln 1.5) for 1/65 a packet
+    assert packets_to_reach(0.2, IDEAL) == 27
+    assert packets_to_reach(0.2, replace(IDEAL, packet_ratio=32.0)) == 14
+
+
+def test_down_packet_below_vl_raises_vh():
+    assert packet(0.1, 0.2, IDEAL) == pytest.approx(0.1 + 0.1 / 65)
+    assert packet(0.5, 0.2, IDEAL) == pytest.approx(0.5 - 0.3 / 65)
+
+
+def test_injection_shifts_both_steps_the_same_way():
+    params = replace(IDEAL, injection=0.2e-3)
+    assert packet(0.4, 0.6, params) - 0.4 == pytest.approx(0.2 / 65 + 0.2e-3)
+    assert 0.4 - packet(0.4, 0.2, params) == pytest.approx(0.2 / 65 - 0.2e-3)
+
+
+# CALIBRATION
+
+def test_zero_offset_without_noise():
+    # 71 up packets pass vmid, then 16 packets of UDUD from the first reversal, and the
+    # reversal after the last up packet (a tie) raises DONE: 4 + 71 + 16 + 1 edges
+    result = calibrate(IDEAL)
+    held_step = step_at_input(result.vh, IDEAL, down=False)
+    assert result.cycles == 92
+    assert 0.0 < result.residual <= held_step
+    assert held_step == pytest.approx(0.2 * 0.2 / 65, rel=0.01)
+
+
+@pytest.mark.parametrize("vos", [-0.05, 0.05])
+def test_offset_beyond_range_fails(vos):
+    result = calibrate(replace(IDEAL, vos=vos))
+    assert result.cycles is None
+
+
+def test_fail_takes_the_whole_limit():
+    cycles, _, _ = zcd_model.run(replace(IDEAL, vos=-0.05))
+    assert cycles[0] == -1
+    sequencer = Sequencer()
+    for _ in range(4 + 192):
+        sequencer.edge(False)
+        assert not sequencer.done[0]
+    sequencer.edge(False)
+    assert sequencer.done[0] and sequencer.fail[0]
+
+
+@pytest.mark.parametrize("above, small, large", [(True, "up", "down"), (False, "down", "up")])
+def test_unequal_steps_hold_the_smaller(above, small, large):
+    # balance 0.3 H from vmid with Gt 0.2: the step towards vmid is 0.80 mV, the other 0.43 mV
+    balance = 0.4 + (0.06 if above else -0.06)
+    params = replace(IDEAL, vos=-0.2 * (balance - 0.4))
+    result = calibrate(params)
+    steps = {"up": step_at_input(balance, params, down=False), "down": step_at_input(balance, params, down=True)}
+    assert steps[small] == pytest.approx(0.43e-3, abs=0.01e-3)
+    assert steps[large] == pytest.approx(0.80e-3, abs=0.01e-3)
+    assert result.cycles is not None
+    # the held state is the one left by the smaller step, so the residual has its sign
+    if above:
+        assert 0.0 < result.residual <= steps["up"]
+    else:
+        assert -steps["down"] <= result.residual < 0.0
+
+
+def test_samples_run_alike_and_noise_is_seeded():
+    offsets = np.array([-0.012, 0.0, 0.012])
+    cycles, residual, _ = zcd_model.run(IDEAL, vos=offsets, samples=3)
+    for index, vos in enumerate(offsets):
+        alone = calibrate(replace(IDEAL, vos=vos))
+        assert cycles[index] == alone.cycles
+        assert residual[index] == pytest.approx(alone.residual)
+    noisy = replace(IDEAL, noise=0.3e-3)
+    first = zcd_model.run(noisy, samples=50, seed=4)
+    again = zcd_model.run(noisy, samples=50, seed=4)
+    assert np.array_equal(first[0], again[0])
+    assert np.ptp(first[1]) > 0.1e-3
+
+
+# SEQUENCER AGAINST THE RTL
+
+SETTLE = [1, 1, 1, 1]                      # ignored while shorted
+APPROACH = [0, 0, 0]                       # three up packets
+WINDOW = [1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 0]   # 10 down, 6 up, ends up
+# The first reversal after the window ends an up run, the minority, so the packet is
+# applied. The next reversal ends a down run and raises DONE without a packet.
+ENDING = [1, 1, 0]
+SEQUENCE = SETTLE + APPROACH + WINDOW + ENDING
+
+
+def python_trace(decisions):
+    sequencer = Sequencer()
+    trace = []
+    for dec in decisions:
+        sequencer.edge(bool(dec))
+        trace.append((int(sequencer.short_in[0]), int(sequencer.up[0]), int(sequencer.dn[0]),
+                      int(sequencer.done[0]), int(sequencer.fail[0])))
+    return trace
+
+
+def test_sequencer_by_hand():
+    trace = python_trace(SEQUENCE + [0, 0])
+    packets = ["U" if up else "D" if dn else "-" for _, up, dn, _, _ in trace]
+    assert "".join(packets[:4]) == "----"
+    assert "".join(packets[4:25]) == "UUU" + "DDUDDUDDUDDUDDUU" + "DD"
+    done_at = [index for index, row in enumerate(trace) if row[3]][0]
+    assert done_at == 25
+    assert trace[done_at] == (0, 0, 0, 1, 0)
+    assert all(row == (0, 0, 0, 1, 0) for row in trace[done_at:])
+
+
+def test_sequencer_tie_ends_at_any_reversal():
+    trace = python_trace(SETTLE + APPROACH + [1, 0] * 8 + [1])
+    assert [row[3] for row in trace].index(1) == 4 + 3 + 16
+
+
+def rtl_trace(decisions, folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed to run the sequencer RTL")
+    steps = "\n".join(f"    dec = 1'b{dec}; @(posedge clk); #1 show();" for dec in decisions)
+    bench = f"""`timescale 1ns / 1ps
+module trace_tb;
+  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, dec = 1'b0;
+  logic short_in, up, dn, done, fail;
+  zcd_sequencer dut (.clk, .rst_n, .en, .dec, .short_in, .up, .dn, .done, .fail);
+  always #10 clk = ~clk;
+  task automatic show();
+    $display("%b%b%b%b%b", short_in, up, dn, done, fail);
+  endtask
+  initial begin
+    @(posedge clk); #1 rst_n = 1'b1;
+    @(posedge clk); #1 en = 1'b1;
+{steps}
+    $finish;
+  end
+endmodule
+"""
+    source = folder / "trace_tb.sv"
+    source.write_text(bench)
+    binary = folder / "trace.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "rtl", "zcd_sequencer.sv"),
+                    str(source)], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    rows = [line for line in result.stdout.splitlines() if len(line) == 5 and set(line) <= {"0", "1"}]
+    return [tuple(int(bit) for bit in row) for row in rows]
+
+
+def test_sequencer_matches_rtl(tmp_path):
+    decisions = SEQUENCE + [0, 0]
+    assert rtl_trace(decisions, tmp_path) == python_trace(decisions)
+
+
+def test_fail_matches_rtl(tmp_path):
+    decisions = [0] * (4 + 192 + 3)
+    assert rtl_trace(decisions, tmp_path) == python_trace(decisions)
+
+
+# FITTING AND PARSING
+
+LOGS = {
+    "pump": "step_up_mv = 3.2662\npacket_ratio = 60.4305\ninjection_mv = 0.0113845\nvmid_v = 0.400001\n",
+    "preamp_dc": "gain                =  2.23e+00 at=  0.00e+00\ngt = 0.194411\n",
+    "noise": "noise_gain = 2.82412\npreamp_noise_uv = 214.798\ninswitch_noise_uv = 91.3595\n",
+    "latch": "latch_noise_uv = 223.846\n",
+    "pump_hold": "hold_pf = 1.28078\nleak_vl_pa = -0.00168688\nleak_vmid_pa = -0.00209786\n"
+                 "leak_vu_pa = -0.00250123\nleak_pa = 0.00250123\n",
+}
+WANTED = {
+    "pump": ("packet_ratio", "injection_mv", "vmid_v"),
+    "preamp_dc": ("gt",),
+    "noise": ("preamp_noise_uv", "inswitch_noise_uv", "noise_gain"),
+    "latch": ("latch_noise_uv",),
+    "pump_hold": ("leak_pa", "hold_pf", "leak_vl_pa", "leak_vmid_pa", "leak_vu_pa"),
+}
+
+
+def fitted(offset_mv=1.5):
+    figures = {"offset_open.offset_mv": offset_mv}
+    for bench, text in LOGS.items():
+        for name, value in parse_figures(text, WANTED[bench]).items():
+            figures[f"{bench}.{name}"] = value
+    return zcd_model.fit(figures)
+
+
+def test_fit_from_logs():
+    params = fitted()
+    assert params.packet_ratio == pytest.approx(60.4305)
+    assert params.injection == pytest.approx(11.3845e-6)
+    assert params.gt == pytest.approx(0.194411)
+    # a trip point of +1.5 mV is an offset of -1.5 mV added to the input
+    assert params.vos == pytest.approx(-1.5e-3)
+    assert params.noise == pytest.approx(1e-6 * math.sqrt(214.798 ** 2 + 91.3595 ** 2 + (223.846 / 2.82412) ** 2))
+    assert params.leak == pytest.approx(-2.50123e-15)
+    assert params.hold_capacitance == pytest.approx(1.28078e-12)
+
+
+def test_fitted_offset_is_trimmed_to_its_balance():
+    params = replace(fitted(offset_mv=8.0), noise=0.0)
+    result = calibrate(params)
+    assert result.vh == pytest.approx(params.vmid + 8e-3 / params.gt, abs=4e-3)
+    assert abs(result.residual) <= 0.7e-3
+
+
+def test_missing_figure_fails():
+    with pytest.raises(MeasurementError, match="noise_gain"):
+        parse_figures(LOGS["noise"].replace("noise_gain = 2.82412\n", ""), WANTED["noise"])
+
+
+@pytest.mark.parametrize("garbled", ["gt = $&gtrim", "gt = nan", "gt = 0.19x", "gt ="])
+def test_garbled_figure_fails(garbled):
+    with pytest.raises(MeasurementError):
+        parse_figures(garbled + "\n", ("gt",))
+
+
+# DISTRIBUTION
+
+def test_distribution_file(tmp_path):
+    values = replace(IDEAL, noise=0.25e-3).to_dict()
+    values["offset_sigma_mv"] = 4.0
+    params_path = tmp_path / "params.json"
+    params_path.write_text(json.dumps(values))
+    out = tmp_path / "residual.csv"
+    assert distribution.main([str(params_path), str(out), "--samples", "2000"]) == 0
+    rows = out.read_text().splitlines()
+    assert rows[0] == "sample,vos_mv,cycles_to_done,residual_mv,vh_v"
+    assert len(rows) == 2001
+    vos = np.array([float(row.split(",")[1]) for row in rows[1:]])
+    assert np.std(vos) == pytest.approx(4.0, rel=0.1)
+
+
+def test_distribution_needs_a_sigma(tmp_path):
+    params_path = tmp_path / "params.json"
+    params_path.write_text(json.dumps(IDEAL.to_dict()))
+    assert distribution.main([str(params_path), str(tmp_path / "out.csv")]) == 1

@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and the fix.
+
+## Circuits
+
+- **Preamplifier tail out of headroom at slow.** The pfet_01v8 |Vth| is near 1 V at L 0.5, well above the plan's estimate, and with the body at VDD the main pair left the tail about 0.4 V at ss, 1.62 V, -40 C. The main pair now sits in its own n-well tied to the tail, which gives the tail 0.5 V.
+- **Preamplifier gain outside 2.5 to 3.5.** gm/Id of the main pair moves from 14.5/V at fast to 20.5/V at slow while the output common mode is held near 0.25 V, so the gain runs from 2.2 to 3.8. This was accepted, since the delay and residual rows hold at both ends.
+- **Latch tail too strong.** With a W 8 tail the input pair integrated for only 122 ps, which raised the latch noise. The tail is W 2, which gives 1.3 ns of delay at slow. W 1 gave 1.78 ns, too close to the 2 ns share of the delay budget.
+- **Pump timing early at tt.** The first delay line opened the charge switches at 1.19 ns and closed them at 3.52 ns, because the gate delays and parasitics were smaller than estimated. The first and last stage capacitors were enlarged (2.2 to 2.55 um and 1.2 to 1.45 um square).
+- **Pump delays at slow are 1.46 times those at tt, not 1.1.** The cap-high corner adds about 21 % to the MIM timing capacitors, and the sharpening inverter trips lower at ss and -40 C. The dump still ends at 5.2 ns, so no change was made.
+- **Packet steps are 1/61.4, not 1/65.** About 1 fF of switch junction, overlap and wire capacitance sits on Cu and Cl. Cu must stay the same unit as Ch, so the ratio is taken as measured by the pump bench.
+- **Sequencer held SHORT for five cycles.** The settle counter compared against the full count, so the first packet came one cycle late. The comparison now ends on the fourth shorted cycle.
+
+## Benches and tools
+
+- **ngspice stalled in the calibrate bench.** The run stopped with "timestep too small" at a logic bridge where a step of the seeded noise fell on a corner of the input pattern. The noise now changes 1.5 ns before each rising clock edge, away from every pattern corner, and passes through a 100 ps RC.
+- **d_cosim bit order.** The first node of a d_cosim port list is the top bit of the wrapper's vector, so the first build clocked the sequencer from the decision. The wrapper now maps its vectors from the top bit down.
+- **Raw file path.** ngspice does not expand environment variables in `write`, so the calibrate raw file went to the root folder. Every bench writes into its own run folder.
+- **Trim bench netlist.** A command bench receives only the cells named in its `cell` key, so the first trim run had no input switch or latch. The bench lists all five cells.
+- **Delay bench lost its coarse trip point.** Vectors stay with the plot that made them, so after `reset` the coarse result was gone. It is carried to the fine search in a control variable.
+- **Hold leakage set by gmin.** ngspice's default 1 pS gmin across every junction leaked about 1 pA from vh, proportional to vh. The hold benches lower gmin to 1e-15, which leaves the devices' own leakage (0.6 pA at fast).
+- **Latch noise needs its own operating point.** The latch is metastable at DC with equal inputs, so its pair sits in triode. The noise bench holds a copy of the input pair at its mid-integration bias from the transient.
+- **Flow setup slack 33 ps short at slow.** The platform keeps every resize within its footprint, so the output buffers stayed buf_2. The flow configuration overrides MATCH_CELL_FOOTPRINT, and the repair picks clkbuf_2. The slack is then +1 ps, with no margin left in the 1.2 ns output budget.
