@@ -6,7 +6,7 @@ COSIM  := $(BUILD)/cosim/zcd_sequencer_cosim.so
 RTL    := rtl/zcd_sequencer.sv rtl/zcd_sequencer_cosim.v
 CONFIG := signoff/zcd.toml
 
-.PHONY: all cosim sim test pytest signoff clean logic-bench reset-test
+.PHONY: all cosim sim test pytest signoff clean logic-bench reset-test plots distribution
 
 all: cosim
 
@@ -38,7 +38,7 @@ reset-test: $(BUILD)/logic/reset.vvp
 	vvp -n $<
 
 sim: cosim
-	signoff sim $(CONFIG) calibrate --corner tt
+	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -50,3 +50,16 @@ test: cosim pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# DATASHEET PLOTS
+# Drawn from the run folders of the last `make signoff`.
+plots:
+	$(PYTHON) -m doc.plots $(BUILD)/signoff/zcd/spec doc
+
+# RESIDUAL DISTRIBUTION
+# 10,000 model samples from the tt parameters of the last `make signoff`, with the
+# untrimmed offset sigma of that run.
+OFFSET_SIGMA_MV ?= 4.16
+distribution:
+	$(PYTHON) -m model.distribution $(BUILD)/signoff/zcd/spec/model/tt/model_params.json \
+	  $(BUILD)/distribution.csv --sigma-mv $(OFFSET_SIGMA_MV)

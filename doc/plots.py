@@ -1,0 +1,79 @@
+"""Datasheet plots from a sign-off run: python3 -m doc.plots [RUN_FOLDER] [OUT_FOLDER]
+
+RUN_FOLDER is the spec folder of a run (default build/signoff/zcd/spec); the PNG files in
+doc/ are written by this script from the run that the datasheet names.
+"""
+
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from measure import calibrate, offset  # noqa: E402
+from measure.rawfile import read_raw  # noqa: E402
+from measure.waveform import crossings, vector  # noqa: E402
+
+CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow": "ss, 1.62 V, -40 C", "fast": "ff, 1.98 V, 85 C"}
+
+
+def calibration_plot(run, out):
+    figure, axis = plt.subplots(figsize=(6.0, 3.6))
+    for corner, label in CORNERS.items():
+        path = os.path.join(run, "calibrate", corner, "calibrate.raw")
+        data = read_raw(path)
+        time = vector(data, "time")
+        half = 0.5 * float(np.median(vector(data, "v(vdd)")))
+        t_en = crossings(time, vector(data, "v(en)"), half, +1)[0]
+        t_done = crossings(time, vector(data, "v(done)"), half, +1)
+        keep = (time >= t_en) & (time <= t_en + 4.2e-6)
+        axis.plot((time[keep] - t_en) / 20e-9, vector(data, "v(xdut.vh)")[keep], label=label, linewidth=1.0)
+        if t_done.size:
+            axis.axvline((t_done[0] - t_en) / 20e-9, color=axis.lines[-1].get_color(), linestyle=":", linewidth=0.8)
+    axis.axhline(0.2, color="grey", linewidth=0.5)
+    axis.axhline(0.6, color="grey", linewidth=0.5)
+    axis.set_xlabel("clock cycles from EN")
+    axis.set_ylabel("vh (V)")
+    axis.set_title("Calibration from Ch = 0 V, DONE dotted")
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "calibration.png"), dpi=110)
+    plt.close(figure)
+
+
+def offset_plot(run, out):
+    before = [offset.analyse(read_raw(path)) for path in
+              sorted(glob.glob(os.path.join(run, "offset_open", "tt_sample_*", "offset_open.raw")))]
+    after = []
+    for path in sorted(glob.glob(os.path.join(run, "calibrate", "tt_sample_*", "calibrate.raw"))):
+        figures, _ = calibrate.analyse(read_raw(path))
+        after.append(dict(figures)["trip_point_mv"])
+    if not before or not after:
+        raise SystemExit(f"plots: no mismatch samples under {run}")
+    figure, axis = plt.subplots(figsize=(6.0, 3.2))
+    axis.scatter(before, np.full(len(before), 1.0), marker="|", s=300, label="before trim (Ch at vmid)")
+    axis.scatter(after, np.full(len(after), 0.0), marker="|", s=300, label="after calibration")
+    axis.axvspan(-1.5, 1.5, color="green", alpha=0.08)
+    axis.set_yticks([0, 1], ["after", "before"])
+    axis.set_ylim(-0.7, 1.7)
+    axis.set_xlabel("trip point (mV), 20 mismatch samples at tt")
+    axis.set_title(f"Offset sigma {np.std(before, ddof=1):.2f} mV before, {np.std(after, ddof=1):.2f} mV after")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "offset_trim.png"), dpi=110)
+    plt.close(figure)
+
+
+def main(argv):
+    run = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "zcd", "spec")
+    out = argv[2] if len(argv) > 2 else "doc"
+    calibration_plot(run, out)
+    offset_plot(run, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
