@@ -4,6 +4,7 @@ import json
 import sys
 
 import numpy as np
+from scipy import stats
 
 from measure.waveform import figure
 from model import zcd_model
@@ -13,6 +14,16 @@ def sample_offsets(params, sigma, samples, seed):
     """Mismatch-like offsets around the corner's own, normal with the given sigma (V)."""
     rng = np.random.default_rng(seed)
     return params.vos + sigma * rng.standard_normal(samples), rng
+
+
+RESIDUAL_LIMIT = 1.5e-3     # the specification's residual offset, V
+
+
+def failure_bound(failures, samples, confidence=0.95):
+    """One-sided Clopper-Pearson upper bound on the failure rate."""
+    if failures >= samples:
+        return 1.0
+    return float(stats.beta.ppf(confidence, failures + 1, samples - failures))
 
 
 def distribution(params, sigma, samples=10000, seed=7):
@@ -62,6 +73,9 @@ def main(argv=None):
         print(figure("residual_p99_mv", float(np.percentile(np.abs(held), 99))))
         print(figure("residual_max_mv", float(np.max(np.abs(held)))))
         print(figure("cycles_max", int(np.max(cycles[converged]))))
+    beyond = int(np.count_nonzero(~converged | (np.abs(residual) > RESIDUAL_LIMIT)))
+    print(figure("beyond_limit", beyond))
+    print(figure("failure_rate_95pct_upper", failure_bound(beyond, vos.size)))
     return 0
 
 

@@ -251,3 +251,10 @@ def test_distribution_needs_a_sigma(tmp_path):
     params_path = tmp_path / "params.json"
     params_path.write_text(json.dumps(IDEAL.to_dict()))
     assert distribution.main([str(params_path), str(tmp_path / "out.csv")]) == 1
+
+
+def test_failure_bound_of_a_clean_run():
+    # with no failure in n samples the bound is 1 - 0.05 ** (1 / n)
+    assert distribution.failure_bound(0, 10000) == pytest.approx(1 - 0.05 ** (1 / 10000), rel=1e-6)
+    assert distribution.failure_bound(0, 10000) < distribution.failure_bound(3, 10000)
+    assert distribution.failure_bound(5, 5) == 1.0

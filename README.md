@@ -1,0 +1,105 @@
+# amity-null
+
+amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the low-side switch of a synchronous buck, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). It compares the blanked switch node (INP) with power ground (INN) once per 50 MHz clock cycle and tells the controller when the inductor current has reversed. Its input offset is trimmed at start-up by a charge-packet analog memory, the flux capacitor: a minimum-size switch dumps a packet from Cu or Cl onto a holding capacitor Ch of 64 units, which moves the trim voltage vh a sixty-fifth of its distance toward VU or VL. vh drives an auxiliary trim pair in the preamplifier, and the comparator's own decisions steer the packets until the loop dithers. Ch then holds the trim.
+
+```
+            +-----------+   inp_int  +-------------+ outp/outn +--------------+  dec
+ INP -------| inswitch  |----------->|   preamp    |---------->|    latch     |-----+----> OUT
+ INN -------| isolate,  |--inn_int-->| PMOS pair,  |           | StrongARM,   |     |
+ VCAL ------| short     |            | R loads,    |           | NOR latch,   |     |
+            +-----------+            | trim pair   |           | out buffer   |     |
+                 ^ short             +-------------+           +--------------+     |
+                 |                     ^ vh   ^ vmid  ^ pbias        ^ CLK          |
+                 |                   +-------------------+   +------+               |
+                 |                   |       pump        |<--| bias |<-- IREF       |
+                 |        VU, VL --->| Cu, Cl, Ch = 64 Cu|   +------+               |
+                 |                   | 4 switches, timed |                          |
+                 |                   | pulses, vmid div. |<-- CLK                   |
+                 |                   +-------------------+                          |
+                 |                        ^ up   ^ dn                               |
+            +----------------------------------------------+                        |
+            |  sequencer (SystemVerilog, d_cosim in SPICE) |<-----------------------+
+            |  short, steer, detect dither, done, fail     |<-- CLK, RST_N, EN
+            +----------------------------------------------+----> DONE, FAIL
+```
+
+## Results
+
+Every figure below comes from one run of `make test` (signoff run signoff/zcd.toml) on commit c3168fe, which ended SIGNOFF PASS. Every block is still simulated as a schematic with estimated wire loads: no layout is drawn yet, so the rows that the specification takes on extracted transistors are met on the schematic only and stay open in signoff/pending.
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| detect errors, whole channel with the sequencer | 0 | 0 | 0 | 0 | schematic |
+| residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | 0.45 | 0.15 | 0.30 | schematic |
+| residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | 0.65 | | | schematic |
+| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 4.16 | | | schematic |
+| trim range up / down (mV) | at least 20, at slow | | 22.06 / 22.00 | | schematic |
+| cycles from EN to DONE | at most 200 | 88 | 88 | 87 | schematic |
+| clock-to-output delay at 2 mV overdrive (ns) | at most 3 | 0.86 | 1.33 | 0.64 | schematic |
+| held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | | | 0.010 / 0.10 | schematic |
+| supply power at 50 MHz (uW) | at most 300, at tt | 158 | 135 | 187 | schematic |
+| model cycles-to-done against transistors (%) | at most 15 | 1.1 | 1.1 | 1.1 | model |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
+| routed sequencer setup / hold slack (ns), violations | at least 0, 0 | 0.001 / 0.201, 0 | | | flow |
+
+The project's own rows in the same run also hold: the dump starts at 2.0 to 3.6 ns and ends at 2.8 to 5.2 ns after CLK rises, the packet ratio is 60.2 to 60.7, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in the second review's case with 0.04 mV to spare.
+
+## Operation
+
+A cycle is 20 ns. While CLK is high the latch resets and the pump delivers its packet. While CLK is low the StrongARM evaluates, and the NOR latch behind it holds each decision for a whole cycle.
+
+| time from CLK rising | event |
+|---|---|
+| 0 | latch resets; the sequencer samples the held decision and sets UP or DN (valid by 1.2 ns) |
+| 1.5 ns (tt) | charge switches of Cu and Cl open, every cycle |
+| 2.5 to 3.5 ns (tt) | the dump switch of the side that UP or DN selects closes |
+| 3.9 ns (tt) | charge switches close and recharge Cu to VU and Cl to VL |
+| 10 ns | CLK falls and the latch evaluates |
+
+The pulse times come from current-starved delays biased from the IREF mirror, so they move only 1.5 times from tt to slow, and the dump still ends by 5.2 ns there.
+
+A rising EN starts a calibration. The sequencer shorts the preamplifier's + input to VCAL for 4 cycles, then steers one packet a cycle, up when OUT is 0 and down when it is 1. After the first reversal it counts up and down packets over 16 packets, and then raises DONE at the next reversal that ends a run in the more frequent direction, without applying that packet. The state held is then the one left by the smaller step. SHORT drops at DONE and Ch holds. A calibration with no balance within 192 packets ends with DONE and FAIL together, and benches count it as an error. Ch is not preset, so a calibration after power-up starts from 0 V, where both packets raise vh until it passes VL.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), ground and power ground |
+| INP | analog in | blanked switch node, -100 to +100 mV while sensing |
+| INN | analog in | power ground reference, 0 V |
+| VCAL | analog in | calibration reference, tied to INN in use (an offset here sets the trip point) |
+| CLK | digital in | 50 MHz, 50 % duty |
+| IREF | analog in | 10 uA reference current sunk by the chip |
+| VU, VL | analog in | pump rails from a reference, 0.6 V and 0.2 V |
+| RST_N, EN | digital in | asynchronous reset, active low; a rising EN starts calibration |
+| OUT | digital out | 1 when INP > INN |
+| DONE, FAIL | digital out | calibration finished; finished without dither |
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| zcd_inswitch | spice/zcd_inswitch.spice | 1 um isolation and shorting switches, an always-on dummy on INN, SHORT inverters |
+| zcd_preamp | spice/zcd_preamp.spice | PMOS main pair (4 x 20/0.5 a side, own well, 40 uA), 9 kOhm res_high_po loads, LVT trim pair (15 uA, own well) |
+| zcd_latch | spice/zcd_latch.spice | PMOS-input StrongARM (16/0.15 inputs), NOR hold latch, output and clock buffers |
+| zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, minimum NMOS switches, current-starved pulse generator, res_high_po vmid divider |
+| zcd_bias | spice/zcd_bias.spice | PMOS diode for IREF and an NMOS reference for the pulse generator |
+| zcd_channel | spice/zcd_channel.spice | the five blocks and the sequencer in d_cosim with its bridges |
+| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer; rtl/zcd_sequencer_cosim.v wraps it for d_cosim |
+
+The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes) and doc/datasheet.md.
+
+## Use
+
+```
+make sim     # builds the sequencer for d_cosim and runs the calibrate bench at typical
+make test    # what CI runs: the build, pytest, then signoff run on signoff/zcd.toml
+```
+
+`make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` and `make distribution` redraw the datasheet's curves and the model's 10,000-sample residual distribution from the last `make test`. `make flow` runs the sequencer alone through the stock OpenROAD flow.
+
+## Tools
+
+The project needs `signoff`, the machine's sign-off command, which judges every bench and row of signoff/zcd.toml against the locked specification table signoff/zcd.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met yet and every part not built yet.
+
+It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A PDK in $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest. .ci/run installs the Python packages into build/venv.
