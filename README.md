@@ -25,7 +25,7 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-Every figure below comes from one run of `make test` (signoff run signoff/zcd.toml) on commit c3168fe, which ended SIGNOFF PASS. Every block is still simulated as a schematic with estimated wire loads: no layout is drawn yet, so the rows that the specification takes on extracted transistors are met on the schematic only and stay open in signoff/pending.
+Every figure below comes from one run of `make test` (signoff run signoff/zcd.toml) on commit 34c8adb, which ended SIGNOFF PASS. Every block is still simulated as a schematic with estimated wire loads: no layout is drawn yet, so the rows that the specification takes on extracted transistors are met on the schematic only and stay open in signoff/pending.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from one run of `make test` (signoff run signoff/zcd.to
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | routed sequencer setup / hold slack (ns), violations | at least 0, 0 | 0.001 / 0.201, 0 | | | flow |
 
-The project's own rows in the same run also hold: the dump starts at 2.0 to 3.6 ns and ends at 2.8 to 5.2 ns after CLK rises, the packet ratio is 60.2 to 60.7, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in the second review's case with 0.04 mV to spare.
+The project's own rows in the same run also hold at every corner. The dump starts at 2.0 to 3.6 ns and ends at 2.8 to 5.2 ns after CLK rises, and the packet ratio is 60.2 to 60.7. The trim settles in at most 3.5 ns after the dump, and the preamplifier recovers from a 100 mV overload within 4.9 ns. The latch holds OUT through every reset phase, and the sequencer holds the smaller step in the second review's case with 0.04 mV to spare.
 
 ## Operation
 

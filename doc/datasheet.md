@@ -2,7 +2,7 @@
 
 amity-null is a clocked zero-current-detect comparator with a self-calibrated input offset. A start-up calibration steers charge packets onto a 64-unit holding capacitor, whose voltage drives a trim pair in the preamplifier, until the comparator dithers about its own trip point. The trim is then held with the clock running or stopped.
 
-Figures come from the run of `make test` on commit c3168fe (signoff run signoff/zcd.toml, SIGNOFF PASS) unless a line names another. Every block is simulated as a schematic with estimated wire loads, because no layout is drawn yet. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate bench injects a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle.
+Figures come from the run of `make test` on commit 34c8adb (signoff run signoff/zcd.toml, SIGNOFF PASS) unless a line names another. Every block is simulated as a schematic with estimated wire loads, because no layout is drawn yet. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate bench injects a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle.
 
 ## Conditions
 

@@ -22,3 +22,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Hold leakage set by gmin.** ngspice's default 1 pS gmin across every junction leaked about 1 pA from vh, proportional to vh. The hold benches lower gmin to 1e-15, which leaves the devices' own leakage (0.6 pA at fast).
 - **Latch noise needs its own operating point.** The latch is metastable at DC with equal inputs, so its pair sits in triode. The noise bench holds a copy of the input pair at its mid-integration bias from the transient.
 - **Flow setup slack 33 ps short at slow.** The platform keeps every resize within its footprint, so the output buffers stayed buf_2. The flow configuration overrides MATCH_CELL_FOOTPRINT, and the repair picks clkbuf_2. The slack is then +1 ps, with no margin left in the 1.2 ns output budget.
+- **A planted fault stopped applying.** The NAND hold-latch patch was cut against the latch before its size notes were added, so `patch` rejected its hunk and the faults check failed. The patch was cut again from the current file. A change to a faulted block needs its patch regenerated.
