@@ -74,6 +74,10 @@ The trim range is measured by calibrating the whole channel from Ch = 0 V agains
 
 The sequencer's own power is not included. The total noise is the root sum of the preamplifier, the switches and the latch divided by the preamplifier gain (2.8, 3.8 and 2.2).
 
+## Stability and start-up
+
+The channel holds no feedback amplifier, and its only bias is the IREF mirror, which the chip's reference current drives. No stability or start-up row therefore applies. The convergence of the calibration loop is shown by the cycles-to-done and residual rows.
+
 ## Open items
 
 - No block is drawn yet, so residual offset, delay and hold drift, which the specification takes on extracted transistors, are met on the schematic only.
