@@ -1,10 +1,11 @@
 Calibrate and detect: whole channel with the sequencer from Ch = 0 V
 
 * Noise stands in for the devices' own, which are silent in transient. Its rms value
-* is an estimate from .noise (benches/noise.sp, preamplifier and latch together),
-* drawn once a cycle from the run's seed.
+* is an estimate from .noise (benches/noise.sp, preamplifier and latch together, the
+* largest of the three corners), drawn once a cycle from the run's seed.
 .param noise_rms = 0.33m
-.model zcd_sequencer_model d_cosim simulation="$ROOT/build/cosim/zcd_sequencer_cosim.so" delay=1.2n
+.include "$ROOT/spice/zcd_sequencer_timing.spice"
+.model zcd_sequencer_model d_cosim simulation="$ROOT/build/cosim/zcd_sequencer_cosim.so" delay={sequencer_delay}
 .include "$ROOT/spice/zcd_channel.spice"
 
 * SUPPLIES AND REFERENCES
@@ -35,23 +36,33 @@ vphase phase 0 pwl(0 0 4200n 0 4200.001n 1 5046n 1 5046.001n 0 5086n 0 5086.001n
 vnoise_on noise_on 0 pwl(0 1 5046n 1 5046.001n 0)
 * The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
 * steps never coincide with the pattern's corners (ngspice stalls where they do).
+* The same draw is in series with INP and with VCAL, so it reaches the preamplifier
+* in both phases.
 vrandom random_step 0 dc 0 trrandom(2 20n 3.5n {noise_rms} 0)
 rrandom random_step random 1k
 crandom random 0 0.1p
-bnoise inp_src pattern v = v(random) * v(noise_on)
-rinp inp_src inp 200
+vnoise_rms noise_rms 0 {noise_rms}
 vinn inn_src 0 0
+binp inp_src 0 v = v(pattern) + v(random) * v(noise_on)
+rinp inp_src inp 200
 rinn inn_src inn 200
+bvcal vcal_src 0 v = v(inn_src) + v(random) * v(noise_on)
+rvcal vcal_src vcal 200
+
+* EVALUATION STEPS
+.include "$ROOT/benches/evaluation_steps.inc"
 
 * DEVICE UNDER TEST
-* VCAL is tied to INN as in use.
-xdut inp inn inn clk iref vu vl rst_n en out done fail vdd 0 zcd_channel
+* VCAL follows INN as in use.
+xdut inp inn vcal clk iref vu vl rst_n en out done fail vdd 0 zcd_channel
 cout out 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh)
-tran 20p 7100n 0 50p
-write calibrate.raw time v(vdd) v(clk) v(pattern) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh)
+save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
+* A 100 ps largest step keeps the packet steps within 3 % of the pump bench's 5 ps ones,
+* and the evaluation steps hold the latch's integration.
+tran 20p 7100n 0 100p
+write calibrate.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
 .endc
 .end

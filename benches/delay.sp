@@ -25,6 +25,9 @@ vinn inn_src 0 0
 rinn inn_src inn 200
 vshort short 0 0
 
+* EVALUATION STEPS
+.include "$ROOT/benches/evaluation_steps.inc"
+
 * COMPARATOR
 xinswitch inp inn inn short inp_int inn_int vdd 0 zcd_inswitch
 xpreamp inp_int inn_int hold hold iref outp outn vdd 0 zcd_preamp
@@ -38,7 +41,7 @@ set num_threads=1
 save time v(vdd) v(clk) v(pattern) v(out)
 
 * COARSE SEARCH
-tran 100p 3300n
+tran 100p 3300n 0 100p
 meas tran tflip when v(out)=0.9 rise=1 from=200n
 let eval = 15n + 20n * floor((tflip - 15n) / 20n)
 let slope = 60m / 3000n
@@ -49,7 +52,7 @@ alterparam mode = 1
 reset
 
 * FINE SEARCH
-tran 100p 1300n
+tran 100p 1300n 0 100p
 meas tran tflip when v(out)=0.9 rise=1 from=200n
 let eval = 15n + 20n * floor((tflip - 15n) / 20n)
 * Vectors stay with the plot that made them, so the coarse result is carried in a variable.

@@ -23,11 +23,11 @@ vin in 0 0
 
 * THREE HELD LEVELS
 * Each pump holds its own Ch and drives its own trim pair, as in the channel.
-xpump1 clk up dn vu vl iref nbias vh1 vmid1 vdd 0 zcd_pump
+xpump1 clk up dn up dn vu vl iref nbias vh1 vmid1 vdd 0 zcd_pump
 xpreamp1 in in vh1 vmid1 iref outp1 outn1 vdd 0 zcd_preamp
-xpump2 clk up dn vu vl iref nbias vh2 vmid2 vdd 0 zcd_pump
+xpump2 clk up dn up dn vu vl iref nbias vh2 vmid2 vdd 0 zcd_pump
 xpreamp2 in in vh2 vmid2 iref outp2 outn2 vdd 0 zcd_preamp
-xpump3 clk up dn vu vl iref nbias vh3 vmid3 vdd 0 zcd_pump
+xpump3 clk up dn up dn vu vl iref nbias vh3 vmid3 vdd 0 zcd_pump
 xpreamp3 in in vh3 vmid3 iref outp3 outn3 vdd 0 zcd_preamp
 xbias iref nbias vdd 0 zcd_bias
 .ic v(vh1)=0.25 v(vh2)=0.4 v(vh3)=0.55

@@ -18,6 +18,9 @@ vinn inn_src 0 0
 rinn inn_src inn 200
 vshort short 0 0
 
+* EVALUATION STEPS
+.include "$ROOT/benches/evaluation_steps.inc"
+
 * COMPARATOR
 * Trim pair gates both at vmid, as Ch holds vmid
 xinswitch inp inn inn short inp_int inn_int vdd 0 zcd_inswitch
@@ -29,8 +32,8 @@ cout out 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(inn) v(out) v(phase)
-tran 100p 3300n
-write offset_open.raw time v(vdd) v(clk) v(pattern) v(inn) v(out) v(phase)
+save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(phase)
+tran 100p 3300n 0 100p
+write offset_open.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(phase)
 .endc
 .end

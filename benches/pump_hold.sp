@@ -25,10 +25,10 @@ rdn dnsrc dn 50
 * Three copies hold vh at VL, vmid and VU. The fourth sits at vmid with
 * 100 pA forced in, so its extra slope gives the real hold capacitance at
 * the corner.
-xlow clk up dn vu vl pbias nbias vhl vmidl vdd 0 zcd_pump
-xmid clk up dn vu vl pbias nbias vhm vmidm vdd 0 zcd_pump
-xhigh clk up dn vu vl pbias nbias vhh vmidh vdd 0 zcd_pump
-xcal clk up dn vu vl pbias nbias vhc vmidc vdd 0 zcd_pump
+xlow clk up dn up dn vu vl pbias nbias vhl vmidl vdd 0 zcd_pump
+xmid clk up dn up dn vu vl pbias nbias vhm vmidm vdd 0 zcd_pump
+xhigh clk up dn up dn vu vl pbias nbias vhh vmidh vdd 0 zcd_pump
+xcal clk up dn up dn vu vl pbias nbias vhc vmidc vdd 0 zcd_pump
 ctriml vhl 0 5f
 ctrimm vhm 0 5f
 ctrimh vhh 0 5f

@@ -4,7 +4,8 @@ Trim range: whole channel with the sequencer from Ch = 0 V against an offset VCA
 .param vcal_offset = 22m
 .param ramp_center = 22m
 .param noise_rms = 0.33m
-.model zcd_sequencer_model d_cosim simulation="$ROOT/build/cosim/zcd_sequencer_cosim.so" delay=1.2n
+.include "$ROOT/spice/zcd_sequencer_timing.spice"
+.model zcd_sequencer_model d_cosim simulation="$ROOT/build/cosim/zcd_sequencer_cosim.so" delay={sequencer_delay}
 .include "$ROOT/spice/zcd_channel.spice"
 
 * SUPPLIES AND REFERENCES
@@ -26,20 +27,26 @@ ren en_src en 1k
 * CALIBRATION REFERENCE AND RAMP
 * The ramp (phase 2) runs 0.06 mV a cycle over +-3 mV around the expected trip point,
 * with the noise off.
-vvcal vcal_src inn_src {vcal_offset}
-rvcal vcal_src vcal 200
 vpattern pattern 0 pwl(0 {ramp_center - 3m} 4246n {ramp_center - 3m} 6246n {ramp_center + 3m} 6300n {ramp_center + 3m})
 vphase phase 0 pwl(0 0 4246n 0 4246.001n 2 6246n 2 6246.001n 0)
 vnoise_on noise_on 0 pwl(0 1 4206n 1 4206.001n 0)
 * The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
 * steps never coincide with the pattern's corners (ngspice stalls where they do).
+* The same draw is in series with INP and with VCAL, so it reaches the preamplifier
+* in both phases.
 vrandom random_step 0 dc 0 trrandom(2 20n 3.5n {noise_rms} 0)
 rrandom random_step random 1k
 crandom random 0 0.1p
-bnoise inp_src pattern v = v(random) * v(noise_on)
-rinp inp_src inp 200
+vnoise_rms noise_rms 0 {noise_rms}
 vinn inn_src 0 0
+binp inp_src 0 v = v(pattern) + v(random) * v(noise_on)
+rinp inp_src inp 200
 rinn inn_src inn 200
+bvcal vcal_src 0 v = v(inn_src) + {vcal_offset} + v(random) * v(noise_on)
+rvcal vcal_src vcal 200
+
+* EVALUATION STEPS
+.include "$ROOT/benches/evaluation_steps.inc"
 
 * DEVICE UNDER TEST
 xdut inp inn vcal clk iref vu vl rst_n en out done fail vdd 0 zcd_channel
@@ -47,8 +54,8 @@ cout out 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh)
-tran 100p 6300n
-write trim_range.raw time v(vdd) v(clk) v(pattern) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh)
+save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
+tran 100p 6300n 0 100p
+write trim_range.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
 .endc
 .end

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it.
-Each finding below was worked through by hand, fixed in the plan or the design, and
-is covered by a bench or test that runs in CI. The second table holds the cases of a
-later reading of the plan, each checked here by the shortest run that shows it.
+The first table holds the findings of the review of the plan against the
+specification, each fixed in the plan or the design and covered by a bench or test
+that runs in CI. The second holds the cases of a later reading of the plan, the third
+the cases found in the first channel's sign-off run, and the fourth the review of the
+plan for the drawn core, the residual levers and the sequencer's timing.
 
 First review
 ------------
@@ -108,5 +109,168 @@ Second review
      - A failing residual can pass
      - The noise is switched off before the ramp, and the residual is printed as
        the trip point's magnitude.
-     - ``calibrate`` (phase marker and noise switch in the deck),
-       ``tests/test_calibrate.py``
+     - ``calibrate`` deck (the ``noise_on`` source falls before phase 2 starts).
+       No test covers it: ``tests/test_calibrate.py`` has no noise in its ramp.
+
+Review of the first channel
+---------------------------
+
+The first channel's sign-off run was read as a design review and rerun where it
+mattered. Each case below has its fix and the test or run that fails when the case
+returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The seeded noise sat at INP, which the isolation switch cuts off during
+       calibration, while inp_int was tied to VCAL = INN. At tt a noise_rms of 0,
+       0.33 mV and 3.3 mV all gave 88 cycles and a 0.4529 mV residual.
+     - The residual rows could not see noise
+     - The same draw is in series with INP and with VCAL in ``calibrate`` and
+       ``trim_range``, and the model bench's transistor calibration runs the
+       ``calibrate`` deck. The bench prints the rms difference at the
+       preamplifier's inputs at the evaluation instants of the calibration, and
+       the rms of the draw at the same instants. The row compares the two rather
+       than the difference with noise_rms, because a calibration's 80 or so draws
+       scatter by 8 % about noise_rms (one of the 20 samples drew 0.80 of it).
+     - Row ``noise_reach`` (0.8 to 1.2, every corner and sample),
+       ``tests/test_calibrate.py`` (reach of 1, 0.5 and 0 of a known draw)
+   * - 2
+     - Decisions were judged at the INN pin behind 200 Ohm, where kickback moves
+       it by 0.2 to 0.3 mV, and skipped below 1.9 mV, so 6 of 41 decisions were
+       never judged.
+     - Wrong decisions could pass ``detect_errors``
+     - Every evaluation of the pattern window is judged against the sources'
+       levels (v(pattern) - v(inn_src)), and the measurement fails unless all are
+       judged. The trip point is read against the sources as well.
+     - ``tests/test_calibrate.py`` (0.3 mV kickback on the pin, one wrong -2 mV
+       decision, judged count of 41, an unjudgeable level)
+   * - 3
+     - The delay was built only from the output edges that happened: OUT toggling
+       at 2 of 54 evaluations printed 1.0 ns, OUT 25 ns late printed 5.0 ns.
+     - A broken output could pass ``delay``
+     - Every evaluation must bring OUT to the level the input asks for within the
+       period, or the measurement fails.
+     - ``tests/test_delay.py`` (both cases, unequal delays within each edge kind)
+   * - 4
+     - Tests that could not fail: ``measure/trim_range.py`` had none, and four
+       one-line changes (max for min in the edge delays, power over the whole
+       run, Gt at vmid, the trip point without its half step) passed all 50.
+     - Measurement slips would land
+     - ``tests/test_trim_range.py`` (FAIL path, the 200-cycle cut, the sign of
+       both figures), unequal delays within each edge kind, a supply current
+       that differs between phases, a curved trim sweep, a judged-count check.
+     - Each of the four changes, and a judged count one short, fails at least
+       one test (tried on a copy)
+   * - 5
+     - The 1.2 ns output budget counted from the registers' mean clock arrival:
+       at slow DN reached its pin 1.615 ns after CLK, while d_cosim put it at
+       1.2 ns, and the slack held by 1 ps at nominal RC only.
+     - The simulated channel was faster than the routed logic
+     - UP, DN, UPF, DNF and SHORT are timed from the CLK pin, with the slow
+       corner's wires at the largest RC and the fast corner's at the least, and
+       CLK has a driving cell. Each corner's budget is the delay that d_cosim
+       uses at that corner (``spice/zcd_sequencer_timing.spice``), the flow
+       prints each corner's pin-to-output delay, and it fails on any
+       ``check_setup`` line. The pump bench drives its steering inputs at that
+       delay.
+     - ``flow`` bench (setup slack against each corner's budget), row
+       ``pump_dump_lead`` (dump gate at least 0.3 ns after the steering input
+       arrives)
+   * - 6
+     - ``packet_caps_doubled`` moved no figure of the model, because the model
+       refits from the faulted pump.
+     - No circuit fault reached the model
+     - Row ``model_residual`` on the model's 99.9th percentile, at most 1.0 mV.
+       Fault ``fine_caps_full_unit`` draws the fine packet capacitors as whole
+       units, which the model sees through the fine packet ratio.
+     - Fault ``fine_caps_full_unit`` (fails ``model_residual``)
+   * - 7
+     - The residual distribution was not in CI, took an offset sigma typed from
+       one run and varied only the offset.
+     - The datasheet's distribution named no run
+     - The model bench predicts, from the parameters it fitted at its corner,
+       10,000 calibrations with offsets drawn uniformly across the +-20 mV trim
+       range, each with its own noise, and prints the 99th and 99.9th
+       percentiles and the worst. Its transistor calibration runs with the same
+       noise_rms as the model.
+     - ``model`` bench at every corner, row ``model_residual``
+   * - 8
+     - The untrimmed trip point was -1.22 mV at fast but near zero elsewhere.
+     - An unexplained offset
+     - The offset was the simulator's, not the circuit's: the 100 ps largest
+       step cannot resolve the latch's 185 ps integration at 1.98 V. The benches
+       that read decisions place breakpoints every 20 ps after each falling
+       edge (``benches/evaluation_steps.inc``).
+     - ``offset_open`` at fast (-0.02 mV), recorded in ``doc/failures.md``
+   * - 9
+     - The logic bench passed a sequencer that counts the window from the first
+       packet, ``done_rule_small_step`` printed the same margin with and without
+       ``done_any_reversal``, the reset test never reached DONE or FAIL, and
+       DitherCycles = 32 truncated to 0.
+     - Logic slips would land
+     - A scripted-decision case with its exact DONE edge, the margin taken as the
+       least over every unequal-step case, an unknown-output monitor from reset
+       through DONE and FAIL, and register widths and elaboration checks derived
+       from the parameters.
+     - ``logic`` bench (both mutants fail it, tried on a copy), fault
+       ``done_any_reversal`` (margin -0.07 mV)
+   * - 10
+     - The review notes named coverage that did not exist and said a person did
+       work, the datasheet set the worst residual beside the sigma of the signed
+       trip point, and ``make test`` failed in a fresh clone without the CI's
+       virtual environment.
+     - Documents that did not hold
+     - Coverage restated above, the mismatch line gives the worst and the sigma
+       of the residual, and the Makefile builds its own virtual environment.
+     - ``make test`` in a fresh clone (the CI run)
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Cu and Cl at the centre of the Ch array carry about 5 fF of lead, and the
+       packet ratio falls to about 48 against the 55 row.
+     - Breaks ``pump_packet_ratio`` once drawn
+     - Cu and Cl in the outer row inside the dummy ring, leads under 3 um.
+     - Open: no block is drawn yet
+   * - 2
+     - The generator draws a 1.45 um MIM as 2 x 2 um unless wmin and lmin are
+       given.
+     - LVS mismatch or a slower delay stage once drawn
+     - wmin and lmin given in that gencell call.
+     - Open: no block is drawn yet
+   * - 3
+     - The residual levers do not all fit their rows.
+     - Stretch rows missed with noise in the loop
+     - Compared on the model at each corner with the same noise
+       (``doc/residual.md``). The fine packet pair was built.
+     - ``make levers``, ``calibrate`` at every corner and 20 samples,
+       ``trim_range`` at slow, row ``model_residual``
+   * - 4
+     - One slow delay in d_cosim at every corner leaves the dump start unguarded
+       at fast.
+     - A late UP or DN opens the wrong dump
+     - Each corner's own budget in d_cosim, held by the flow from the CLK pin.
+     - ``flow`` bench, row ``pump_dump_lead`` at every corner
+   * - 5
+     - Wire estimates between blocks vanish with the first drawn block.
+     - Lost loads on vh, vmid, outp, outn, pbias and nbias
+     - Move them into ``zcd_channel.spice`` before drawing.
+     - Open: no block is drawn yet

@@ -20,13 +20,15 @@ export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # TIMING REPAIR
-# The output budgets count from the mean clock arrival, which exists only once
+# The input budgets count from the mean clock arrival, which exists only once
 # the tree is built. Repair therefore runs after the SDC is read again in POST_CTS_TCL.
+# The setup margin covers the largest RC, which the flow's own parasitics don't
+# reach, and the 0.2 ns that the pump outputs keep from their budget at sign-off.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 export ZCD_SDC                = $(DESIGN_DIR)/constraint.sdc
 export HOLD_SLACK_MARGIN      = 0.1
-export SETUP_SLACK_MARGIN     = 0.05
+export SETUP_SLACK_MARGIN     = 0.4
 export TNS_END_PERCENT        = 100
 
 # The platform keeps each resize within its footprint, which leaves the output

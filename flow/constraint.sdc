@@ -9,14 +9,21 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# PORT ELECTRICALS
-set inputs  [get_ports {en rst_n dec}]
-set outputs [get_ports {short_in up dn done fail}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-set_load 0.01 $outputs
+# PORT GROUPS
+set inputs         [all_inputs -no_clocks]
+set status_outputs [get_ports {done fail}]
+set pump_outputs   {}
+foreach port [all_outputs] {
+  if {[get_property $port name] ni {done fail}} { lappend pump_outputs $port }
+}
 
-# PORT BUDGETS
-# Budgets count from the mean clock arrival at the registers once the tree is built.
+# PORT ELECTRICALS
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.01 [all_outputs]
+
+# INPUT BUDGETS
+# Inputs count from the mean clock arrival at the registers once the tree is built.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
@@ -27,6 +34,17 @@ set_input_delay {*}$outside -min 0.0 [get_ports {en rst_n}]
 set_input_delay {*}$outside -max [expr {$clk_period - 5.0}] [get_ports dec]
 set_input_delay {*}$outside -min 0.0 [get_ports dec]
 
-# Outputs must settle within 1.2 ns of the edge at every corner.
-set_output_delay {*}$outside -max [expr {$clk_period - 1.2}] $outputs
-set_output_delay {*}$outside -min 0.0 $outputs
+# OUTPUT BUDGETS
+# Outputs are timed from the CLK pin, through the tree, with no reference pin, because the
+# d_cosim model of the sequencer delays the pump outputs from that same edge. Each corner's
+# budget (ns) comes in through ZCD_OUTPUT_BUDGET. done and fail are read by the host
+# long after the edge and get a loose budget.
+if {![info exists ::env(ZCD_OUTPUT_BUDGET)]} {
+  error "constraint.sdc: ZCD_OUTPUT_BUDGET (ns) is not set"
+}
+set pump_budget $::env(ZCD_OUTPUT_BUDGET)
+set status_budget 5.0
+
+set_output_delay -clock clk -max [expr {$clk_period - $pump_budget}] $pump_outputs
+set_output_delay -clock clk -max [expr {$clk_period - $status_budget}] $status_outputs
+set_output_delay -clock clk -min 0.0 [all_outputs]

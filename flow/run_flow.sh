@@ -6,6 +6,11 @@ work=$root/build/flow
 log=$work/flow.log
 results=$work/results/sky130hd/zcd_sequencer/base
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+timing=$root/spice/zcd_sequencer_timing.spice
+corners=(slow tt fast)
+declare -A liberty=([slow]=ss_n40C_1v60 [tt]=tt_025C_1v80 [fast]=ff_100C_1v95)
+declare -A extraction=([slow]=max [tt]=nom [fast]=min)
 
 # Yosys's abc hangs with a long TMPDIR or without a terminal type.
 export TMPDIR=/tmp
@@ -18,28 +23,53 @@ fail() {
   exit 1
 }
 
+number() {
+  [[ $1 =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] && awk -v v="$1" 'BEGIN {exit !(v > -1e6 && v < 1e6)}'
+}
+
+# OUTPUT BUDGETS
+# The d_cosim model reads the same lines, so the routed block is held to the delay it simulates.
+declare -A budget
+for corner in "${corners[@]}"; do
+  line=$(grep -E "^\.param[[:space:]]+sequencer_delay_$corner[[:space:]]*=" "$timing" || true)
+  [[ $line != *$'\n'* && $line =~ =[[:space:]]*([0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)(n|p)?[[:space:]]*$ ]] \
+    || fail "no single parsable sequencer_delay_$corner in $timing"
+  budget[$corner]=$(awk -v v="${BASH_REMATCH[1]}" -v s="${BASH_REMATCH[3]}" \
+    'BEGIN {printf "%.4f", v * (s == "n" ? 1 : s == "p" ? 1e-3 : 1e9)}')
+  awk -v v="${budget[$corner]}" 'BEGIN {exit !(v > 0 && v < 20)}' \
+    || fail "sequencer_delay_$corner of ${budget[$corner]} ns is outside the clock period"
+done
+
 # STOCK FLOW
+# The flow repairs both Liberty corners in one session against the slow budget.
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-  NUM_CORES=2 finish > "$log" 2>&1 || fail "flow failed, see $log"
-[[ -f $results/6_final.odb && -f $results/6_final.spef ]] || fail "no routed database or SPEF in $results"
+ZCD_OUTPUT_BUDGET=${budget[slow]} make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" NUM_CORES=2 finish > "$log" 2>&1 || fail "flow failed, see $log"
+[[ -f $results/6_final.odb ]] || fail "no routed database in $results"
 
 # SIGN-OFF TIMING
-# Parasitics come from the flow's own OpenRCX extraction (6_final.spef), one corner per session.
-export ZCD_ODB=$results/6_final.odb ZCD_SPEF=$results/6_final.spef ZCD_SDC=$root/flow/constraint.sdc
+# Each corner extracts its own SPEF: slow at the largest RC, fast at the least.
+export ZCD_ODB=$results/6_final.odb ZCD_SDC=$root/flow/constraint.sdc
 setup=""
 hold=""
-for corner in ss_n40C_1v60 ff_100C_1v95; do
+declare -A delay
+for corner in "${corners[@]}"; do
   report=$work/sta_$corner.log
-  ZCD_LIB=$libs/sky130_fd_sc_hd__$corner.lib openroad -no_init -no_splash -exit "$root/flow/final_sta.tcl" \
-    > "$report" 2>&1 || fail "timing at $corner failed, see $report"
+  check=$work/check_setup_$corner.rpt
+  ZCD_LIB=$libs/sky130_fd_sc_hd__${liberty[$corner]}.lib ZCD_RCX=$rules.${extraction[$corner]}.calibre \
+    ZCD_SPEF=$work/6_final_$corner.spef ZCD_SETUP_CHECK=$check ZCD_OUTPUT_BUDGET=${budget[$corner]} \
+    openroad -no_init -no_splash -exit "$root/flow/final_sta.tcl" > "$report" 2>&1 \
+    || fail "timing at $corner failed, see $report"
+  [[ -f $check ]] || fail "no setup check at $corner, see $report"
+  [[ ! -s $check ]] || fail "check_setup at $corner is not clean, see $check"
+
   max=$(awk '$1 == "ZCD_SLACK" && $2 == "max" {print $3}' "$report")
   min=$(awk '$1 == "ZCD_SLACK" && $2 == "min" {print $3}' "$report")
-  for value in "$max" "$min"; do
-    [[ $value =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "no finite slack at $corner, see $report"
-    awk -v v="$value" 'BEGIN {exit !(v > -1e6 && v < 1e6)}' || fail "unconstrained slack at $corner, see $report"
+  delay[$corner]=$(awk '$1 == "ZCD_OUTPUT_DELAY" {print $2}' "$report")
+  for value in "$max" "$min" "${delay[$corner]}"; do
+    number "$value" || fail "no finite slack or output delay at $corner, see $report"
   done
   setup=$(awk -v a="$max" -v b="${setup:-$max}" 'BEGIN {print (a < b ? a : b)}')
   hold=$(awk -v a="$min" -v b="${hold:-$min}" 'BEGIN {print (a < b ? a : b)}')
@@ -57,3 +87,9 @@ antenna=$(awk '$1 == "ZCD_ANTENNA" {print $2}' "$report")
 printf 'setup_slack_ns = %.3f\n' "$setup"
 printf 'hold_slack_ns = %.3f\n' "$hold"
 echo "route_violations = $((drc + antenna))"
+for corner in "${corners[@]}"; do
+  printf 'output_delay_%s_ns = %.3f\n' "$corner" "${delay[$corner]}"
+done
+for corner in "${corners[@]}"; do
+  printf 'output_budget_%s_ns = %.3f\n' "$corner" "${budget[$corner]}"
+done

@@ -1,6 +1,5 @@
-"""Figures of the calibrate bench: calibration, detection pattern, trip point and power."""
+"""Figures of the calibrate bench: calibration, detection pattern, trip point, noise and power."""
 
-import math
 import os
 import sys
 
@@ -9,9 +8,11 @@ import numpy as np
 from measure.rawfile import RawFileError, read_raw
 from measure.waveform import MeasurementError, crossings, figure, first, sample, vector
 
-DETECT_MIN_V = 1.9e-3      # smallest pattern input that is judged (the 2 mV step, less edge rounding)
 STABLE_FRACTION = 0.375    # share of the period before an evaluation in which the input must be steady
 SAMPLE_MARGIN = 0.5e-9     # OUT is sampled this long before each following clock edge
+SOURCE_RESOLUTION = 1e-6   # source levels closer than this to zero, or moving more, cannot be judged
+NOISE_MIN_INSTANTS = 20
+RAMP_NOISE_SHARE = 0.2    # of noise_rms, the most the ramp's preamplifier input may stray from its source
 
 
 def clock_edges(time, clock, half):
@@ -45,24 +46,31 @@ def calibration(time, en, done, fail, rising, half):
 
 
 def detection_errors(time, vin, out, falling, period, window, half):
-    """(wrong decisions, decisions judged) in the detection window. OUT is sampled in both clock phases."""
+    """(wrong decisions, decisions judged) in the detection window. OUT is sampled in both clock phases.
+
+    vin is taken at the sources, so an evaluation whose level is zero or moves before its edge
+    cannot be judged, and raises.
+    """
     start, stop = window
     errors = 0
     judged = 0
     for t_eval in falling:
+        steady_from = t_eval - STABLE_FRACTION * period
         late = t_eval + period - SAMPLE_MARGIN
-        if t_eval - STABLE_FRACTION * period < start or late > stop:
+        if steady_from < start or late > stop:
             continue
-        before = sample(time, vin, np.linspace(t_eval - STABLE_FRACTION * period, t_eval, 8))
-        if np.min(np.abs(before)) < DETECT_MIN_V or np.ptp(np.sign(before)) != 0:
-            continue
+        before = sample(time, vin, np.linspace(steady_from, t_eval, 8))
+        if np.min(np.abs(before)) < SOURCE_RESOLUTION:
+            raise MeasurementError(f"the source level is zero before the evaluation at {t_eval * 1e9:.1f} ns")
+        if np.ptp(before) > SOURCE_RESOLUTION:
+            raise MeasurementError(f"the source level moves before the evaluation at {t_eval * 1e9:.1f} ns")
         expected = before[-1] > 0
         held = sample(time, out, [t_eval + period / 2 - SAMPLE_MARGIN, late]) > half
         judged += 1
         if np.any(held != expected):
             errors += 1
     if judged == 0:
-        raise MeasurementError("no decision of the detection pattern could be judged")
+        raise MeasurementError("the detection window holds no evaluation")
     return errors, judged
 
 
@@ -79,6 +87,20 @@ def trip_point(time, vin, out, falling, period, window, half):
         raise MeasurementError("the decision never changes during the ramp")
     index = changed[0]
     return 0.5 * (inputs[index - 1] + inputs[index])
+
+
+def noise_at_inputs(time, difference, draw, falling, span):
+    """Rms of the preamplifier's input difference and of the applied draw, at the evaluations inside the span."""
+    start, stop = span
+    instants = falling[(falling > start) & (falling < stop)]
+    if instants.size < NOISE_MIN_INSTANTS:
+        raise MeasurementError(f"the calibration holds {instants.size} evaluations, "
+                               f"fewer than {NOISE_MIN_INSTANTS} to take the noise from")
+    at_inputs = float(np.sqrt(np.mean(sample(time, difference, instants) ** 2)))
+    applied = float(np.sqrt(np.mean(sample(time, draw, instants) ** 2)))
+    if applied <= 0:
+        raise MeasurementError("the seeded draw is zero during the calibration")
+    return at_inputs, applied
 
 
 def supply_power(time, supply, current, falling, window):
@@ -98,16 +120,24 @@ def analyse(data):
     supply = vector(data, "v(vdd)")
     half = 0.5 * float(np.median(supply[time > time[-1] / 2]))
     rising, falling, period = clock_edges(time, vector(data, "v(clk)"), half)
-    vin = vector(data, "v(pattern)") - vector(data, "v(inn)")
+    pattern = vector(data, "v(pattern)")
+    source_input = pattern - vector(data, "v(inn_src)")
+    preamp_input = vector(data, "v(xdut.inp_int)") - vector(data, "v(xdut.inn_int)")
+    noise_rms = float(np.median(vector(data, "v(noise_rms)")))
+    if noise_rms <= 0:
+        raise MeasurementError("noise_rms is not positive, so the noise reach cannot be judged")
+    en = vector(data, "v(en)")
+    done = vector(data, "v(done)")
     out = vector(data, "v(out)")
     phase = vector(data, "v(phase)")
+    current = vector(data, "i(vdd)", "vdd#branch")
     figures = []
     missing = []
 
-    cycles, failed = calibration(time, vector(data, "v(en)"), vector(data, "v(done)"),
-                                 vector(data, "v(fail)"), rising, half)
+    # CALIBRATION AND DETECTION
+    cycles, failed = calibration(time, en, done, vector(data, "v(fail)"), rising, half)
     detect_window = phase_window(time, phase, 1.0)
-    errors, judged = detection_errors(time, vin, out, falling, period, detect_window, half)
+    errors, judged = detection_errors(time, source_input, out, falling, period, detect_window, half)
     figures.append(("detect_errors", errors + (1 if failed else 0)))
     figures.append(("decisions_judged", judged))
     if failed:
@@ -115,14 +145,36 @@ def analyse(data):
     else:
         figures.append(("cycles_to_done", cycles))
 
+    # NOISE AT THE PREAMPLIFIER
+    t_en = first(crossings(time, en, half, +1))
+    t_start = first(rising, t_en)
+    t_done = first(crossings(time, done, half, +1), t_en)
+    if t_start is None or t_done is None:
+        missing.append("noise_reach: the calibration never raised DONE, so it has no end")
+    else:
+        # The reach is taken against the draw at the same instants, because some 80 draws
+        # scatter by 8 % about noise_rms.
+        noise, applied = noise_at_inputs(time, preamp_input, vector(data, "v(random)"), falling, (t_start, t_done))
+        figures.append(("noise_at_inputs_uv", noise * 1e6))
+        figures.append(("noise_draw_uv", applied * 1e6))
+        figures.append(("noise_reach", noise / applied))
+
+    # TRIP POINT
+    # The noise must be off during the ramp, or the first change of OUT comes early.
+    ramp_window = phase_window(time, phase, 2.0)
+    ramp_instants = falling[(falling > ramp_window[0]) & (falling < ramp_window[1])]
+    stray = float(np.sqrt(np.mean((sample(time, preamp_input, ramp_instants)
+                                   - sample(time, source_input, ramp_instants)) ** 2)))
+    figures.append(("ramp_stray_uv", stray * 1e6))
     try:
-        trip = trip_point(time, vin, out, falling, period, phase_window(time, phase, 2.0), half)
+        if stray > RAMP_NOISE_SHARE * noise_rms:
+            raise MeasurementError(f"the preamplifier input strays {stray * 1e6:.0f} uV rms from the ramp")
+        trip = trip_point(time, source_input, out, falling, period, ramp_window, half)
         figures.append(("trip_point_mv", trip * 1e3))
         figures.append(("offset_residual_mv", abs(trip) * 1e3))
     except MeasurementError as error:
         missing.append(f"offset_residual_mv: {error}")
 
-    current = vector(data, "i(vdd)", "vdd#branch")
     figures.append(("power_uw", supply_power(time, supply, current, falling, detect_window) * 1e6))
     return figures, missing
 

@@ -16,7 +16,7 @@ def analyse(data):
     supply = vector(data, "v(vdd)")
     half = 0.5 * float(np.median(supply))
     _, falling, period = clock_edges(time, vector(data, "v(clk)"), half)
-    vin = vector(data, "v(pattern)") - vector(data, "v(inn)")
+    vin = vector(data, "v(pattern)") - vector(data, "v(inn_src)")
     window = phase_window(time, vector(data, "v(phase)"), 2.0)
     return trip_point(time, vin, vector(data, "v(out)"), falling, period, window, half) * 1e3
 

@@ -51,10 +51,22 @@ def calibrated_trip(data):
         return None, "the calibration ended in FAIL or never raised DONE"
     if cycles > CYCLE_LIMIT:
         return None, f"DONE came after {cycles} cycles"
-    vin = vector(data, "v(pattern)") - vector(data, "v(inn)")
+    vin = vector(data, "v(pattern)") - vector(data, "v(inn_src)")
     window = calibrate.phase_window(time, vector(data, "v(phase)"), 2.0)
     trip = calibrate.trip_point(time, vin, vector(data, "v(out)"), falling, period, window, half)
     return trip * 1e3, cycles
+
+
+def side_figures(data, label, sign, trip_open):
+    """Figures of one calibration on one side of the open trip point, and the reason for none.
+
+    sign is +1 above the open trip point and -1 below it, so a trim that reaches its target
+    gives a positive figure on both sides.
+    """
+    trip, cycles = calibrated_trip(data)
+    if trip is None:
+        return [], f"trim_{label}_mv: {cycles}"
+    return [(f"cycles_{label}", cycles), (f"trim_{label}_mv", sign * (trip - trip_open))], None
 
 
 def main():
@@ -71,12 +83,12 @@ def main():
             target = trip_open + sign * TARGET_MV
             parameters = {"vcal_offset": target * 1e-3, "ramp_center": target * 1e-3}
             run(folder, f"trim_{label}", deck_text(root, "benches/trim_range.sp", header, netlist, parameters))
-            trip, cycles = calibrated_trip(read_raw(os.path.join(folder, "trim_range.raw")))
-            if trip is None:
-                missing.append(f"trim_{label}_mv: {cycles}")
-                continue
-            print(figure(f"cycles_{label}", cycles))
-            print(figure(f"trim_{label}_mv", sign * (trip - trip_open)))
+            figures, reason = side_figures(read_raw(os.path.join(folder, "trim_range.raw")),
+                                           label, sign, trip_open)
+            for name, value in figures:
+                print(figure(name, value))
+            if reason:
+                missing.append(reason)
     except (RawFileError, MeasurementError, KeyError) as error:
         print(f"trim_range: {error}", file=sys.stderr)
         return 1

@@ -8,10 +8,10 @@ from measure import calibrate, offset
 from measure.rawfile import RawFileError, read_raw
 from measure.trim_range import deck_text, run
 from measure.waveform import MeasurementError, figure
-from model import zcd_model
+from model import distribution, zcd_model
 
 BLOCK_BENCHES = (
-    ("pump", "benches/pump.sp", ("packet_ratio", "injection_mv", "vmid_v")),
+    ("pump", "benches/pump.sp", ("packet_ratio", "injection_mv", "fine_ratio", "fine_injection_mv", "vmid_v")),
     ("preamp_dc", "benches/preamp_dc.sp", ("gt",)),
     ("noise", "benches/noise.sp", ("preamp_noise_uv", "inswitch_noise_uv", "noise_gain")),
     ("latch", "benches/latch.sp", ("latch_noise_uv",)),
@@ -20,8 +20,6 @@ BLOCK_BENCHES = (
 
 CYCLE_SAMPLES = 200
 CYCLE_SEED = 1
-SPREAD_SAMPLES = 1000
-SPREAD_SEED = 2
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -60,8 +58,9 @@ def block_figures(root, folder, header, netlist):
     return figures
 
 
-def transistor_cycles(root, folder, header, netlist):
-    run(folder, "calibrate", deck_text(root, "benches/calibrate.sp", header, netlist))
+def transistor_cycles(root, folder, header, netlist, noise):
+    """Cycles to DONE of the calibrate bench, its seeded noise set to the model's own."""
+    run(folder, "calibrate", deck_text(root, "benches/calibrate.sp", header, netlist, {"noise_rms": noise}))
     figures, missing = calibrate.analyse(read_raw(os.path.join(folder, "calibrate.raw")))
     cycles = dict(figures).get("cycles_to_done")
     if cycles is None:
@@ -82,20 +81,22 @@ def main():
             json.dump(params.to_dict(), handle, indent=2)
         print(figure("packet_ratio", params.packet_ratio))
         print(figure("injection_mv", params.injection * 1e3))
+        print(figure("fine_ratio", params.fine_ratio))
         print(figure("gt", params.gt))
         print(figure("offset_mv", figures["offset_open.offset_mv"]))
         print(figure("noise_uv", params.noise * 1e6))
         print(figure("leak_pa", params.leak * 1e12))
 
         # MODEL
-        _, residual, _ = zcd_model.run(params, samples=SPREAD_SAMPLES, seed=SPREAD_SEED)
-        print(figure("residual_p99_mv", zcd_model.residual_percentile(residual, 99) * 1e3))
+        _, cycles, residual, _ = distribution.distribution(params)
+        for name, value in distribution.summary(cycles, residual):
+            print(figure(name, value))
         model = zcd_model.median_cycles(params, CYCLE_SAMPLES, CYCLE_SEED)
         if model is None:
             raise MeasurementError(f"most of {CYCLE_SAMPLES} model calibrations end in FAIL")
 
         # TRANSISTORS
-        transistor = transistor_cycles(root, folder, header, netlist)
+        transistor = transistor_cycles(root, folder, header, netlist, params.noise)
     except (RawFileError, MeasurementError, KeyError, ValueError, RuntimeError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

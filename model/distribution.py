@@ -9,14 +9,10 @@ from scipy import stats
 from measure.waveform import figure
 from model import zcd_model
 
-
-def sample_offsets(params, sigma, samples, seed):
-    """Mismatch-like offsets around the corner's own, normal with the given sigma (V)."""
-    rng = np.random.default_rng(seed)
-    return params.vos + sigma * rng.standard_normal(samples), rng
-
-
+TRIM_SPAN = 20e-3           # offsets are drawn across the specification's trim range, V
 RESIDUAL_LIMIT = 1.5e-3     # the specification's residual offset, V
+SAMPLES = 10000
+SEED = 7
 
 
 def failure_bound(failures, samples, confidence=0.95):
@@ -26,10 +22,31 @@ def failure_bound(failures, samples, confidence=0.95):
     return float(stats.beta.ppf(confidence, failures + 1, samples - failures))
 
 
-def distribution(params, sigma, samples=10000, seed=7):
-    vos, rng = sample_offsets(params, sigma, samples, seed)
+def distribution(params, samples=SAMPLES, seed=SEED, span=TRIM_SPAN):
+    """Calibrations of samples whose offsets lie uniformly across +-span, each with its own noise."""
+    rng = np.random.default_rng(seed)
+    vos = rng.uniform(-span, span, samples)
     cycles, residual, vh = zcd_model.run(params, vos=vos, samples=samples, rng=rng)
     return vos, cycles, residual, vh
+
+
+def summary(cycles, residual):
+    """Figures of a distribution as (name, value) pairs. A failed calibration counts as beyond every bound."""
+    converged = cycles >= 0
+    held = np.where(converged, np.abs(residual), np.inf) * 1e3
+    beyond = int(np.count_nonzero(held > RESIDUAL_LIMIT * 1e3))
+    figures = [
+        ("samples", cycles.size),
+        ("failures", int(np.count_nonzero(~converged))),
+        ("residual_p99_mv", float(np.percentile(held, 99, method="higher"))),
+        ("residual_p999_mv", float(np.percentile(held, 99.9, method="higher"))),
+        ("residual_max_mv", float(np.max(held))),
+        ("beyond_limit", beyond),
+        ("failure_rate_95pct_upper", failure_bound(beyond, cycles.size)),
+    ]
+    if converged.any():
+        figures.append(("cycles_max", int(np.max(cycles[converged]))))
+    return figures
 
 
 def write_csv(path, vos, cycles, residual, vh):
@@ -44,38 +61,19 @@ def write_csv(path, vos, cycles, residual, vh):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.distribution",
-                                     description="Residual offset after calibration over mismatch-like offsets.")
+                                     description="Residual offset after calibration over offsets across the trim range.")
     parser.add_argument("params", help="fitted parameters (model_params.json of the model bench)")
     parser.add_argument("out", help="CSV of the samples")
-    parser.add_argument("--sigma-mv", type=float, help="offset sigma, default offset_sigma_mv of PARAMS")
-    parser.add_argument("--samples", type=int, default=10000)
-    parser.add_argument("--seed", type=int, default=7)
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--seed", type=int, default=SEED)
     options = parser.parse_args(argv)
 
     with open(options.params) as handle:
-        values = json.load(handle)
-    sigma_mv = options.sigma_mv if options.sigma_mv is not None else values.get("offset_sigma_mv")
-    if sigma_mv is None:
-        print("distribution: no offset sigma, give --sigma-mv or offset_sigma_mv", file=sys.stderr)
-        return 1
-    params = zcd_model.LoopParameters.from_dict(values)
-
-    vos, cycles, residual, vh = distribution(params, sigma_mv * 1e-3, options.samples, options.seed)
+        params = zcd_model.LoopParameters.from_dict(json.load(handle))
+    vos, cycles, residual, vh = distribution(params, options.samples, options.seed)
     write_csv(options.out, vos, cycles, residual, vh)
-
-    # SUMMARY
-    converged = cycles >= 0
-    print(figure("samples", vos.size))
-    print(figure("failures", int(np.count_nonzero(~converged))))
-    if converged.any():
-        held = residual[converged] * 1e3
-        print(figure("residual_sigma_mv", float(np.std(held))))
-        print(figure("residual_p99_mv", float(np.percentile(np.abs(held), 99))))
-        print(figure("residual_max_mv", float(np.max(np.abs(held)))))
-        print(figure("cycles_max", int(np.max(cycles[converged]))))
-    beyond = int(np.count_nonzero(~converged | (np.abs(residual) > RESIDUAL_LIMIT)))
-    print(figure("beyond_limit", beyond))
-    print(figure("failure_rate_95pct_upper", failure_bound(beyond, vos.size)))
+    for name, value in summary(cycles, residual):
+        print(figure(name, value))
     return 0
 
 

@@ -17,8 +17,10 @@ IDLE, SETTLE, STEER, FINISHED = range(4)
 
 @dataclass(frozen=True)
 class LoopParameters:
-    packet_ratio: float = 64.0        # Ch over the packet capacitor
-    injection: float = 0.0            # V at vh, added by every packet
+    packet_ratio: float = 64.0        # Ch over the coarse packet capacitor
+    injection: float = 0.0            # V at vh, added by every coarse packet
+    fine_ratio: float = 256.0         # Ch over the fine packet capacitor
+    fine_injection: float = 0.0       # V at vh, added by every fine packet
     leak: float = 0.0                 # A into Ch, positive raises vh
     hold_capacitance: float = 1.3e-12
     gt: float = 0.2                   # trim gain, input-referred V per V of vh
@@ -50,8 +52,10 @@ class Calibration:
 
 # PUMP AND TRIM
 
-def packet(vh, rail, params):
-    """vh after one packet dumped towards rail."""
+def packet(vh, rail, params, fine=False):
+    """vh after one coarse or fine packet dumped towards rail."""
+    if fine:
+        return vh + (rail - vh) / (params.fine_ratio + 1.0) + params.fine_injection
     return vh + (rail - vh) / (params.packet_ratio + 1.0) + params.injection
 
 
@@ -60,10 +64,10 @@ def offset(vh, params, vos=None):
     return (params.vos if vos is None else vos) + params.gt * (vh - params.vmid)
 
 
-def step_at_input(vh, params, down):
+def step_at_input(vh, params, down, fine=False):
     """Input-referred size of the next packet from vh."""
     rail = params.vl if down else params.vu
-    return abs(params.gt * (packet(vh, rail, params) - vh))
+    return abs(params.gt * (packet(vh, rail, params, fine) - vh))
 
 
 def packets_to_reach(level, params, start=0.0, limit=1000):
@@ -95,6 +99,8 @@ class Sequencer:
         self.short_in = np.zeros(lanes, dtype=bool)
         self.up = np.zeros(lanes, dtype=bool)
         self.dn = np.zeros(lanes, dtype=bool)
+        self.upf = np.zeros(lanes, dtype=bool)
+        self.dnf = np.zeros(lanes, dtype=bool)
         self.done = np.zeros(lanes, dtype=bool)
         self.fail = np.zeros(lanes, dtype=bool)
 
@@ -104,6 +110,7 @@ class Sequencer:
         reversal = (self.count != 0) & (want_down != self.last_down)
         window_full = self.window == self.dither_cycles
         ends_majority = (self.balance == 0) | np.where(self.last_down, self.balance < 0, self.balance > 0)
+        fine = self.dithering | reversal
 
         state = self.state.copy()
         count = self.count.copy()
@@ -114,6 +121,8 @@ class Sequencer:
         short_in = self.short_in.copy()
         up = self.up.copy()
         dn = self.dn.copy()
+        upf = self.upf.copy()
+        dnf = self.dnf.copy()
         done = self.done.copy()
         fail = self.fail.copy()
 
@@ -141,11 +150,13 @@ class Sequencer:
         fail[give_up] = True
 
         move = steer & ~stop
-        up[move] = ~want_down[move]
-        dn[move] = want_down[move]
+        up[move] = ~fine[move] & ~want_down[move]
+        dn[move] = ~fine[move] & want_down[move]
+        upf[move] = fine[move] & ~want_down[move]
+        dnf[move] = fine[move] & want_down[move]
         last_down[move] = want_down[move]
         count[move] += 1
-        counted = move & (self.dithering | reversal) & ~window_full
+        counted = move & fine & ~window_full
         dithering[counted] = True
         window[counted] += 1
         balance[counted] += np.where(want_down[counted], -1, 1)
@@ -154,10 +165,13 @@ class Sequencer:
         quiet = stop | (self.state == FINISHED)
         up[quiet] = False
         dn[quiet] = False
+        upf[quiet] = False
+        dnf[quiet] = False
 
         self.state, self.count, self.last_down = state, count, last_down
         self.dithering, self.window, self.balance = dithering, window, balance
         self.short_in, self.up, self.dn, self.done, self.fail = short_in, up, dn, done, fail
+        self.upf, self.dnf = upf, dnf
 
 
 # LOOP
@@ -188,6 +202,8 @@ def run(params, vos=None, samples=1, seed=0, start=0.0, rng=None):
         # PACKET OF THIS CYCLE
         vh = np.where(sequencer.up, packet(vh, params.vu, params), vh)
         vh = np.where(sequencer.dn, packet(vh, params.vl, params), vh)
+        vh = np.where(sequencer.upf, packet(vh, params.vu, params, fine=True), vh)
+        vh = np.where(sequencer.dnf, packet(vh, params.vl, params, fine=True), vh)
         vh = vh + drift
 
         # DECISION AT THE FALLING EDGE
@@ -215,10 +231,6 @@ def median_cycles(params, samples=200, seed=1):
     return None if middle > SETTLE_CYCLES + MAX_STEPS + 1 else middle
 
 
-def residual_percentile(residual, percent):
-    return float(np.percentile(np.abs(residual), percent))
-
-
 # FITTING
 
 def input_noise(preamp_uv, inswitch_uv, latch_uv, preamp_gain):
@@ -238,6 +250,8 @@ def fit(figures):
     return LoopParameters(
         packet_ratio=figures["pump.packet_ratio"],
         injection=figures["pump.injection_mv"] * 1e-3,
+        fine_ratio=figures["pump.fine_ratio"],
+        fine_injection=figures["pump.fine_injection_mv"] * 1e-3,
         leak=worst * 1e-12,
         hold_capacitance=figures["pump_hold.hold_pf"] * 1e-12,
         gt=figures["preamp_dc.gt"],

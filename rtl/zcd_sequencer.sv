@@ -9,11 +9,29 @@ module zcd_sequencer #(
   input  logic en,
   input  logic dec,       // held comparator decision, 1 when the input looks positive
   output logic short_in,  // SHORT: input tied to VCAL
-  output logic up,
-  output logic dn,
+  output logic up,        // coarse packet towards VU
+  output logic dn,        // coarse packet towards VL
+  output logic upf,       // fine packet towards VU
+  output logic dnf,       // fine packet towards VL
   output logic done,
   output logic fail
 );
+
+  localparam int CountBits   = $clog2((MaxSteps > SettleCycles ? MaxSteps : SettleCycles) + 1);
+  localparam int WindowBits  = $clog2(DitherCycles + 1);
+  localparam int BalanceBits = WindowBits + 1;
+
+  // PARAMETER CHECKS
+  // The settle count starts at 1 and the window must close before the step limit.
+  if (SettleCycles < 2) begin : gen_settle_check
+    $error("SettleCycles must be at least 2");
+  end
+  if (DitherCycles < 2) begin : gen_window_check
+    $error("DitherCycles must be at least 2");
+  end
+  if (MaxSteps <= DitherCycles) begin : gen_limit_check
+    $error("MaxSteps must exceed DitherCycles");
+  end
 
   typedef enum logic [1:0] {
     IDLE,
@@ -22,23 +40,25 @@ module zcd_sequencer #(
     FINISHED
   } state_t;
 
-  state_t          state;
-  logic [7:0]      count;      // settle cycles, then packets applied
-  logic            last_down;  // direction of the last packet
-  logic            dithering;  // first reversal seen
-  logic [4:0]      window;     // packets counted since the first reversal
-  logic signed [5:0] balance;  // up packets minus down packets in the window
+  state_t                   state;
+  logic [CountBits-1:0]     count;      // settle cycles, then packets applied
+  logic                     last_down;  // direction of the last packet
+  logic                     dithering;  // first reversal seen
+  logic [WindowBits-1:0]    window;     // packets counted since the first reversal
+  logic signed [BalanceBits-1:0] balance;  // up packets minus down packets in the window
 
   // DECISION OF THIS EDGE
   logic want_down;
   logic reversal;
   logic window_full;
   logic ends_majority;
+  logic fine;
 
   assign want_down     = dec;
   assign reversal      = (count != 0) && (want_down != last_down);
-  assign window_full   = (window == 5'(DitherCycles));
+  assign window_full   = (window == WindowBits'(DitherCycles));
   assign ends_majority = (balance == 0) || (last_down ? (balance < 0) : (balance > 0));
+  assign fine          = dithering || reversal;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -51,6 +71,8 @@ module zcd_sequencer #(
       short_in  <= 1'b0;
       up        <= 1'b0;
       dn        <= 1'b0;
+      upf       <= 1'b0;
+      dnf       <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
     end else if (!en) begin
@@ -63,59 +85,70 @@ module zcd_sequencer #(
       short_in  <= 1'b0;
       up        <= 1'b0;
       dn        <= 1'b0;
+      upf       <= 1'b0;
+      dnf       <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
           state    <= SETTLE;
-          count    <= 8'd1;
+          count    <= CountBits'(1);
           short_in <= 1'b1;
         end
 
         SETTLE: begin
           // The edge of the first packet ends the last shorted cycle.
-          if (count == 8'(SettleCycles - 1)) begin
+          if (count == CountBits'(SettleCycles - 1)) begin
             state <= STEER;
             count <= '0;
           end else begin
-            count <= count + 8'd1;
+            count <= count + 1'b1;
           end
         end
 
         STEER: begin
           // The run that a reversal ends was made by the last packet. Holding
           // its state keeps the residual within the step of the majority
-          // direction, which is the smaller step.
+          // direction, which is the smaller step. From the first reversal on,
+          // the packets are fine ones.
           if (dithering && window_full && reversal && ends_majority) begin
             state    <= FINISHED;
             short_in <= 1'b0;
             up       <= 1'b0;
             dn       <= 1'b0;
+            upf      <= 1'b0;
+            dnf      <= 1'b0;
             done     <= 1'b1;
-          end else if (count == 8'(MaxSteps)) begin
+          end else if (count == CountBits'(MaxSteps)) begin
             state    <= FINISHED;
             short_in <= 1'b0;
             up       <= 1'b0;
             dn       <= 1'b0;
+            upf      <= 1'b0;
+            dnf      <= 1'b0;
             done     <= 1'b1;
             fail     <= 1'b1;
           end else begin
-            up        <= !want_down;
-            dn        <= want_down;
+            up        <= !fine && !want_down;
+            dn        <= !fine && want_down;
+            upf       <= fine && !want_down;
+            dnf       <= fine && want_down;
             last_down <= want_down;
-            count     <= count + 8'd1;
-            if ((dithering || reversal) && !window_full) begin
+            count     <= count + 1'b1;
+            if (fine && !window_full) begin
               dithering <= 1'b1;
-              window    <= window + 5'd1;
-              balance   <= want_down ? balance - 6'sd1 : balance + 6'sd1;
+              window    <= window + 1'b1;
+              balance   <= want_down ? balance - 1'b1 : balance + 1'b1;
             end
           end
         end
 
         default: begin
-          up <= 1'b0;
-          dn <= 1'b0;
+          up  <= 1'b0;
+          dn  <= 1'b0;
+          upf <= 1'b0;
+          dnf <= 1'b0;
         end
       endcase
     end

@@ -11,20 +11,22 @@
 xinswitch inp inn vcal short inp_int inn_int vdd vss zcd_inswitch
 xpreamp inp_int inn_int vh vmid iref outp outn vdd vss zcd_preamp
 xlatch outp outn clk out vdd vss zcd_latch
-xpump clk up dn vu vl iref nbias vh vmid vdd vss zcd_pump
+xpump clk up dn upf dnf vu vl iref nbias vh vmid vdd vss zcd_pump
 xbias iref nbias vdd vss zcd_bias
 
 * SEQUENCER
-* Bridges sit at the logic's pins. Their 100 ps edges and the 1.2 ns clock-to-output
-* of the d_cosim model stand for the routed sequencer's worst timing.
+* Bridges sit at the logic's pins. Their 100 ps edges and the d_cosim model's delay
+* (zcd_sequencer_timing.spice) stand for the routed sequencer's timing from the CLK pin.
 abridge_in [clk rst_n en out] [logic_clk logic_rst_n logic_en logic_dec] zcd_logic_in
-asequencer [logic_clk logic_rst_n logic_en logic_dec] [logic_short logic_up logic_dn logic_done logic_fail] zcd_sequencer_model
-abridge_out [logic_short logic_up logic_dn logic_done logic_fail] [short up dn done fail] zcd_logic_out
+asequencer [logic_clk logic_rst_n logic_en logic_dec] [logic_short logic_up logic_dn logic_upf logic_dnf logic_done logic_fail] zcd_sequencer_model
+abridge_out [logic_short logic_up logic_dn logic_upf logic_dnf logic_done logic_fail] [short up dn upf dnf done fail] zcd_logic_out
 
 * WIRE LOADS
 cw_short short vss 5f  $ wire estimate, sequencer to input switch
 cw_up up vss 5f        $ wire estimate, sequencer to pump
 cw_dn dn vss 5f        $ wire estimate, sequencer to pump
+cw_upf upf vss 5f      $ wire estimate, sequencer to pump
+cw_dnf dnf vss 5f      $ wire estimate, sequencer to pump
 cw_out out vss 10f     $ wire estimate, latch to pin and sequencer
 cw_clk clk vss 10f     $ wire estimate, pin to latch and pump
 .ends zcd_channel

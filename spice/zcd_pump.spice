@@ -1,5 +1,5 @@
 * Charge-packet pump for the offset trim memory
-.subckt zcd_pump clk up dn vu vl pbias nbias vh vmid vdd vss
+.subckt zcd_pump clk up dn upf dnf vu vl pbias nbias vh vmid vdd vss
 
 * INPUT INVERTERS
 xn_clkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load
@@ -16,6 +16,16 @@ xn_dnb dnb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xp_dnb dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 xn_dni dni dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xp_dni dni dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xn_upfb upfb upf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_upfb upfb upf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_upfi upfi upfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_upfi upfi upfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xn_dnfb dnfb dnf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_dnfb dnfb dnf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_dnfi dnfi dnfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_dnfi dnfi dnfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 
 * DELAY LINE
 * Each stage discharges its own MIM cap with 10 uA from two nbias units, so a
@@ -65,8 +75,8 @@ xp_t4b t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * trigger circuit of the paper on a CMOS implementation of the Modified
 * Riccati Rule (Figure 1). The line resets in order when CLK falls (t1
 * first), so neither gate can glitch on the way back.
-xp_gch1 gchg t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives two switch gates
-xp_gch2 gchg t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives two switch gates
+xp_gch1 gchg t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives four minimum switch gates
+xp_gch2 gchg t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives four minimum switch gates
 xn_gch1 gchg t1 ngch vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
 xn_gch2 ngch t4b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
 
@@ -89,15 +99,45 @@ xn_ndl3 nl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xn_gdl gdl ndl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
 xp_gdl gdl ndl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 
+* FINE DUMP GATES
+* Copies of the coarse gates, so the fine packets share the coarse timing
+xp_nfu1 nfu upfi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_nfu2 nfu t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_nfu3 nfu t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_nfu1 nfu upfi fu1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_nfu2 fu1 t2 fu2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_nfu3 fu2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_gfu gfu nfu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
+xp_gfu gfu nfu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
+xp_nfl1 nfl dnfi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_nfl2 nfl t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_nfl3 nfl t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_nfl1 nfl dnfi fl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_nfl2 fl1 t2 fl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_nfl3 fl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xn_gfl gfl nfl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
+xp_gfl gfl nfl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+
 * PACKET SWITCHES
 xn_chu vu gchg cu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
 xn_dmu cu gdu vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
 xn_chl vl gchg cl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
 xn_dml cl gdl vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
+xn_chuf vu gchg cuf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
+xn_dmuf cuf gfu vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
+xn_chlf vl gchg clf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
+xn_dmlf clf gfl vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
 
 * PACKET CAPACITORS
 xc_cu cu vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ the Ch unit, about 20 fF
 xc_cl cl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ the Ch unit, about 20 fF
+
+* FINE PACKET CAPACITORS
+* A quarter of the unit's area. With the switches' own 1.5 fF they give about a
+* third of the coarse step, which sets the residual once the loop dithers.
+xc_cuf cuf vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5  $ quarter unit
+xc_clf clf vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5  $ quarter unit
 
 * VMID DIVIDER
 * About 0.6 uA from vu to vl at typical, eight equal segments
@@ -186,9 +226,13 @@ cw_vh vh vss 5f  $ wire estimate, vh runs to the trim gate
 cw_vmid vmid vss 5f  $ wire estimate, vmid runs to the trim gate
 cw_cu cu vss 0.5f  $ wire estimate
 cw_cl cl vss 0.5f  $ wire estimate
+cw_cuf cuf vss 0.5f  $ wire estimate
+cw_clf clf vss 0.5f  $ wire estimate
 cw_gchg gchg vss 1f  $ wire estimate
 cw_gdu gdu vss 0.5f  $ wire estimate
 cw_gdl gdl vss 0.5f  $ wire estimate
+cw_gfu gfu vss 0.5f  $ wire estimate
+cw_gfl gfl vss 0.5f  $ wire estimate
 cw_s1 s1 vss 0.5f  $ wire estimate
 cw_s2 s2 vss 0.5f  $ wire estimate
 cw_s3 s3 vss 0.5f  $ wire estimate

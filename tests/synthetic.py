@@ -34,8 +34,36 @@ def step(time, t_step, low=0.0, high=VDD):
     return np.where(time >= t_step, high, low)
 
 
-def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=False):
-    """A calibrate run: EN at 200 ns, DONE after the given cycles, the pattern, then the ramp."""
+def held_draw(time, rms, seed, normalise_at=None):
+    """A seeded draw that changes 1.5 ns before each rising clock edge, as the benches' noise does.
+
+    With normalise_at, the draw is scaled to exactly rms over the values held at those times.
+    """
+    changes = np.arange(3.5e-9, time[-1] + PERIOD, PERIOD)
+    draws = np.random.default_rng(seed).standard_normal(changes.size)
+    scale = rms
+    if normalise_at is not None:
+        held = draws[np.searchsorted(changes, normalise_at, side="right") - 1]
+        scale = rms / np.sqrt(np.mean(held ** 2))
+    index = np.searchsorted(changes, time, side="right") - 1
+    return np.where(index >= 0, scale * draws[np.maximum(index, 0)], 0.0)
+
+
+def kick(time, height, before=4e-9, after=1e-9):
+    """A bump of the given height around every falling clock edge, as the latch's kickback."""
+    falls = np.arange(5e-9 + PERIOD / 2, time[-1] + PERIOD, PERIOD)
+    index = np.searchsorted(falls, time - after, side="right")
+    near = (index < falls.size) & (falls[np.minimum(index, falls.size - 1)] - time <= before)
+    return np.where(near, height, 0.0)
+
+
+def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=False,
+                  noise=0.3e-3, noise_rms=0.33e-3, kickback=0.0, seed=7, ramp_noise=False, reach=1.0):
+    """A calibrate run: EN at 200 ns, DONE after the given cycles, the pattern, then the ramp.
+
+    The preamplifier's inputs differ by a seeded draw of exactly noise rms at the evaluations
+    of the calibration, and both carry the INN pin's kickback.
+    """
     time = np.arange(0.0, 7100e-9, 0.05e-9)
     pattern_points = [(0, 0), (4206e-9, 0)]
     level_time = 4206e-9
@@ -52,20 +80,72 @@ def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=Fa
     t_en = 200.1e-9
     first_edge = 5e-9 + PERIOD * np.ceil((t_en - 5e-9) / PERIOD)
     t_done = first_edge + (cycles - 1) * PERIOD + 1.3e-9
+
+    # NOISE AND KICKBACK
+    calibration_evaluations = np.arange(first_edge + PERIOD / 2, t_done, PERIOD)
+    draw = held_draw(time, noise, seed, calibration_evaluations) * ((time < 5046e-9) | ramp_noise)
+    inn = kick(time, kickback)
+
+    # SUPPLY CURRENT
+    # The detection window draws less than the other phases.
+    current = np.where(phase == 1.0, -100e-6, -160e-6)
+
     data = {
         "time": time,
         "v(vdd)": np.full_like(time, VDD),
         "v(clk)": clock(time),
         "v(pattern)": pattern,
-        "v(inn)": np.zeros_like(time),
+        "v(inn_src)": np.zeros_like(time),
+        "v(inn)": inn,
         "v(out)": comparator(time, pattern, offset, reset_low=reset_low, wrong=wrong),
         "v(en)": step(time, t_en),
         "v(done)": step(time, t_done),
         "v(fail)": step(time, t_done) if failed else np.zeros_like(time),
         "v(phase)": phase,
-        "i(vdd)": np.full_like(time, -100e-6),
+        "i(vdd)": current,
+        "v(xdut.inp_int)": pattern + reach * draw + inn,
+        "v(xdut.inn_int)": inn.copy(),
+        "v(noise_rms)": np.full_like(time, noise_rms),
+        "v(random)": draw,
     }
     return data
+
+
+def open_run(offset):
+    """An offset_open run: a ramp of 0.4 mV a cycle over +-30 mV (phase 2), the trim at vmid."""
+    time = np.arange(0.0, 3300e-9, 0.05e-9)
+    pattern = np.interp(time, [0, 206e-9, 3206e-9, 3300e-9], [-30e-3, -30e-3, 30e-3, 30e-3])
+    phase = np.where((time >= 206e-9) & (time < 3206e-9), 2.0, 0.0)
+    return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(clk)": clock(time),
+            "v(pattern)": pattern, "v(inn_src)": np.zeros_like(time), "v(inn)": np.zeros_like(time),
+            "v(out)": comparator(time, pattern, offset), "v(phase)": phase}
+
+
+def trim_range_run(trip, cycles=120, failed=False):
+    """A trim_range run: calibration against VCAL, then a ramp of 0.06 mV a cycle over trip +-3 mV.
+
+    The comparator trips at trip, as a calibration against a VCAL of trip leaves it.
+    """
+    time = np.arange(0.0, 6300e-9, 0.05e-9)
+    pattern = np.interp(time, [0, 4246e-9, 6246e-9, 6300e-9],
+                        [trip - 3e-3, trip - 3e-3, trip + 3e-3, trip + 3e-3])
+    phase = np.where((time >= 4246e-9) & (time < 6246e-9), 2.0, 0.0)
+    t_en = 200.1e-9
+    t_done = 205e-9 + (cycles - 1) * PERIOD + 1.3e-9
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": clock(time),
+        "v(pattern)": pattern,
+        "v(inn_src)": np.zeros_like(time),
+        "v(inn)": np.zeros_like(time),
+        "v(out)": comparator(time, pattern, -trip),
+        "v(en)": step(time, t_en),
+        "v(done)": step(time, t_done),
+        "v(fail)": step(time, t_done) if failed else np.zeros_like(time),
+        "v(phase)": phase,
+        "v(xdut.vh)": np.full_like(time, 0.4),
+    }
 
 
 def write_raw(path, data, binary=True, title="synthetic"):

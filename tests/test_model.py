@@ -30,6 +30,12 @@ def test_down_packet_below_vl_raises_vh():
     assert packet(0.5, 0.2, IDEAL) == pytest.approx(0.5 - 0.3 / 65)
 
 
+def test_fine_packet_uses_its_own_ratio_and_injection():
+    params = replace(IDEAL, fine_ratio=199.0, fine_injection=0.1e-3)
+    assert packet(0.4, 0.6, params, fine=True) - 0.4 == pytest.approx(0.2 / 200 + 0.1e-3)
+    assert packet(0.4, 0.6, params) - 0.4 == pytest.approx(0.2 / 65)
+
+
 def test_injection_shifts_both_steps_the_same_way():
     params = replace(IDEAL, injection=0.2e-3)
     assert packet(0.4, 0.6, params) - 0.4 == pytest.approx(0.2 / 65 + 0.2e-3)
@@ -39,13 +45,13 @@ def test_injection_shifts_both_steps_the_same_way():
 # CALIBRATION
 
 def test_zero_offset_without_noise():
-    # 71 up packets pass vmid, then 16 packets of UDUD from the first reversal, and the
-    # reversal after the last up packet (a tie) raises DONE: 4 + 71 + 16 + 1 edges
+    # 71 coarse up packets pass vmid, then 16 fine packets of DUDU from the first reversal,
+    # and the reversal after the last up packet (a tie) raises DONE: 4 + 71 + 16 + 1 edges
     result = calibrate(IDEAL)
-    held_step = step_at_input(result.vh, IDEAL, down=False)
+    held_step = step_at_input(result.vh, IDEAL, down=False, fine=True)
     assert result.cycles == 92
     assert 0.0 < result.residual <= held_step
-    assert held_step == pytest.approx(0.2 * 0.2 / 65, rel=0.01)
+    assert held_step == pytest.approx(0.2 * 0.2 / 257, rel=0.01)
 
 
 @pytest.mark.parametrize("vos", [-0.05, 0.05])
@@ -67,13 +73,15 @@ def test_fail_takes_the_whole_limit():
 
 @pytest.mark.parametrize("above, small, large", [(True, "up", "down"), (False, "down", "up")])
 def test_unequal_steps_hold_the_smaller(above, small, large):
-    # balance 0.3 H from vmid with Gt 0.2: the step towards vmid is 0.80 mV, the other 0.43 mV
+    # balance 0.3 H from vmid with Gt 0.2 and 256 fine units: the fine step towards vmid
+    # is 0.2 mV, the other 0.109 mV
     balance = 0.4 + (0.06 if above else -0.06)
     params = replace(IDEAL, vos=-0.2 * (balance - 0.4))
     result = calibrate(params)
-    steps = {"up": step_at_input(balance, params, down=False), "down": step_at_input(balance, params, down=True)}
-    assert steps[small] == pytest.approx(0.43e-3, abs=0.01e-3)
-    assert steps[large] == pytest.approx(0.80e-3, abs=0.01e-3)
+    steps = {"up": step_at_input(balance, params, down=False, fine=True),
+             "down": step_at_input(balance, params, down=True, fine=True)}
+    assert steps[small] == pytest.approx(0.2 * 0.14 / 257, rel=0.01)
+    assert steps[large] == pytest.approx(0.2 * 0.26 / 257, rel=0.01)
     assert result.cycles is not None
     # the held state is the one left by the smaller step, so the residual has its sign
     if above:
@@ -112,25 +120,27 @@ def python_trace(decisions):
     trace = []
     for dec in decisions:
         sequencer.edge(bool(dec))
-        trace.append((int(sequencer.short_in[0]), int(sequencer.up[0]), int(sequencer.dn[0]),
-                      int(sequencer.done[0]), int(sequencer.fail[0])))
+        trace.append(tuple(int(getattr(sequencer, name)[0])
+                           for name in ("short_in", "up", "dn", "upf", "dnf", "done", "fail")))
     return trace
 
 
 def test_sequencer_by_hand():
     trace = python_trace(SEQUENCE + [0, 0])
-    packets = ["U" if up else "D" if dn else "-" for _, up, dn, _, _ in trace]
+    letters = "UDud"
+    packets = ["".join(letter for letter, bit in zip(letters, row[1:5]) if bit) or "-" for row in trace]
     assert "".join(packets[:4]) == "----"
-    assert "".join(packets[4:25]) == "UUU" + "DDUDDUDDUDDUDDUU" + "DD"
-    done_at = [index for index, row in enumerate(trace) if row[3]][0]
+    # coarse packets until the first reversal, fine ones from it on
+    assert "".join(packets[4:25]) == "UUU" + "dduddudduddudduu" + "dd"
+    done_at = [index for index, row in enumerate(trace) if row[5]][0]
     assert done_at == 25
-    assert trace[done_at] == (0, 0, 0, 1, 0)
-    assert all(row == (0, 0, 0, 1, 0) for row in trace[done_at:])
+    assert trace[done_at] == (0, 0, 0, 0, 0, 1, 0)
+    assert all(row == (0, 0, 0, 0, 0, 1, 0) for row in trace[done_at:])
 
 
 def test_sequencer_tie_ends_at_any_reversal():
     trace = python_trace(SETTLE + APPROACH + [1, 0] * 8 + [1])
-    assert [row[3] for row in trace].index(1) == 4 + 3 + 16
+    assert [row[5] for row in trace].index(1) == 4 + 3 + 16
 
 
 def rtl_trace(decisions, folder):
@@ -140,11 +150,11 @@ def rtl_trace(decisions, folder):
     bench = f"""`timescale 1ns / 1ps
 module trace_tb;
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, dec = 1'b0;
-  logic short_in, up, dn, done, fail;
-  zcd_sequencer dut (.clk, .rst_n, .en, .dec, .short_in, .up, .dn, .done, .fail);
+  logic short_in, up, dn, upf, dnf, done, fail;
+  zcd_sequencer dut (.clk, .rst_n, .en, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail);
   always #10 clk = ~clk;
   task automatic show();
-    $display("%b%b%b%b%b", short_in, up, dn, done, fail);
+    $display("%b%b%b%b%b%b%b", short_in, up, dn, upf, dnf, done, fail);
   endtask
   initial begin
     @(posedge clk); #1 rst_n = 1'b1;
@@ -160,7 +170,7 @@ endmodule
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "rtl", "zcd_sequencer.sv"),
                     str(source)], check=True, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
-    rows = [line for line in result.stdout.splitlines() if len(line) == 5 and set(line) <= {"0", "1"}]
+    rows = [line for line in result.stdout.splitlines() if len(line) == 7 and set(line) <= {"0", "1"}]
     return [tuple(int(bit) for bit in row) for row in rows]
 
 
@@ -177,7 +187,8 @@ def test_fail_matches_rtl(tmp_path):
 # FITTING AND PARSING
 
 LOGS = {
-    "pump": "step_up_mv = 3.2662\npacket_ratio = 60.4305\ninjection_mv = 0.0113845\nvmid_v = 0.400001\n",
+    "pump": "step_up_mv = 3.2662\npacket_ratio = 60.4305\ninjection_mv = 0.0113845\nfine_ratio = 191.723\n"
+            "fine_injection_mv = 0.0338597\nvmid_v = 0.400001\n",
     "preamp_dc": "gain                =  2.23e+00 at=  0.00e+00\ngt = 0.194411\n",
     "noise": "noise_gain = 2.82412\npreamp_noise_uv = 214.798\ninswitch_noise_uv = 91.3595\n",
     "latch": "latch_noise_uv = 223.846\n",
@@ -185,7 +196,7 @@ LOGS = {
                  "leak_vu_pa = -0.00250123\nleak_pa = 0.00250123\n",
 }
 WANTED = {
-    "pump": ("packet_ratio", "injection_mv", "vmid_v"),
+    "pump": ("packet_ratio", "injection_mv", "fine_ratio", "fine_injection_mv", "vmid_v"),
     "preamp_dc": ("gt",),
     "noise": ("preamp_noise_uv", "inswitch_noise_uv", "noise_gain"),
     "latch": ("latch_noise_uv",),
@@ -205,6 +216,8 @@ def test_fit_from_logs():
     params = fitted()
     assert params.packet_ratio == pytest.approx(60.4305)
     assert params.injection == pytest.approx(11.3845e-6)
+    assert params.fine_ratio == pytest.approx(191.723)
+    assert params.fine_injection == pytest.approx(33.8597e-6)
     assert params.gt == pytest.approx(0.194411)
     # a trip point of +1.5 mV is an offset of -1.5 mV added to the input
     assert params.vos == pytest.approx(-1.5e-3)
@@ -217,7 +230,8 @@ def test_fitted_offset_is_trimmed_to_its_balance():
     params = replace(fitted(offset_mv=8.0), noise=0.0)
     result = calibrate(params)
     assert result.vh == pytest.approx(params.vmid + 8e-3 / params.gt, abs=4e-3)
-    assert abs(result.residual) <= 0.7e-3
+    # within the larger fine step there, 0.194 (0.44 - 0.2) / 192.7 = 0.24 mV
+    assert abs(result.residual) <= 0.25e-3
 
 
 def test_missing_figure_fails():
@@ -234,23 +248,36 @@ def test_garbled_figure_fails(garbled):
 # DISTRIBUTION
 
 def test_distribution_file(tmp_path):
-    values = replace(IDEAL, noise=0.25e-3).to_dict()
-    values["offset_sigma_mv"] = 4.0
     params_path = tmp_path / "params.json"
-    params_path.write_text(json.dumps(values))
+    params_path.write_text(json.dumps(replace(IDEAL, noise=0.25e-3).to_dict()))
     out = tmp_path / "residual.csv"
     assert distribution.main([str(params_path), str(out), "--samples", "2000"]) == 0
     rows = out.read_text().splitlines()
     assert rows[0] == "sample,vos_mv,cycles_to_done,residual_mv,vh_v"
     assert len(rows) == 2001
+    # offsets uniform across +-20 mV: standard deviation 20 / sqrt(3) mV
     vos = np.array([float(row.split(",")[1]) for row in rows[1:]])
-    assert np.std(vos) == pytest.approx(4.0, rel=0.1)
+    assert np.all(np.abs(vos) <= 20.0)
+    assert np.std(vos) == pytest.approx(20.0 / math.sqrt(3), rel=0.05)
 
 
-def test_distribution_needs_a_sigma(tmp_path):
-    params_path = tmp_path / "params.json"
-    params_path.write_text(json.dumps(IDEAL.to_dict()))
-    assert distribution.main([str(params_path), str(tmp_path / "out.csv")]) == 1
+def test_summary_counts_a_failed_calibration_beyond_the_limit():
+    cycles = np.array([90, -1, 100, 110])
+    residual = np.array([0.2e-3, 0.0, -1.6e-3, 0.4e-3])
+    figures = dict(distribution.summary(cycles, residual))
+    assert figures["failures"] == 1
+    assert figures["beyond_limit"] == 2
+    assert figures["residual_max_mv"] == math.inf
+    assert figures["cycles_max"] == 110
+
+
+def test_summary_percentiles_of_known_residuals():
+    residual = np.linspace(-1e-3, 1e-3, 1001)
+    figures = dict(distribution.summary(np.full(residual.size, 100), residual))
+    # |residual| runs 0 to 1 mV, every value twice but zero
+    assert figures["residual_p99_mv"] == pytest.approx(0.99, abs=0.002)
+    assert figures["residual_p999_mv"] == pytest.approx(0.999, abs=0.002)
+    assert figures["residual_max_mv"] == pytest.approx(1.0)
 
 
 def test_failure_bound_of_a_clean_run():

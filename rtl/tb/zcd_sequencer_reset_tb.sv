@@ -1,4 +1,4 @@
-// Reset test of the calibration sequencer: every output is known once reset is asserted.
+// Reset test of the calibration sequencer: every output is known from reset through DONE and FAIL.
 `timescale 1ns / 1ps
 module zcd_sequencer_reset_tb;
 
@@ -6,45 +6,102 @@ module zcd_sequencer_reset_tb;
   logic rst_n = 1'bx;
   logic en = 1'bx;
   logic dec = 1'bx;
-  logic short_in, up, dn, done, fail;
+  logic short_in, up, dn, upf, dnf, done, fail;
+  logic [6:0] outputs;
+  bit   watching = 1'b0;
   int   unknown = 0;
+  int   samples = 0;
+  bit   reached_done = 1'b0;
+  bit   reached_fail = 1'b0;
 
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .dec, .short_in, .up, .dn, .done, .fail
+    .clk, .rst_n, .en, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail
   );
+
+  assign outputs = {short_in, up, dn, upf, dnf, done, fail};
 
   always #10 clk = ~clk;
 
-  task automatic count_unknown(input string when);
-    logic [4:0] outputs;
-    outputs = {short_in, up, dn, done, fail};
-    for (int bit_index = 0; bit_index < 5; bit_index++) begin
-      if ($isunknown(outputs[bit_index])) begin
+  // UNKNOWN-OUTPUT MONITOR
+  // Every output change and both clock edges are checked from reset on.
+  always @(outputs or posedge clk or negedge clk) begin
+    if (watching) begin
+      #0.1;
+      samples++;
+      if ($isunknown(outputs)) begin
         unknown++;
-        $display("unknown output bit %0d %s", bit_index, when);
+        $display("unknown outputs %b at %0t", outputs, $time);
       end
     end
+  end
+
+  // DECISION
+  // Alternating decisions balance the loop once it starts to dither. A decision
+  // held at 0 never balances, so the calibration ends in FAIL.
+  bit balancing = 1'b1;
+  always @(negedge clk) begin
+    if (dec !== 1'bx) dec <= balancing ? (up || upf ? 1'b1 : (dn || dnf ? 1'b0 : dec)) : 1'b0;
+  end
+
+  // One calibration from EN low, until DONE or 250 cycles.
+  task automatic calibration(output bit ended, output bit failed);
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    en = 1'b1;
+    ended = 1'b0;
+    fork
+      begin
+        wait (done === 1'b1);
+        ended = 1'b1;
+      end
+      repeat (250) @(posedge clk);
+    join_any
+    disable fork;
+    failed = (fail === 1'b1);
+    repeat (3) @(posedge clk);
   endtask
 
   initial begin
+    bit ended;
+    bit failed;
+
     // Reset arrives with no clock edge and every other input still unknown.
     #3 rst_n = 1'b0;
-    #1 count_unknown("after reset is asserted");
+    watching = 1'b1;
     repeat (2) @(posedge clk);
-    #1 count_unknown("in reset with clock running");
 
     en = 1'b0;
     #2 rst_n = 1'b1;
     repeat (3) @(posedge clk);
-    #1 count_unknown("after reset with EN low");
 
-    // A calibration with an unknown decision may carry X into UP and DN, so the
+    // A calibration with an unknown decision may carry X into the packets, so the
     // decision is defined before EN rises.
     dec = 1'b0;
-    en = 1'b1;
-    repeat (8) @(posedge clk);
-    #1 count_unknown("while steering");
+    calibration(ended, failed);
+    reached_done = ended && !failed;
 
+    // FAIL
+    balancing = 1'b0;
+    calibration(ended, failed);
+    reached_fail = ended && failed;
+
+    // RESET IN THE MIDDLE OF A CALIBRATION
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    en = 1'b1;
+    repeat (20) @(posedge clk);
+    #3 rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+
+    if (!reached_done) begin
+      unknown++;
+      $display("the balanced calibration never raised DONE without FAIL");
+    end
+    if (!reached_fail) begin
+      unknown++;
+      $display("the unbalanced calibration never raised FAIL");
+    end
+    $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

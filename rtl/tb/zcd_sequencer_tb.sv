@@ -3,20 +3,23 @@
 module zcd_sequencer_tb;
 
   // LOOP MODEL
-  // vh moves 1/65 of its distance to VU or VL on each packet, the trim adds
-  // Gt (vh - vmid) to the comparator's input offset, and the decision is taken
-  // at the falling clock edge, after the packet of the cycle has landed.
+  // vh moves 1/65 of its distance to VU or VL on each coarse packet and 1/193
+  // on each fine one, the trim adds Gt (vh - vmid) to the comparator's input
+  // offset, and the decision is taken at the falling clock edge, after the
+  // packet of the cycle has landed.
   localparam real VoltsUp = 0.6;
   localparam real VoltsLow = 0.2;
   localparam real VoltsMid = 0.4;
   localparam real Share = 1.0 / 65.0;
+  localparam real FineShare = 1.0 / 193.0;
   localparam int  CycleLimit = 200;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
   logic dec = 1'b0;
-  logic short_in, up, dn, done, fail;
+  logic short_in, up, dn, upf, dnf, done, fail;
+  bit   scripted = 1'b0;  // dec comes from the script, not the loop model
 
   real vh;
   real offset_mv;
@@ -24,10 +27,10 @@ module zcd_sequencer_tb;
   real residual_mv;
   int  failures = 0;
   int  checks = 0;
-  real held_margin_mv = -1.0;  // smaller step less the held residual, review case
+  real held_margin_mv = 1.0e9;  // least of the smaller step less the held residual
 
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .dec, .short_in, .up, .dn, .done, .fail
+    .clk, .rst_n, .en, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail
   );
 
   always #10 clk = ~clk;
@@ -39,7 +42,9 @@ module zcd_sequencer_tb;
   always @(negedge clk) begin
     if (up) vh = vh + (VoltsUp - vh) * Share;
     if (dn) vh = vh + (VoltsLow - vh) * Share;
-    dec <= residual_of(vh) > 0.0;
+    if (upf) vh = vh + (VoltsUp - vh) * FineShare;
+    if (dnf) vh = vh + (VoltsLow - vh) * FineShare;
+    if (!scripted) dec <= residual_of(vh) > 0.0;
   end
 
   task automatic check(input bit condition, input string what);
@@ -64,10 +69,10 @@ module zcd_sequencer_tb;
       @(posedge clk);
       #1;
       cycles++;
-      if (up) last_down = 1'b0;
-      if (dn) last_down = 1'b1;
-      check(!(up && dn), "UP and DN together");
-      check(!((up || dn) && !short_in), "a packet while the inputs are not shorted");
+      if (up || upf) last_down = 1'b0;
+      if (dn || dnf) last_down = 1'b1;
+      check(int'(up) + int'(dn) + int'(upf) + int'(dnf) <= 1, "two packets in one cycle");
+      check(!((up || dn || upf || dnf) && !short_in), "a packet while the inputs are not shorted");
     end
     failed = fail;
     residual_mv = residual_of(vh);
@@ -77,7 +82,7 @@ module zcd_sequencer_tb;
     repeat (3) begin
       @(posedge clk);
       #1;
-      check(!up && !dn && !short_in && done, "outputs move after DONE");
+      check(!up && !dn && !upf && !dnf && !short_in && done, "outputs move after DONE");
     end
     en <= 1'b0;
     @(posedge clk);
@@ -85,8 +90,9 @@ module zcd_sequencer_tb;
     check(!done && !fail && !short_in, "EN low does not clear DONE, FAIL and SHORT");
   endtask
 
+  // The calibration ends on fine packets, so the held state is within a fine step.
   function automatic real step_mv(real trim_volts, bit down);
-    return 1000.0 * gt * (down ? (trim_volts - VoltsLow) : (VoltsUp - trim_volts)) * Share;
+    return 1000.0 * gt * (down ? (trim_volts - VoltsLow) : (VoltsUp - trim_volts)) * FineShare;
   endfunction
 
   real margin_mv;  // held step less the residual of the last calibration
@@ -112,6 +118,33 @@ module zcd_sequencer_tb;
     check(residual_mv <= bound + 1e-6 && residual_mv >= -bound - 1e-6,
           $sformatf("residual %0.3f mV beyond the held step %0.3f mV", residual_mv, bound));
     margin_mv = bound - (residual_mv < 0.0 ? -residual_mv : residual_mv);
+    if (exact_small_step && margin_mv < held_margin_mv) held_margin_mv = margin_mv;
+    finish_calibration();
+  endtask
+
+  // Decisions from a script, with the packet and DONE expected at every edge. Three up
+  // packets, then a window of 10 down and 6 up fine packets that ends on an up run.
+  // The first reversal after the window ends the minority run, so its packet is
+  // applied, and the next one raises DONE.
+  task automatic scripted_case();
+    bit    script[$] = '{1, 1, 1, 1, 0, 0, 0,
+                         1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 0,
+                         1, 1, 0, 0, 0};
+    string expected = "----UUUdduddudduddudduudd!!!";
+    string seen = "";
+    scripted = 1'b1;
+    foreach (script[index]) begin
+      @(negedge clk);
+      dec = script[index];
+      en = 1'b1;
+      @(posedge clk);
+      #1;
+      seen = {seen, up ? "U" : dn ? "D" : upf ? "u" : dnf ? "d" : done ? "!" : "-"};
+    end
+    $display("scripted %s", seen);
+    check(seen == expected, $sformatf("scripted trace %s, expected %s", seen, expected));
+    check(!fail, "FAIL in the scripted case");
+    scripted = 1'b0;
     finish_calibration();
   endtask
 
@@ -143,11 +176,12 @@ module zcd_sequencer_tb;
     converging(-16.4, 0.2, 1'b1);
     converging(9.0, 0.2, 1'b1);
 
-    // A recalibration from a held state whose first up run ends 0.40 mV above the
-    // balance at -12 mV. The packets then leave -0.40, +0.03 and -0.77 mV, and a
-    // rule that stops on equal runs of one would hold -0.77 mV.
-    converging(-12.0, 0.2, 1'b1, ((0.40 + 12.0) / 200.0 + VoltsMid - VoltsUp * Share) / (1.0 - Share));
-    held_margin_mv = margin_mv;
+    // A recalibration from a held state just above the balance at -12 mV, so the
+    // loop reverses at once and the window starts from the held state.
+    converging(-12.0, 0.2, 1'b1, VoltsMid + 12.0 / 200.0 + 0.001);
+
+    // SCRIPTED DECISIONS
+    scripted_case();
 
     // NO BALANCE
     calibrate(60.0, 0.2, 0.0, cycles, failed, last_down);

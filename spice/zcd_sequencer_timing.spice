@@ -1,0 +1,8 @@
+* Sequencer output delay from the CLK pin at each corner, for its d_cosim model
+* The routed sequencer's own delay is shorter at every corner (flow/run_flow.sh holds
+* each as the output budget of that corner). ngspice knows the corner only by its
+* supply, so the delay is chosen by vdd.
+.param sequencer_delay_slow = 2.1n
+.param sequencer_delay_tt = 1.2n
+.param sequencer_delay_fast = 0.95n
+.param sequencer_delay = {vdd < 1.71 ? sequencer_delay_slow : (vdd < 1.89 ? sequencer_delay_tt : sequencer_delay_fast)}

@@ -10,6 +10,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Pump timing early at tt.** The first delay line opened the charge switches at 1.19 ns and closed them at 3.52 ns, because the gate delays and parasitics were smaller than estimated. The first and last stage capacitors were enlarged (2.2 to 2.55 um and 1.2 to 1.45 um square).
 - **Pump delays at slow are 1.46 times those at tt, not 1.1.** The cap-high corner adds about 21 % to the MIM timing capacitors, and the sharpening inverter trips lower at ss and -40 C. The dump still ends at 5.2 ns, so no change was made.
 - **Packet steps are 1/61.4, not 1/65.** About 1 fF of switch junction, overlap and wire capacitance sits on Cu and Cl. Cu must stay the same unit as Ch, so the ratio is taken as measured by the pump bench.
+- **Residual too close to the stretch with the noise in the loop.** Once the seeded noise reached the preamplifier during calibration, the coarse step near balance (0.65 mV) left the held state a step or more off. The model put 9 % of calibrations above 0.75 mV at 330 uV rms, and four mismatch samples at tt held 0.25 to 1.00 mV. A fine packet pair now takes every packet from the first reversal on (doc/residual.md).
+- **Fine packets about a third of a coarse one, not a quarter.** Cuf and Clf have a quarter of the unit's area, but the two minimum switches add about 1.5 fF to each, so the fine ratio is 186 to 198 against 256. The model takes the ratio as the pump bench measures it.
+- **Hold leakage doubled at fast.** The fine pair puts two more off dump switches on vh, and the leakage at fast rose from 0.58 to 1.15 pA. The drift over 100 us is 0.021 mV against the 1 mV row.
 - **Sequencer held SHORT for five cycles.** The settle counter compared against the full count, so the first packet came one cycle late. The comparison now ends on the fourth shorted cycle.
 
 ## Benches and tools
@@ -22,4 +25,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Hold leakage set by gmin.** ngspice's default 1 pS gmin across every junction leaked about 1 pA from vh, proportional to vh. The hold benches lower gmin to 1e-15, which leaves the devices' own leakage (0.6 pA at fast).
 - **Latch noise needs its own operating point.** The latch is metastable at DC with equal inputs, so its pair sits in triode. The noise bench holds a copy of the input pair at its mid-integration bias from the transient.
 - **Flow setup slack 33 ps short at slow.** The platform keeps every resize within its footprint, so the output buffers stayed buf_2. The flow configuration overrides MATCH_CELL_FOOTPRINT, and the repair picks clkbuf_2. The slack is then +1 ps, with no margin left in the 1.2 ns output budget.
+- **Seeded noise cut off from the loop.** The calibrate and trim benches put their noise in series with INP only. The isolation switch cuts INP off during calibration and VCAL was tied to INN, so the loop never saw the noise: 0, 0.33 and 3.3 mV rms gave the same 88 cycles and residual at tt. The same draw is now in series with VCAL as well, and the row noise_reach holds the rms at the preamplifier's inputs within 20 % of noise_rms.
+- **Decisions judged at the pin.** The detection pattern was judged against the INN pin behind 200 Ohm, which the latch's kickback moves by 0.2 to 0.3 mV, and decisions below 1.9 mV were skipped, so 6 of 41 were never judged. Every evaluation is now judged against the sources' levels, and the measurement fails unless all 41 are.
+- **Delay built from the edges that happened.** The delay figure took only the output edges that occurred, so OUT switching at 2 of 54 evaluations still printed a delay. Every evaluation must now bring OUT to its expected level within the period.
+- **Sequencer output budget taken from the mean clock arrival.** The routed sequencer met 1.2 ns from the registers' mean clock arrival, but from the CLK pin DN took 1.615 ns at slow, while the channel simulated 1.2 ns. The outputs are now timed from the pin at each corner against the delay that the d_cosim model uses there (2.1, 1.2 and 0.95 ns at slow, tt and fast), at the largest RC at slow and the least at fast.
+- **Latch integration finer than the time step.** At ff, 1.98 V, 85 C the untrimmed trip point read -1.22 mV and its decisions were not monotonic near the trip point. The latch integrates for about 185 ps there, and the benches' 100 ps largest step cannot follow it. A 20 ps step gave -0.02 mV at every corner. The decision benches now place breakpoints every 20 ps for 640 ps after each falling clock edge, which gave the same trip points as a 20 ps step at fast and on three mismatch samples at tt, in a third of the time.
+- **Mismatch of a copied deck.** A mismatch deck that signoff wrote, run again by hand in another folder, drew other mismatch than signoff's own run. Step and tolerance comparisons on mismatch samples are therefore made through `signoff sim`.
 - **A planted fault stopped applying.** The NAND hold-latch patch was cut against the latch before its size notes were added, so `patch` rejected its hunk and the faults check failed. The patch was cut again from the current file. A change to a faulted block needs its patch regenerated.
