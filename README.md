@@ -1,6 +1,6 @@
 # amity-null
 
-amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the low-side switch of a synchronous buck, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). It compares the blanked switch node (INP) with power ground (INN) once per 50 MHz clock cycle and tells the controller when the inductor current has reversed. Its input offset is trimmed at start-up by a charge-packet analog memory, the flux capacitor: a minimum-size switch dumps a packet from Cu or Cl onto a holding capacitor Ch of 64 units, which moves the trim voltage vh a sixty-fifth of its distance toward VU or VL. vh drives an auxiliary trim pair in the preamplifier, and the comparator's own decisions steer the packets until the loop dithers. Ch then holds the trim.
+amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the low-side switch of a synchronous buck, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). It compares the blanked switch node (INP) with power ground (INN) once per 50 MHz clock cycle and tells the controller when the inductor current has reversed. Its input offset is trimmed at start-up by a charge-packet analog memory, the flux capacitor: a minimum-size switch dumps a packet from Cu or Cl onto a holding capacitor Ch of 64 units, which moves the trim voltage vh a sixty-fifth of its distance toward VU or VL. vh drives an auxiliary trim pair in the preamplifier, and the comparator's own decisions steer the packets until the loop dithers. From the first reversal on, the packets come from a fine pair (Cuf and Clf, about a third of the coarse step), so the held trim is set by the fine step. Ch then holds the trim.
 
 ```
             +-----------+   inp_int  +-------------+ outp/outn +--------------+  dec
@@ -13,7 +13,7 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
                  |                   +-------------------+   +------+               |
                  |                   |       pump        |<--| bias |<-- IREF       |
                  |        VU, VL --->| Cu, Cl, Ch = 64 Cu|   +------+               |
-                 |                   | 4 switches, timed |                          |
+                 |                   | 8 switches, timed |                          |
                  |                   | pulses, vmid div. |<-- CLK                   |
                  |                   +-------------------+                          |
                  |                        ^ up   ^ dn                               |
@@ -25,24 +25,25 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-Every figure below comes from one run of `make test` (signoff run signoff/zcd.toml) on commit 34c8adb, which ended SIGNOFF PASS. Every block is still simulated as a schematic with estimated wire loads: no layout is drawn yet, so the rows that the specification takes on extracted transistors are met on the schematic only and stay open in signoff/pending.
+Every figure below comes from one run of `make test` (signoff run signoff/zcd.toml) on commit 0f85928 in a clean clone with an empty HOME (`bash .ci/run`), which ended SIGNOFF PASS. Every block is still simulated as a schematic with estimated wire loads: no layout is drawn yet, so the rows that the specification takes on extracted transistors are met on the schematic only and stay open in signoff/pending. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| detect errors, whole channel with the sequencer | 0 | 0 | 0 | 0 | schematic |
-| residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | 0.45 | 0.15 | 0.30 | schematic |
-| residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | 0.65 | | | schematic |
-| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 4.16 | | | schematic |
-| trim range up / down (mV) | at least 20, at slow | | 22.06 / 22.00 | | schematic |
-| cycles from EN to DONE | at most 200 | 88 | 88 | 87 | schematic |
-| clock-to-output delay at 2 mV overdrive (ns) | at most 3 | 0.86 | 1.33 | 0.64 | schematic |
-| held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | | | 0.010 / 0.10 | schematic |
-| supply power at 50 MHz (uW) | at most 300, at tt | 158 | 135 | 187 | schematic |
-| model cycles-to-done against transistors (%) | at most 15 | 1.1 | 1.1 | 1.1 | model |
-| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
-| routed sequencer setup / hold slack (ns), violations | at least 0, 0 | 0.001 / 0.201, 0 | | | flow |
+| detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | schematic |
+| residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | 0.15 | 0.30 | 0.25 | schematic |
+| residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | 0.50 | | | schematic |
+| residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 1.0 (own row) | 0.67 | 0.61 | 0.78 | model |
+| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 3.90 | | | schematic |
+| offset calibrated out from Ch = 0 V, above and below the trip point (mV) | at least 20, at slow | | 21.58 / 21.82 | | schematic |
+| cycles from EN to DONE | at most 200 | 88 | 90 | 87 | schematic |
+| clock-to-output delay at 2 mV overdrive (ns) | at most 3 | 0.86 | 1.33 | 0.66 | schematic |
+| held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | | | 0.021 / 0.21 | schematic |
+| supply power at 50 MHz (uW) | at most 300, at tt | 159 | 137 | 190 | schematic |
+| model cycles-to-done against transistors (%) | at most 15 | 1.1 | 0.0 | 1.1 | model |
+| sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
+| routed sequencer setup / hold slack against the pin-timed budgets (ns), violations | at least 0, 0 | 0.218 / 0.217, 0 | | | flow |
 
-The project's own rows in the same run also hold at every corner. The dump starts at 2.0 to 3.6 ns and ends at 2.8 to 5.2 ns after CLK rises, and the packet ratio is 60.2 to 60.7. The trim settles in at most 3.5 ns after the dump, and the preamplifier recovers from a 100 mV overload within 4.9 ns. The latch holds OUT through every reset phase, and the sequencer holds the smaller step in the second review's case with 0.04 mV to spare.
+The project's own rows in the same run also hold at every corner. The dump gate opens 1.14 to 1.67 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.35 ns after CLK rises. The packet ratio is 60.2 to 60.7 and the fine packet ratio 185.5 to 197.6. The trim settles in at most 3.5 ns after the dump, and the preamplifier recovers from a 100 mV overload within 4.9 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw (a ratio of 1.00 at every corner and sample), the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare.
 
 ## Operation
 
@@ -50,15 +51,15 @@ A cycle is 20 ns. While CLK is high the latch resets and the pump delivers its p
 
 | time from CLK rising | event |
 |---|---|
-| 0 | latch resets; the sequencer samples the held decision and sets UP or DN (valid by 1.2 ns) |
-| 1.5 ns (tt) | charge switches of Cu and Cl open, every cycle |
-| 2.5 to 3.5 ns (tt) | the dump switch of the side that UP or DN selects closes |
-| 3.9 ns (tt) | charge switches close and recharge Cu to VU and Cl to VL |
+| 0 | latch resets; the sequencer samples the held decision and sets one of UP, DN, UPF and DNF (at the pins within 2.1, 1.2 and 0.95 ns of the CLK pin at slow, tt and fast) |
+| 1.5 ns (tt) | charge switches of Cu, Cl, Cuf and Clf open, every cycle |
+| 2.6 to 3.6 ns (tt) | the dump switch of the capacitor that the sequencer selects closes |
+| 4.0 ns (tt) | charge switches close and recharge Cu and Cuf to VU, Cl and Clf to VL |
 | 10 ns | CLK falls and the latch evaluates |
 
-The pulse times come from current-starved delays biased from the IREF mirror, so they move only 1.5 times from tt to slow, and the dump still ends by 5.2 ns there.
+The pulse times come from current-starved delays biased from the IREF mirror, so they move only 1.5 times from tt to slow, and the dump still ends by 5.2 ns there. The routed sequencer is held to its output delays from the CLK pin by the flow, and the channel's d_cosim model uses the same delay at each corner (spice/zcd_sequencer_timing.spice).
 
-A rising EN starts a calibration. The sequencer shorts the preamplifier's + input to VCAL for 4 cycles, then steers one packet a cycle, up when OUT is 0 and down when it is 1. After the first reversal it counts up and down packets over 16 packets, and then raises DONE at the next reversal that ends a run in the more frequent direction, without applying that packet. The state held is then the one left by the smaller step. SHORT drops at DONE and Ch holds. A calibration with no balance within 192 packets ends with DONE and FAIL together, and benches count it as an error. Ch is not preset, so a calibration after power-up starts from 0 V, where both packets raise vh until it passes VL.
+A rising EN starts a calibration. The sequencer shorts the preamplifier's + input to VCAL for 4 cycles, then steers one coarse packet a cycle, up when OUT is 0 and down when it is 1. From the first reversal on every packet is a fine one. The sequencer counts up and down packets over 16 packets, and then raises DONE at the next reversal that ends a run in the more frequent direction, without applying that packet. The state held is then the one left by the smaller step. SHORT drops at DONE and Ch holds. A calibration with no balance within 192 packets ends with DONE and FAIL together, and benches count it as an error. Ch is not preset, so a calibration after power-up starts from 0 V, where both packets raise vh until it passes VL.
 
 ## Pins
 
@@ -82,12 +83,12 @@ A rising EN starts a calibration. The sequencer shorts the preamplifier's + inpu
 | zcd_inswitch | spice/zcd_inswitch.spice | 1 um isolation and shorting switches, an always-on dummy on INN, SHORT inverters |
 | zcd_preamp | spice/zcd_preamp.spice | PMOS main pair (4 x 20/0.5 a side, own well, 40 uA), 9 kOhm res_high_po loads, LVT trim pair (15 uA, own well) |
 | zcd_latch | spice/zcd_latch.spice | PMOS-input StrongARM (16/0.15 inputs), NOR hold latch, output and clock buffers |
-| zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, minimum NMOS switches, current-starved pulse generator, res_high_po vmid divider |
+| zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator, res_high_po vmid divider |
 | zcd_bias | spice/zcd_bias.spice | PMOS diode for IREF and an NMOS reference for the pulse generator |
 | zcd_channel | spice/zcd_channel.spice | the five blocks and the sequencer in d_cosim with its bridges |
-| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer; rtl/zcd_sequencer_cosim.v wraps it for d_cosim |
+| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer; rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
 
-The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes) and doc/datasheet.md.
+The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers compared on the model) and doc/datasheet.md.
 
 ## Use
 
@@ -96,10 +97,10 @@ make sim     # builds the sequencer for d_cosim and runs the calibrate bench at 
 make test    # what CI runs: the build, pytest, then signoff run on signoff/zcd.toml
 ```
 
-`make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` and `make distribution` redraw the datasheet's curves and the model's 10,000-sample residual distribution from the last `make test`. `make flow` runs the sequencer alone through the stock OpenROAD flow.
+Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, and `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md. `make flow` runs the sequencer alone through the stock OpenROAD flow.
 
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command, which judges every bench and row of signoff/zcd.toml against the locked specification table signoff/zcd.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met yet and every part not built yet.
 
-It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A PDK in $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest. .ci/run installs the Python packages into build/venv.
+It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A PDK in $PDK_ROOT, and Python 3 with venv. The Makefile installs numpy, scipy, matplotlib and pytest into build/venv.

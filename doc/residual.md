@@ -1,0 +1,42 @@
+# Residual offset with the noise in the loop
+
+Once the bench noise reaches the preamplifier during calibration, the held trim is no longer
+within the smaller step of the balance point. A noisy decision near balance can end the
+dither a step early or late, so the residual is set by the step near balance (0.65 mV with
+coarse packets) against the input noise (180 to 330 uV rms across the corners, an estimate
+from .noise). With coarse packets only, the model put 5 to 9 % of calibrations above the
+0.75 mV stretch, and four mismatch samples of the first channel at tt held 0.25 to 1.00 mV.
+
+We compared the levers of the plan on the loop model before building one. Every lever ran
+against the parameters that the model bench fitted at each corner, over 10,000 offsets drawn
+uniformly across the +-20 mV trim range, each calibration with its own noise draws. The
+tables are in residual_levers.md, written by `make levers` from the model bench's parameters
+of the sign-off run on commit 0f85928 (`bash .ci/run` in a clean clone).
+
+| lever | p99.9 at tt / slow / fast, own noise (mV) | share above 0.75 mV at fast | cycles, worst |
+|---|---|---|---|
+| coarse packets only (the first channel) | 1.18 / 0.98 / 1.33 | 8.6 % | 136 to 138 |
+| preset of vh from VU and VL | 1.18 / 1.05 / 1.31 | 9.6 % | 70 to 71 |
+| preset and a majority of 3 decisions a packet | 1.04 / 0.89 / 1.15 | 4.9 % | 112 to 113 |
+| preset and a majority of 5 | 0.95 / 0.83 / 1.05 | 3.0 % | 149 to 155 |
+| preset and a hold of the most balanced state | 6.45 / 6.20 / 6.86 | 72 % | 72 to 74 |
+| fine packet pair from the first reversal (built) | 0.67 / 0.61 / 0.78 | 0.1 % | 138 to 142 |
+| preset, fine pair and a majority of 3 | 0.56 / 0.49 / 0.62 | 0.0 % | 118 to 122 |
+
+- The preset alone only shortens the approach. It frees cycles but leaves the step and the
+  noise as they were.
+- Majority voting needs the preset to fit the far end of the trim range within 200 cycles,
+  and even a majority of 5 leaves 3 % of calibrations above the stretch at fast. The model's
+  noise is white, so it overstates what averaging gains against the 1/f part on silicon.
+- The balanced hold fails on this memory. The sequencer can only return to an earlier state
+  by counting packets, and away from vmid an up and a down packet differ by up to 4 to 1, so a
+  counted return lands several steps away from the state it left.
+- The fine pair cuts the step near balance to about a third and needs no cycles beyond the
+  coarse design. Adding the preset and voting to it gains 0.15 mV more at p99.9, at the price
+  of two more switches on vh, a preset output and 20 cycles.
+
+We built the fine pair alone: two quarter-area capacitors (Cuf, Clf) with their own charge and
+dump switches, steered by the sequencer's UPF and DNF from the first reversal on. The two
+switches' 1.5 fF bring the fine ratio to 186 to 198 rather than 256. On transistors the
+residual is at most 0.30 mV at the three corners and 0.50 mV over the 20 mismatch samples at
+tt, with the bench's 330 uV rms at every corner, in the same run (README, Results).
