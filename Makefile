@@ -6,11 +6,14 @@ PYTHON := $(VENV)/bin/python
 COSIM  := $(BUILD)/cosim/zcd_sequencer_cosim.so
 RTL    := rtl/zcd_sequencer.sv rtl/zcd_sequencer_cosim.v
 CONFIG := signoff/zcd.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # The benches' post scripts call python3, which must be the one with numpy and scipy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim venv sim test pytest signoff clean logic-bench reset-test plots distribution levers
+.PHONY: all cosim venv layout layout-plots crossings sim test pytest signoff clean logic-bench reset-test plots distribution levers
 
 all: cosim
 
@@ -30,6 +33,16 @@ $(COSIM): $(RTL)
 	test -f $(COSIM) || { tail -n 30 $(BUILD)/cosim/vlnggen.log; exit 1; }
 
 cosim: $(COSIM)
+
+# DRAWN BLOCKS
+# Each script runs in build/layout, where it writes BLOCK.gds with its generated subcells.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	test -f $@ || { tail -n 30 $(BUILD)/layout/$*.log; exit 1; }
+
+layout: $(LAYOUTS)
 
 include flow/flow.mk
 
@@ -54,10 +67,10 @@ sim: cosim venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim venv
-	signoff run $(CONFIG)
+signoff: cosim venv layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: cosim pytest signoff
+test: cosim layout pytest signoff
 
 clean:
 	rm -rf $(BUILD)
@@ -66,6 +79,30 @@ clean:
 # Drawn from the run folders of the last `make signoff`.
 plots: venv
 	$(PYTHON) -m doc.plots $(BUILD)/signoff/zcd/spec doc
+
+# LAYOUT PICTURES
+# KLayout's Python module lives in the EDA tools' interpreter, not in build/venv.
+layout-plots: layout
+	test -n "$(PYTHON_EXE)" || { echo "layout-plots: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) -m doc.layout_plots $(LAYOUTS) doc
+
+# CROSSINGS
+# Calibrate and delay where the specification's ranges cross: slow process hot, fast
+# process cold, slow process at the highest supply. Too long for CI, so the figures
+# are recorded in doc/crossings.md.
+CROSSINGS := "slow temp=85" "fast temp=-40" "slow vdd=1.98"
+crossings: cosim venv layout
+	mkdir -p $(BUILD)/crossings
+	rm -f $(BUILD)/crossings/summary.log
+	for crossing in $(CROSSINGS); do \
+	  set -- $$crossing; \
+	  for bench in calibrate delay; do \
+	    signoff sim $(CONFIG) $$bench --corner $$1 --at $$2 --samples 0 > $(BUILD)/crossings/$$bench-$$1-$$2.log 2>&1; \
+	    echo "$$bench $$1 $$2 exit $$?" >> $(BUILD)/crossings/summary.log; \
+	    grep -E "^($$bench|row) " $(BUILD)/crossings/$$bench-$$1-$$2.log >> $(BUILD)/crossings/summary.log; \
+	  done; \
+	done
+	cat $(BUILD)/crossings/summary.log
 
 # RESIDUAL DISTRIBUTION
 # 10,000 model samples with offsets across the trim range, from the tt parameters of the

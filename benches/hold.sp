@@ -30,6 +30,9 @@ xpreamp2 in in vh2 vmid2 iref outp2 outn2 vdd 0 zcd_preamp
 xpump3 clk up dn up dn vu vl iref nbias vh3 vmid3 vdd 0 zcd_pump
 xpreamp3 in in vh3 vmid3 iref outp3 outn3 vdd 0 zcd_preamp
 xbias iref nbias vdd 0 zcd_bias
+cw_vh1 vh1 0 5f  $ route estimate, pump to the trim gate, as in zcd_channel
+cw_vh2 vh2 0 5f  $ route estimate
+cw_vh3 vh3 0 5f  $ route estimate
 .ic v(vh1)=0.25 v(vh2)=0.4 v(vh3)=0.55
 
 * TRIM GAIN

@@ -47,18 +47,15 @@ set gainval = $&gainlf
 noise v(outp,outn) vinp dec 20 1k 10g 1
 
 * SHARES
-* The load and switch names are those of the schematic. An extracted netlist renames them.
+* The switches are the bench's own. The load resistors' names follow the netlist, which
+* an extracted one renumbers, so measure/noise.py finds them in the totals written here.
 let total = onoise_total^2
 let switches = onoise_total.m.xswp.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xswn.msky130_fd_pr__nfet_01v8^2
-let loads = onoise_total_r.xpre.xrp.rbody^2 + onoise_total_r.xpre.xrp.rhead^2 + onoise_total_r.xpre.xrn.rbody^2 + onoise_total_r.xpre.xrn.rhead^2
 let preamp = sqrt(total - switches)/$gainval*1e6
 let inswitch = sqrt(switches)/$gainval*1e6
-let loadsrms = sqrt(loads)/$gainval*1e6
-let loadshare = loads/(total - switches)*100
 echo noise_gain = $gainval
 echo preamp_noise_uv = $&preamp
 echo inswitch_noise_uv = $&inswitch
-echo loads_noise_uv = $&loadsrms
-echo loads_share_pct = $&loadshare
+write noise_totals.raw
 .endc
 .end

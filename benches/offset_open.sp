@@ -29,6 +29,8 @@ xlatch outp outn clk out vdd 0 zcd_latch
 xbias iref nbias vdd 0 zcd_bias
 cnbias nbias 0 50f
 cout out 0 20f
+cw_outp outp 0 5f  $ route estimate, preamplifier to latch, as in zcd_channel
+cw_outn outn 0 5f  $ route estimate
 
 .control
 set num_threads=1

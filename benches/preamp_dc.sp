@@ -6,8 +6,10 @@ vdd vdd 0 {vdd}
 vdd_pre vdd_pre 0 {vdd}
 
 * BIAS
+* The PMOS reference of zcd_bias, as a kit device, so that the drawn preamplifier is the
+* only cell in the deck and its row is judged on its own layout.
 iref pbias 0 10u
-xbias pbias nbias vdd 0 zcd_bias
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUTS
 * The isolation switches of the channel give the inputs their source impedance.

@@ -6,8 +6,11 @@ vsup vdd 0 {vdd}
 vpump vddp 0 {vdd}
 
 * BIAS
+* The devices of zcd_bias written out, so that the drawn pump is the only cell in the deck
 iref pbias 0 10u
-xbias pbias nbias vdd 0 zcd_bias
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnd nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RAILS
 vvu vusrc 0 {0.6 + 0}

@@ -22,6 +22,13 @@ asequencer [logic_clk logic_rst_n logic_en logic_dec] [logic_short logic_up logi
 abridge_out [logic_short logic_up logic_dn logic_upf logic_dnf logic_done logic_fail] [short up dn upf dnf done fail] zcd_logic_out
 
 * WIRE LOADS
+* Routes between blocks stay here until the channel itself is drawn.
+cw_vh vh vss 5f        $ wire estimate, pump to the trim gate
+cw_vmid vmid vss 5f    $ wire estimate, pump to the trim gate
+cw_outp outp vss 5f    $ wire estimate, preamplifier to latch
+cw_outn outn vss 5f    $ wire estimate, preamplifier to latch
+cw_pbias iref vss 10f  $ wire estimate, bias to the preamplifier tails
+cw_nbias nbias vss 8f  $ wire estimate, bias to the pump's delay line
 cw_short short vss 5f  $ wire estimate, sequencer to input switch
 cw_up up vss 5f        $ wire estimate, sequencer to pump
 cw_dn dn vss 5f        $ wire estimate, sequencer to pump

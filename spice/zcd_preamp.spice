@@ -40,10 +40,4 @@ xmm2 outp vmid trim trim sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.51 as=0.5
 * 9.0 kOhm a side at 27.5 uA puts the outputs near 0.25 V.
 xrp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=38  $ 9.0 kOhm load
 xrn outn vss vss sky130_fd_pr__res_high_po w=1.41 l=38  $ 9.0 kOhm load
-
-* WIRE LOADS
-cw_outp outp vss 5f   $ wire estimate, outputs run to the latch
-cw_outn outn vss 5f   $ wire estimate
-cw_tail tail vss 5f   $ wire estimate
-cw_trim trim vss 3f   $ wire estimate
 .ends zcd_preamp

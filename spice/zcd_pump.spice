@@ -222,8 +222,6 @@ xc_h63 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the rati
 xc_h64 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
 
 * WIRE LOADS
-cw_vh vh vss 5f  $ wire estimate, vh runs to the trim gate
-cw_vmid vmid vss 5f  $ wire estimate, vmid runs to the trim gate
 cw_cu cu vss 0.5f  $ wire estimate
 cw_cl cl vss 0.5f  $ wire estimate
 cw_cuf cuf vss 0.5f  $ wire estimate
@@ -237,5 +235,4 @@ cw_s1 s1 vss 0.5f  $ wire estimate
 cw_s2 s2 vss 0.5f  $ wire estimate
 cw_s3 s3 vss 0.5f  $ wire estimate
 cw_s4 s4 vss 0.5f  $ wire estimate
-cw_nbias nbias vss 3f  $ wire estimate
 .ends zcd_pump
