@@ -44,11 +44,4 @@ xmop out qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xmon out qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the pfet for a mid-rail trip
 xmdp qd q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy, loads q as out loads qb
 xmdn qd q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xmon
-
-* WIRE LOADS
-cw_clkd clkd vss 5f  $ wire estimate
-cw_tail tail vss 3f  $ wire estimate
-cw_sp sp vss 2f  $ wire estimate
-cw_sn sn vss 2f  $ wire estimate
-cw_out out vss 5f  $ wire estimate
 .ends zcd_latch
