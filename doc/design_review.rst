@@ -248,14 +248,21 @@ Review of the plan for the drawn core
      - Cu and Cl at the centre of the Ch array carry about 5 fF of lead, and the
        packet ratio falls to about 48 against the 55 row.
      - Breaks ``pump_packet_ratio`` once drawn
-     - Cu and Cl in the outer row inside the dummy ring, leads under 3 um.
-     - Open: no block is drawn yet
+     - Cu and Cl (and the fine Cuf and Clf) in the outer row of the array inside
+       a ring of VSS dummies, their switches just outside the ring. The via pad
+       must keep 1.34 um from every MIM, so the leads are about 8.6 um, run
+       under a dummy's VSS plate. They add about 1.0 fF each.
+     - ``signoff/zcd_pump.toml`` (row ``pump_packet_ratio_drawn`` on the
+       extracted pump, 59.1 to 59.9), and the model's fitted ratio at every
+       corner of ``signoff/zcd.toml``
    * - 2
      - The generator draws a 1.45 um MIM as 2 x 2 um unless wmin and lmin are
        given.
      - LVS mismatch or a slower delay stage once drawn
-     - wmin and lmin given in that gencell call.
-     - Open: no block is drawn yet
+     - wmin and lmin given in that gencell call, and in those of the fine
+       capacitors (1.5 um).
+     - LVS of ``signoff/zcd_pump.toml`` (sizes within 1 %), the pump bench's
+       dump start and end on the extracted pump
    * - 3
      - The residual levers do not all fit their rows.
      - Stretch rows missed with noise in the loop
@@ -272,5 +279,8 @@ Review of the plan for the drawn core
    * - 5
      - Wire estimates between blocks vanish with the first drawn block.
      - Lost loads on vh, vmid, outp, outn, pbias and nbias
-     - Move them into ``zcd_channel.spice`` before drawing.
-     - Open: no block is drawn yet
+     - Moved into ``zcd_channel.spice`` (cw_vh, cw_vmid, cw_outp, cw_outn,
+       cw_pbias, cw_nbias) before the first block was drawn. The benches that
+       join blocks without the channel carry the same route estimates.
+     - ``spice/zcd_channel.spice``, and LVS of each drawn block in its own
+       configuration, whose schematic holds no capacitor but its devices

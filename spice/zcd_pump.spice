@@ -28,96 +28,96 @@ xn_dnfi dnfi dnfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xp_dnfi dnfi dnfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 
 * DELAY LINE
-* Each stage discharges its own MIM cap with 10 uA from two nbias units, so a
-* stage's delay follows C (vdd - trip) / I rather than gate speed. The pump
-* draws no current from pbias, which keeps the switching kicks off the
-* preamplifier's tail mirrors.
+* Each stage discharges its own MIM cap from nbias units (10 uA in stages 1 and 4,
+* 20 uA in stages 2 and 3 for the drawn wiring), so a stage's delay follows
+* C (vdd - trip) / I rather than gate speed. The pump draws no current from pbias,
+* which keeps the switching kicks off the preamplifier's tail mirrors.
 xp_s1 s1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
 xn_s1 s1 clki m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
 xn_m1a m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
 xn_m1b m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55  $ charge switches open near 1.5 ns
+xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ charge switches open near 1.7 ns with the drawn wiring
 xn_t1 t1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xp_t1 t1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_t1 t1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ trip raised and drive doubled for the drawn tap wiring
 
 xp_s2 s2 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
 xn_s2 s2 t1 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
-xn_m2a m2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xn_m2b m2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ dump closes 1 ns later
+xn_m2a m2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ double nbias unit, 10 uA, sized for the drawn wiring
+xn_m2b m2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ double nbias unit, 10 uA, sized for the drawn wiring
+xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ dump closes 0.9 ns later with the drawn wiring
 xn_t2 t2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xp_t2 t2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_t2 t2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ trip raised and drive doubled for the drawn tap wiring
 
 xp_s3 s3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
 xn_s3 s3 t2 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
-xn_m3a m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xn_m3b m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xc_s3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ dump opens 1 ns later
+xn_m3a m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ double nbias unit, 10 uA, sized for the drawn wiring
+xn_m3b m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ double nbias unit, 10 uA, sized for the drawn wiring
+xc_s3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8  $ dump opens 0.8 ns later with the drawn wiring
 xn_t3 t3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xp_t3 t3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_t3 t3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ trip raised and drive doubled for the drawn tap wiring
 
 xp_s4 s4 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
 xn_s4 s4 t3 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
 xn_m4a m4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
 xn_m4b m4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xc_s4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45  $ charge switches close 0.5 ns later
+xc_s4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45  $ charge switches close 0.4 ns later with the drawn wiring
 xn_t4 t4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xp_t4 t4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 
 * TAP COMPLEMENTS
-xn_t3b t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xp_t3b t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xn_t4b t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xp_t4b t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_t3b t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the drawn tap wiring
+xp_t3b t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ doubled for the drawn tap wiring
+xn_t4b t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the drawn tap wiring
+xp_t4b t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ doubled for the drawn tap wiring
 
 * CHARGE GATE
 * Each gate below takes one tap and the complement of a later one, the
 * trigger circuit of the paper on a CMOS implementation of the Modified
 * Riccati Rule (Figure 1). The line resets in order when CLK falls (t1
 * first), so neither gate can glitch on the way back.
-xp_gch1 gchg t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives four minimum switch gates
-xp_gch2 gchg t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives four minimum switch gates
-xn_gch1 gchg t1 ngch vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_gch2 ngch t4b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
+xp_gch1 gchg t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives four switch gates and the drawn gchg wiring
+xp_gch2 gchg t4b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives four switch gates and the drawn gchg wiring
+xn_gch1 gchg t1 ngch vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gchg wiring
+xn_gch2 ngch t4b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gchg wiring
 
 * DUMP GATES
 xp_ndu1 ndu upi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 xp_ndu2 ndu t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xp_ndu3 ndu t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xn_ndu1 ndu upi nu1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_ndu2 nu1 t2 nu2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_ndu3 nu2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_gdu gdu ndu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
-xp_gdu gdu ndu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_ndu3 ndu t3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ ends the dump, sized for the drawn gate wiring
+xn_ndu1 ndu upi nu1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_ndu2 nu1 t2 nu2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_ndu3 nu2 t3b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_gdu gdu ndu vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds the dump gate at 0 V, doubled for the drawn gate wiring
+xp_gdu gdu ndu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mid-rail trip with the doubled nfet
 
 xp_ndl1 ndl dni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 xp_ndl2 ndl t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xp_ndl3 ndl t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xn_ndl1 ndl dni nl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_ndl2 nl1 t2 nl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_ndl3 nl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_gdl gdl ndl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
-xp_gdl gdl ndl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_ndl3 ndl t3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ ends the dump, sized for the drawn gate wiring
+xn_ndl1 ndl dni nl1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_ndl2 nl1 t2 nl2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_ndl3 nl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_gdl gdl ndl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds the dump gate at 0 V, doubled for the drawn gate wiring
+xp_gdl gdl ndl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mid-rail trip with the doubled nfet
 
 * FINE DUMP GATES
 * Copies of the coarse gates, so the fine packets share the coarse timing
 xp_nfu1 nfu upfi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 xp_nfu2 nfu t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xp_nfu3 nfu t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xn_nfu1 nfu upfi fu1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_nfu2 fu1 t2 fu2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_nfu3 fu2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_gfu gfu nfu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
-xp_gfu gfu nfu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_nfu3 nfu t3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ ends the dump, sized for the drawn gate wiring
+xn_nfu1 nfu upfi fu1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_nfu2 fu1 t2 fu2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_nfu3 fu2 t3b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_gfu gfu nfu vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds the dump gate at 0 V, doubled for the drawn gate wiring
+xp_gfu gfu nfu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mid-rail trip with the doubled nfet
 
 xp_nfl1 nfl dnfi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 xp_nfl2 nfl t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xp_nfl3 nfl t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
-xn_nfl1 nfl dnfi fl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_nfl2 fl1 t2 fl2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_nfl3 fl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ doubled for the series stack
-xn_gfl gfl nfl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the dump gate at 0 V
-xp_gfl gfl nfl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_nfl3 nfl t3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ ends the dump, sized for the drawn gate wiring
+xn_nfl1 nfl dnfi fl1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_nfl2 fl1 t2 fl2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_nfl3 fl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series stack, sized for the drawn gate wiring
+xn_gfl gfl nfl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds the dump gate at 0 V, doubled for the drawn gate wiring
+xp_gfl gfl nfl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mid-rail trip with the doubled nfet
 
 * PACKET SWITCHES
 xn_chu vu gchg cu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
@@ -221,18 +221,4 @@ xc_h62 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the rati
 xc_h63 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
 xc_h64 vh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ same unit as Cu, so the ratio is 64
 
-* WIRE LOADS
-cw_cu cu vss 0.5f  $ wire estimate
-cw_cl cl vss 0.5f  $ wire estimate
-cw_cuf cuf vss 0.5f  $ wire estimate
-cw_clf clf vss 0.5f  $ wire estimate
-cw_gchg gchg vss 1f  $ wire estimate
-cw_gdu gdu vss 0.5f  $ wire estimate
-cw_gdl gdl vss 0.5f  $ wire estimate
-cw_gfu gfu vss 0.5f  $ wire estimate
-cw_gfl gfl vss 0.5f  $ wire estimate
-cw_s1 s1 vss 0.5f  $ wire estimate
-cw_s2 s2 vss 0.5f  $ wire estimate
-cw_s3 s3 vss 0.5f  $ wire estimate
-cw_s4 s4 vss 0.5f  $ wire estimate
 .ends zcd_pump

@@ -6,7 +6,7 @@ from pathlib import Path
 UNITS = 64
 NETLIST = Path(__file__).with_name("zcd_pump.spice")
 SECTION = "* HOLDING CAPACITOR\n"
-NEXT_SECTION = "\n* WIRE LOADS\n"
+NEXT_SECTION = "\n.ends zcd_pump"
 
 
 def holding_capacitor() -> str:
