@@ -189,8 +189,9 @@ returns.
        refits from the faulted pump.
      - No circuit fault reached the model
      - Row ``model_residual`` on the model's 99.9th percentile, at most 1.0 mV.
-       Fault ``fine_caps_full_unit`` draws the fine packet capacitors as whole
-       units, which the model sees through the fine packet ratio.
+       Fault ``fine_caps_full_unit`` sizes and draws the fine packet capacitors
+       as whole units, in the schematic and the layout together, which the model
+       sees through the fine packet ratio (1.17 mV at tt on a copy).
      - Fault ``fine_caps_full_unit`` (fails ``model_residual``)
    * - 7
      - The residual distribution was not in CI, took an offset sigma typed from
@@ -253,7 +254,7 @@ Review of the plan for the drawn core
        must keep 1.34 um from every MIM, so the leads are about 8.6 um, run
        under a dummy's VSS plate. They add about 1.0 fF each.
      - ``signoff/zcd_pump.toml`` (row ``pump_packet_ratio_drawn`` on the
-       extracted pump, 59.1 to 59.9), and the model's fitted ratio at every
+       extracted pump, 59.2 to 60.0), and the model's fitted ratio at every
        corner of ``signoff/zcd.toml``
    * - 2
      - The generator draws a 1.45 um MIM as 2 x 2 um unless wmin and lmin are

@@ -25,25 +25,37 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-Every figure below comes from one run of `make test` (signoff run signoff/zcd.toml) on commit 0f85928 in a clean clone with an empty HOME (`bash .ci/run`), which ended SIGNOFF PASS. Every block is still simulated as a schematic with estimated wire loads: no layout is drawn yet, so the rows that the specification takes on extracted transistors are met on the schematic only and stay open in signoff/pending. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
+The figures below come from two runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, and the extracted figures from commit b00f2a9, where the preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance. The input switches and the bias mirror stay schematic. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
+
+| figure | limit | source | tt | slow | fast |
+|---|---|---|---|---|---|
+| residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | schematic | 0.15 | 0.30 | 0.25 |
+| | | extracted | 0.20 | 0.10 | 0.45 |
+| residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | schematic | 0.50 | | |
+| | | extracted | 0.45 | | |
+| clock-to-output delay at 2 mV overdrive (ns) | at most 3 | schematic | 0.86 | 1.33 | 0.66 |
+| | | extracted | 1.22 | 2.08 | 0.91 |
+| held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | schematic | | | 0.021 / 0.21 |
+| | | extracted | | | 0.018 / 0.18 |
+| packet ratio Ch / Cu | at least 55 (own row) | schematic | 60.5 | 60.7 | 60.2 |
+| | | extracted | 59.6 | 60.0 | 59.2 |
+| supply power at 50 MHz (uW) | at most 300, at tt | schematic | 159 | 137 | 190 |
+| | | extracted | 189 | 161 | 227 |
+
+Every other row of the extracted run:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | schematic |
-| residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | 0.15 | 0.30 | 0.25 | schematic |
-| residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | 0.50 | | | schematic |
-| residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 1.0 (own row) | 0.67 | 0.61 | 0.78 | model |
-| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 3.90 | | | schematic |
-| offset calibrated out from Ch = 0 V, above and below the trip point (mV) | at least 20, at slow | | 21.58 / 21.82 | | schematic |
-| cycles from EN to DONE | at most 200 | 88 | 90 | 87 | schematic |
-| clock-to-output delay at 2 mV overdrive (ns) | at most 3 | 0.86 | 1.33 | 0.66 | schematic |
-| held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | | | 0.021 / 0.21 | schematic |
-| supply power at 50 MHz (uW) | at most 300, at tt | 159 | 137 | 190 | schematic |
-| model cycles-to-done against transistors (%) | at most 15 | 1.1 | 0.0 | 1.1 | model |
+| detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | extracted |
+| residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 1.0 (own row) | 0.71 | 0.59 | 0.79 | model |
+| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 3.79 | | | extracted |
+| offset calibrated out from Ch = 0 V, above and below the trip point (mV) | at least 20, at slow | | 21.70 / 21.76 | | extracted |
+| cycles from EN to DONE | at most 200 | 88 | 88 | 87 | extracted |
+| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 0.0 | 0.0 | model |
 | sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
 | routed sequencer setup / hold slack against the pin-timed budgets (ns), violations | at least 0, 0 | 0.218 / 0.217, 0 | | | flow |
 
-The project's own rows in the same run also hold at every corner. The dump gate opens 1.14 to 1.67 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.35 ns after CLK rises. The packet ratio is 60.2 to 60.7 and the fine packet ratio 185.5 to 197.6. The trim settles in at most 3.5 ns after the dump, and the preamplifier recovers from a 100 mV overload within 4.9 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw (a ratio of 1.00 at every corner and sample), the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare.
+The project's own rows in the same run also hold at every corner. The dump gate opens 1.03 to 1.72 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.02 ns after CLK rises. The fine packet ratio is 166 to 167. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml): zero DRC errors in KLayout's and Magic's decks, an LVS match, and its own row on the extracted block. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
 
 ## Operation
 
@@ -90,17 +102,27 @@ A rising EN starts a calibration. The sequencer shorts the preamplifier's + inpu
 
 The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers compared on the model) and doc/datasheet.md.
 
+## Layout
+
+Each drawn block is one Magic Tcl script in layout/ that places the kit's device generators and paints the wires; `make layout` builds build/layout/BLOCK.gds, and `make layout-plots` redraws the pictures in doc/.
+
+| block | size (um) | floorplan |
+|---|---|---|
+| zcd_preamp | 28 x 97 | main pair A B B A over B A A B with end dummies in its own well on the tail, trim pair A B B A in its own well, tail units interleaved, loads between dummy bars in a substrate ring |
+| zcd_latch | 13 x 41 | input pair A B B A in one well, cross-coupled and reset devices mirrored about its axis, hold latch and clock buffer at the far end |
+| zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row and divider outside the array |
+
 ## Use
 
 ```
 make sim     # builds the sequencer for d_cosim and runs the calibrate bench at typical
-make test    # what CI runs: the build, pytest, then signoff run on signoff/zcd.toml
+make test    # what CI runs: the build, pytest, then signoff run on every configuration in signoff/
 ```
 
-Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, and `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md. `make flow` runs the sequencer alone through the stock OpenROAD flow.
+Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, and `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md. `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
 
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command, which judges every bench and row of signoff/zcd.toml against the locked specification table signoff/zcd.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met yet and every part not built yet.
 
-It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A PDK in $PDK_ROOT, and Python 3 with venv. The Makefile installs numpy, scipy, matplotlib and pytest into build/venv.
+It also needs ngspice 45 with d_cosim and `ngspice vlnggen`, Magic, Netgen and KLayout (with its Python module in $PYTHON_EXE for the layout pictures), Verilator, Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A PDK in $PDK_ROOT, and Python 3 with venv. The Makefile installs numpy, scipy, matplotlib and pytest into build/venv.

@@ -20,7 +20,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Drawn latch leaned at fast.** The first drawing of the latch held small left and right differences in its wiring (0.03 to 0.06 fF each, clkd to sn against sp, the hold latch's q and qb tracks, the tail legs). With the kickback they added up to about 5 mV at the latch input at ff, 1.98 V, 85 C, and the latch bench's 5 mV decision failed there. Magic couples anything within 8 um, so sp and sn, q and qb and the clock legs are now drawn as mirror images, crossing the axis only on two short tracks away from clkd. The fast trip point moved from -5.2 to -0.6 mV.
 - **Drawn latch slower than its schematic.** sp and sn carry about 5.5 fF of wiring and xp and xn about 6.8 fF, which the schematic's estimates left out, so the latch's own delay is 1.5 to 1.8 times the schematic's (2.3 ns at slow against 1.3 ns).
 - **Drawn pump's delay line slow.** The current-starved stages were sized with 0.5 fF wire estimates. Drawn, each timing node carries about 2.4 fF and the taps t1, t2, t3b and t4b 10 to 21 fF, each driven by a minimum inverter, so the dump ended at 9.7 ns at slow against 5.3 ns. A compact logic row brought it to 8.4 ns, and the delay line was then resized for the drawn wiring: stages 2 and 3 at 20 uA, timing capacitors of 2.2, 2.2, 1.8 and 1.45 um, and doubled drivers on the taps, the charge gate and the dump gates. The drawn dump now ends at 5.0 ns at slow, and the pump draws about 11 % more current.
-- **Packet leads longer than planned.** The switches sit outside the dummy ring, and the via pad must keep 1.34 um from every MIM, so each Cu and Cl lead is about 8.6 um rather than under 3 um. Run under a dummy's VSS plate, it adds about 1.0 fF beyond the unit's own fringe, and the packet ratio is 59.1 to 59.9 against the 55 row. The fine capacitors carry 2.2 fF, which brings the fine ratio to about 170.
+- **Packet leads longer than planned.** The switches sit outside the dummy ring, and the via pad must keep 1.34 um from every MIM, so each Cu and Cl lead is about 8.6 um rather than under 3 um. Run under a dummy's VSS plate, it adds about 1.0 fF beyond the unit's own fringe, and the packet ratio is 59.2 to 60.0 against the 55 row. The fine capacitors carry 2.2 fF, which brings the fine ratio to 166 to 167.
 - **Undrawn cell in a block's own bench.** signoff fails a row of an analog configuration while any cell of its bench has no layout, so the preamplifier and pump benches could not keep the bias block as a cell. They now write out its three devices at the same sizes.
 - **Extracted names in the noise bench.** The noise bench named the load resistors by their schematic instances, which the extracted preamplifier renumbers. It now writes its integrated totals, and measure/noise.py sums the resistor model's noise sources wherever they are.
 

@@ -38,5 +38,7 @@ of the sign-off run on commit 0f85928 (`bash .ci/run` in a clean clone).
 We built the fine pair alone: two quarter-area capacitors (Cuf, Clf) with their own charge and
 dump switches, steered by the sequencer's UPF and DNF from the first reversal on. The two
 switches' 1.5 fF bring the fine ratio to 186 to 198 rather than 256. On transistors the
-residual is at most 0.30 mV at the three corners and 0.50 mV over the 20 mismatch samples at
-tt, with the bench's 330 uV rms at every corner, in the same run (README, Results).
+residual on the schematic is at most 0.30 mV at the three corners and 0.50 mV over the 20 mismatch samples at
+tt, with the bench's 330 uV rms at every corner, in the same run. With the three blocks drawn and
+extracted (commit b00f2a9) it is at most 0.45 mV at the corners and 0.45 mV over the samples
+(README, Results).
