@@ -125,7 +125,7 @@ def analyse(data):
     preamp_input = vector(data, "v(xdut.inp_int)") - vector(data, "v(xdut.inn_int)")
     noise_rms = float(np.median(vector(data, "v(noise_rms)")))
     if noise_rms <= 0:
-        raise MeasurementError("noise_rms is not positive, so the noise reach cannot be judged")
+        raise MeasurementError("noise_rms is not positive, so the quiet ramp cannot be judged")
     en = vector(data, "v(en)")
     done = vector(data, "v(done)")
     out = vector(data, "v(out)")
