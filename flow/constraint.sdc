@@ -11,10 +11,10 @@ set_timing_derate -late 1.05
 
 # PORT GROUPS
 set inputs         [all_inputs -no_clocks]
-set status_outputs [get_ports {done fail}]
+set status_outputs [get_ports {done fail busy}]
 set pump_outputs   {}
 foreach port [all_outputs] {
-  if {[get_property $port name] ni {done fail}} { lappend pump_outputs $port }
+  if {[get_property $port name] ni {done fail busy}} { lappend pump_outputs $port }
 }
 
 # PORT ELECTRICALS
@@ -27,8 +27,8 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-set_input_delay {*}$outside -max 2.0 [get_ports {en rst_n}]
-set_input_delay {*}$outside -min 0.0 [get_ports {en rst_n}]
+set_input_delay {*}$outside -max 2.0 [get_ports {en refresh rst_n}]
+set_input_delay {*}$outside -min 0.0 [get_ports {en refresh rst_n}]
 
 # dec is the comparator latch output, valid 5 ns ahead of the edge.
 set_input_delay {*}$outside -max [expr {$clk_period - 5.0}] [get_ports dec]
@@ -37,8 +37,8 @@ set_input_delay {*}$outside -min 0.0 [get_ports dec]
 # OUTPUT BUDGETS
 # Outputs are timed from the CLK pin, through the tree, with no reference pin, because the
 # d_cosim model of the sequencer delays the pump outputs from that same edge. Each corner's
-# budget (ns) comes in through ZCD_OUTPUT_BUDGET. done and fail are read by the host
-# long after the edge and get a loose budget.
+# budget (ns) comes in through ZCD_OUTPUT_BUDGET. done, fail and busy are read by the host
+# or the controller long after the edge and get a loose budget.
 if {![info exists ::env(ZCD_OUTPUT_BUDGET)]} {
   error "constraint.sdc: ZCD_OUTPUT_BUDGET (ns) is not set"
 }

@@ -2,11 +2,14 @@
 module zcd_sequencer #(
   parameter int SettleCycles = 4,   // inputs shorted, no packets
   parameter int DitherCycles = 16,  // packets counted after the first reversal
-  parameter int MaxSteps     = 192  // packets before a calibration fails
+  parameter int MaxSteps     = 192, // packets before a calibration fails
+  parameter int RefreshDecisions = 4,                 // decisions counted in a refresh window
+  parameter int RefreshAgree     = RefreshDecisions   // of them needed for a packet
 ) (
   input  logic clk,
   input  logic rst_n,
   input  logic en,
+  input  logic refresh,   // refresh request, synchronous to clk
   input  logic dec,       // held comparator decision, 1 when the input looks positive
   output logic short_in,  // SHORT: input tied to VCAL
   output logic up,        // coarse packet towards VU
@@ -14,12 +17,14 @@ module zcd_sequencer #(
   output logic upf,       // fine packet towards VU
   output logic dnf,       // fine packet towards VL
   output logic done,
-  output logic fail
+  output logic fail,
+  output logic busy       // refresh window open, OUT not valid
 );
 
   localparam int CountBits   = $clog2((MaxSteps > SettleCycles ? MaxSteps : SettleCycles) + 1);
   localparam int WindowBits  = $clog2(DitherCycles + 1);
   localparam int BalanceBits = WindowBits + 1;
+  localparam int VoteBits    = $clog2(RefreshDecisions + 1);
 
   // PARAMETER CHECKS
   // The settle count starts at 1 and the window must close before the step limit.
@@ -33,11 +38,21 @@ module zcd_sequencer #(
     $error("MaxSteps must exceed DitherCycles");
   end
 
-  typedef enum logic [1:0] {
+  // Fewer than a majority could let both directions agree in one window.
+  if (RefreshDecisions < 1) begin : gen_refresh_check
+    $error("RefreshDecisions must be at least 1");
+  end
+  if (2 * RefreshAgree <= RefreshDecisions || RefreshAgree > RefreshDecisions) begin : gen_agree_check
+    $error("RefreshAgree must be a majority of RefreshDecisions and at most all of them");
+  end
+
+  typedef enum logic [2:0] {
     IDLE,
     SETTLE,
     STEER,
-    FINISHED
+    FINISHED,
+    SAMPLE,   // refresh window, inputs shorted
+    RELEASE   // refresh window, first evaluation with the inputs released
   } state_t;
 
   state_t                   state;
@@ -46,6 +61,19 @@ module zcd_sequencer #(
   logic                     dithering;  // first reversal seen
   logic [WindowBits-1:0]    window;     // packets counted since the first reversal
   logic signed [BalanceBits-1:0] balance;  // up packets minus down packets in the window
+  logic [VoteBits-1:0]      sampled;    // edges since the window opened
+  logic [VoteBits-1:0]      down_votes; // counted refresh decisions asking for a down packet
+
+  // REFRESH VOTE OF THIS EDGE
+  logic [VoteBits-1:0] votes;
+  logic last_vote;
+  logic agree_down;
+  logic agree_up;
+
+  assign votes      = down_votes + VoteBits'(dec);
+  assign last_vote  = (sampled == VoteBits'(RefreshDecisions));
+  assign agree_down = (votes >= VoteBits'(RefreshAgree));
+  assign agree_up   = (votes <= VoteBits'(RefreshDecisions - RefreshAgree));
 
   // DECISION OF THIS EDGE
   logic want_down;
@@ -62,33 +90,39 @@ module zcd_sequencer #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      count     <= '0;
-      last_down <= 1'b0;
-      dithering <= 1'b0;
-      window    <= '0;
-      balance   <= '0;
-      short_in  <= 1'b0;
-      up        <= 1'b0;
-      dn        <= 1'b0;
-      upf       <= 1'b0;
-      dnf       <= 1'b0;
-      done      <= 1'b0;
-      fail      <= 1'b0;
+      state      <= IDLE;
+      count      <= '0;
+      last_down  <= 1'b0;
+      dithering  <= 1'b0;
+      window     <= '0;
+      balance    <= '0;
+      sampled    <= '0;
+      down_votes <= '0;
+      short_in   <= 1'b0;
+      up         <= 1'b0;
+      dn         <= 1'b0;
+      upf        <= 1'b0;
+      dnf        <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      busy       <= 1'b0;
     end else if (!en) begin
-      state     <= IDLE;
-      count     <= '0;
-      last_down <= 1'b0;
-      dithering <= 1'b0;
-      window    <= '0;
-      balance   <= '0;
-      short_in  <= 1'b0;
-      up        <= 1'b0;
-      dn        <= 1'b0;
-      upf       <= 1'b0;
-      dnf       <= 1'b0;
-      done      <= 1'b0;
-      fail      <= 1'b0;
+      state      <= IDLE;
+      count      <= '0;
+      last_down  <= 1'b0;
+      dithering  <= 1'b0;
+      window     <= '0;
+      balance    <= '0;
+      sampled    <= '0;
+      down_votes <= '0;
+      short_in   <= 1'b0;
+      up         <= 1'b0;
+      dn         <= 1'b0;
+      upf        <= 1'b0;
+      dnf        <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      busy       <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -141,6 +175,39 @@ module zcd_sequencer #(
               window    <= window + 1'b1;
               balance   <= want_down ? balance - 1'b1 : balance + 1'b1;
             end
+          end
+        end
+
+        // A request at the edge where busy falls opens the next window at once.
+        FINISHED, RELEASE: begin
+          upf <= 1'b0;
+          dnf <= 1'b0;
+          if (refresh && !fail) begin
+            state      <= SAMPLE;
+            sampled    <= '0;
+            down_votes <= '0;
+            short_in   <= 1'b1;
+            busy       <= 1'b1;
+          end else begin
+            state <= FINISHED;
+            busy  <= 1'b0;
+          end
+        end
+
+        // The decision sampled at the first edge after SHORT rises is not counted,
+        // because the input switch and the preamplifier are still settling.
+        SAMPLE: begin
+          if (!refresh) begin
+            state    <= RELEASE;
+            short_in <= 1'b0;
+          end else if (last_vote) begin
+            state    <= RELEASE;
+            short_in <= 1'b0;
+            upf      <= agree_up;
+            dnf      <= agree_down;
+          end else begin
+            sampled <= sampled + 1'b1;
+            if (sampled != 0) down_votes <= votes;
           end
         end
 

@@ -6,19 +6,21 @@ module zcd_sequencer_reset_tb;
   logic rst_n = 1'bx;
   logic en = 1'bx;
   logic dec = 1'bx;
-  logic short_in, up, dn, upf, dnf, done, fail;
-  logic [6:0] outputs;
+  logic refresh = 1'bx;
+  logic short_in, up, dn, upf, dnf, done, fail, busy;
+  logic [7:0] outputs;
   bit   watching = 1'b0;
   int   unknown = 0;
   int   samples = 0;
   bit   reached_done = 1'b0;
   bit   reached_fail = 1'b0;
+  int   windows = 0;  // refresh windows seen, by rising BUSY
 
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail
+    .clk, .rst_n, .en, .refresh, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail, .busy
   );
 
-  assign outputs = {short_in, up, dn, upf, dnf, done, fail};
+  assign outputs = {short_in, up, dn, upf, dnf, done, fail, busy};
 
   always #10 clk = ~clk;
 
@@ -34,6 +36,8 @@ module zcd_sequencer_reset_tb;
       end
     end
   end
+
+  always @(posedge busy) windows++;
 
   // DECISION
   // Alternating decisions balance the loop once it starts to dither. A decision
@@ -61,6 +65,14 @@ module zcd_sequencer_reset_tb;
     repeat (3) @(posedge clk);
   endtask
 
+  // REFRESH high for some edges, then low for some
+  task automatic request(input int high, input int low);
+    @(negedge clk) refresh = 1'b1;
+    repeat (high) @(posedge clk);
+    @(negedge clk) refresh = 1'b0;
+    repeat (low) @(posedge clk);
+  endtask
+
   initial begin
     bit ended;
     bit failed;
@@ -75,15 +87,41 @@ module zcd_sequencer_reset_tb;
     repeat (3) @(posedge clk);
 
     // A calibration with an unknown decision may carry X into the packets, so the
-    // decision is defined before EN rises.
+    // decision and the refresh request are defined before EN rises.
     dec = 1'b0;
+    refresh = 1'b0;
     calibration(ended, failed);
     reached_done = ended && !failed;
 
+    // REFRESH WINDOWS
+    // Whole windows, two back to back, windows cut at E1 and E3, then a reset in a
+    // window and a new calibration with REFRESH high throughout.
+    repeat (3) request(6, 8);
+    request(12, 8);
+    request(1, 4);
+    request(3, 4);
+    @(negedge clk) refresh = 1'b1;
+    repeat (3) @(posedge clk);
+    #3 rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #2 rst_n = 1'b1;
+    fork
+      wait (done === 1'b1);
+      repeat (250) @(posedge clk);
+    join_any
+    disable fork;
+    repeat (8) @(posedge clk);
+    @(negedge clk) refresh = 1'b0;
+    repeat (4) @(posedge clk);
+
     // FAIL
+    // REFRESH stays high through the calibration and after FAIL.
     balancing = 1'b0;
+    refresh = 1'b1;
     calibration(ended, failed);
     reached_fail = ended && failed;
+    repeat (8) @(posedge clk);
+    refresh = 1'b0;
 
     // RESET IN THE MIDDLE OF A CALIBRATION
     en = 1'b0;
@@ -100,6 +138,10 @@ module zcd_sequencer_reset_tb;
     if (!reached_fail) begin
       unknown++;
       $display("the unbalanced calibration never raised FAIL");
+    end
+    if (windows != 8) begin
+      unknown++;
+      $display("%0d refresh windows seen, expected 8", windows);
     end
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);

@@ -18,8 +18,13 @@ module zcd_sequencer_tb;
   logic rst_n = 1'b0;
   logic en = 1'b0;
   logic dec = 1'b0;
-  logic short_in, up, dn, upf, dnf, done, fail;
-  bit   scripted = 1'b0;  // dec comes from the script, not the loop model
+  logic refresh = 1'b0;
+  logic short_in, up, dn, upf, dnf, done, fail, busy;
+  bit   scripted = 1'b0;   // dec comes from the script, not the loop model
+  bit   detecting = 1'b0;  // decisions random unless the inputs were already shorted a cycle
+  bit   noisy_requests = 1'b0;  // refresh toggles at random until DONE
+  bit   was_shorted = 1'b0;
+  int   seed = 1;
 
   real vh;
   real offset_mv;
@@ -29,8 +34,11 @@ module zcd_sequencer_tb;
   int  checks = 0;
   real held_margin_mv = 1.0e9;  // least of the smaller step less the held residual
 
+  int refresh_decisions;  // read from the DUT at time 0
+  int refresh_agree;
+
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail
+    .clk, .rst_n, .en, .refresh, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail, .busy
   );
 
   always #10 clk = ~clk;
@@ -44,7 +52,9 @@ module zcd_sequencer_tb;
     if (dn) vh = vh + (VoltsLow - vh) * Share;
     if (upf) vh = vh + (VoltsUp - vh) * FineShare;
     if (dnf) vh = vh + (VoltsLow - vh) * FineShare;
-    if (!scripted) dec <= residual_of(vh) > 0.0;
+    if (!scripted) dec <= (detecting && !was_shorted) ? 1'($random(seed)) : residual_of(vh) > 0.0;
+    if (noisy_requests) refresh <= !done && 1'($random(seed));
+    was_shorted = short_in;
   end
 
   task automatic check(input bit condition, input string what);
@@ -54,6 +64,14 @@ module zcd_sequencer_tb;
       $display("FAIL: %s", what);
     end
   endtask
+
+  // OUTPUT RULES AT EVERY EDGE
+  always @(posedge clk) begin
+    #1;
+    check(int'(up) + int'(dn) + int'(upf) + int'(dnf) <= 1, $sformatf("two packets at %0t", $time));
+    check(!(busy && (up || dn)), $sformatf("a coarse packet in a refresh window at %0t", $time));
+    check(!busy || (done && !fail), $sformatf("BUSY without DONE or with FAIL at %0t", $time));
+  end
 
   // One calibration from vh = 0 V; returns the cycles from EN to DONE.
   task automatic calibrate(input real offset, input real trim_gain, input real start_volts,
@@ -126,37 +144,265 @@ module zcd_sequencer_tb;
   // packets, then a window of 10 down and 6 up fine packets that ends on an up run.
   // The first reversal after the window ends the minority run, so its packet is
   // applied, and the next one raises DONE.
-  task automatic scripted_case();
+  // With requested set, REFRESH is high at every edge up to the one that raises DONE,
+  // and the trace of every output must not change.
+  task automatic scripted_case(input bit requested, output string outputs_seen);
     bit    script[$] = '{1, 1, 1, 1, 0, 0, 0,
                          1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 0,
                          1, 1, 0, 0, 0};
     string expected = "----UUUdduddudduddudduudd!!!";
     string seen = "";
+    outputs_seen = "";
     scripted = 1'b1;
     foreach (script[index]) begin
       @(negedge clk);
       dec = script[index];
       en = 1'b1;
+      refresh = requested && !done;
       @(posedge clk);
       #1;
       seen = {seen, up ? "U" : dn ? "D" : upf ? "u" : dnf ? "d" : done ? "!" : "-"};
+      outputs_seen = {outputs_seen, $sformatf("%b ", {short_in, up, dn, upf, dnf, done, fail, busy})};
+      check(!busy, "BUSY during a calibration");
     end
-    $display("scripted %s", seen);
+    refresh = 1'b0;
+    $display("scripted%s %s", requested ? ", refresh high" : "", seen);
     check(seen == expected, $sformatf("scripted trace %s, expected %s", seen, expected));
     check(!fail, "FAIL in the scripted case");
     scripted = 1'b0;
     finish_calibration();
   endtask
 
-  initial begin
+
+  // REFRESH WINDOW TRACES
+  // One character an edge, taken just after it:
+  //   -  every output low
+  //   S  SHORT and BUSY
+  //   B  BUSY alone
+  //   u  BUSY and UPF
+  //   d  BUSY and DNF
+  //   ?  anything else
+  function automatic string window_code();
+    case ({short_in, busy, upf, dnf, up, dn})
+      6'b000000: return "-";
+      6'b110000: return "S";
+      6'b010000: return "B";
+      6'b011000: return "u";
+      6'b010100: return "d";
+      default:   return "?";
+    endcase
+  endfunction
+
+  function automatic string repeated(input string text, input int count);
+    string result = "";
+    repeat (count) result = {result, text};
+    return result;
+  endfunction
+
+  // The packet that counted decisions (E2 on) ask for, as a window code.
+  function automatic string outcome(input string decisions);
+    int downs = 0;
+    for (int index = 2; index < refresh_decisions + 2; index++) begin
+      if (decisions[index] == "1") downs++;
+    end
+    if (downs >= refresh_agree) return "d";
+    if (refresh_decisions - downs >= refresh_agree) return "u";
+    return "B";
+  endfunction
+
+  // Each character of requests, decisions and enables is the level that one edge samples.
+  // DONE must stay high, and FAIL at failed, until EN is first sampled low.
+  task automatic window_case(input string name, input string requests, input string decisions,
+                             input string enables, input string expected, input bit failed = 1'b0);
+    string seen = "";
+    bit    enabled = 1'b1;
+    check(decisions.len() == requests.len() && enables.len() == requests.len() && expected.len() == requests.len(),
+          $sformatf("%s: patterns of unequal length", name));
+    scripted = 1'b1;
+    for (int index = 0; index < requests.len(); index++) begin
+      @(negedge clk);
+      refresh = (requests[index] == "1");
+      dec = (decisions[index] == "1");
+      en = (enables[index] == "1");
+      @(posedge clk);
+      #1;
+      enabled &= (enables[index] == "1");
+      seen = {seen, window_code()};
+      if (enabled) begin
+        check(done && fail == failed, $sformatf("%s: DONE or FAIL moved at E%0d", name, index));
+      end else begin
+        check(!done && !fail, $sformatf("%s: DONE or FAIL high with EN low at E%0d", name, index));
+      end
+    end
+    refresh = 1'b0;
+    $display("%-28s %s", name, seen);
+    check(seen == expected, $sformatf("%s: trace %s, expected %s", name, seen, expected));
+  endtask
+
+  // Window cases from a calibration that ended in DONE without FAIL, EN high.
+  task automatic window_cases();
+    int    edges = refresh_decisions + 4;  // E0 to E(D+3)
+    int    minority = refresh_decisions - refresh_agree + 1;
+    string held = repeated("1", edges);
+    string whole = {repeated("1", refresh_decisions + 2), "00"};
+    string shorted = repeated("S", refresh_decisions + 1);
+    string decisions;
+    string seen;
+
+    // WHOLE WINDOWS
+    // The discarded decision at E1 always asks for the other direction.
+    decisions = {"11", repeated("0", refresh_decisions), "00"};
+    window_case("window, up", whole, decisions, held, {shorted, "u--"});
+    decisions = {"00", repeated("1", refresh_decisions), "11"};
+    window_case("window, down", whole, decisions, held, {shorted, "d--"});
+    decisions = {"00", repeated("0", minority), repeated("1", refresh_agree - 1), "11"};
+    window_case("window, split first", whole, decisions, held, {shorted, outcome(decisions), "--"});
+    decisions = {"11", repeated("1", refresh_agree - 1), repeated("0", minority), "00"};
+    window_case("window, split last", whole, decisions, held, {shorted, outcome(decisions), "--"});
+
+    // CUT SHORT
+    // REFRESH first sampled low at Ek, with decisions that would give a down packet.
+    decisions = {"00", repeated("1", edges - 2)};
+    for (int cut = 1; cut <= refresh_decisions + 1; cut++) begin
+      window_case($sformatf("cut at E%0d", cut), {repeated("1", cut), repeated("0", edges - cut)},
+                  decisions, held, {repeated("S", cut), "B", repeated("-", edges - cut - 1)});
+    end
+
+    // A request at the edge where BUSY falls after a cut opens the next window there.
+    window_case("cut at E1, reopened at E2", {"101", repeated("1", refresh_decisions + 1), "00"},
+                {"0000", repeated("1", refresh_decisions), "00"}, repeated("1", edges + 2),
+                {"SB", shorted, "d--"});
+
+    // PULSE BETWEEN EDGES
+    // REFRESH rises after every edge and falls before the next, so no edge samples it high.
+    seen = "";
+    dec = 1'b1;
+    repeat (edges) begin
+      @(posedge clk);
+      #1 seen = {seen, window_code()};
+      #2 refresh = 1'b1;
+      #14 refresh = 1'b0;
+    end
+    $display("%-28s %s", "pulses between edges", seen);
+    check(seen == repeated("-", edges), $sformatf("pulses between edges: trace %s", seen));
+
+    // BACK TO BACK
+    decisions = {"11", repeated("0", refresh_decisions), "00", repeated("1", refresh_decisions), "00"};
+    window_case("back to back", {repeated("1", 2 * refresh_decisions + 4), "00"}, decisions,
+                repeated("1", 2 * refresh_decisions + 6), {shorted, "u", shorted, "d--"});
+
+    // EN LOW IN A WINDOW
+    // EN sampled low at E2 clears every output at that edge, DONE included.
+    window_case("EN low at E2", whole, {"00", repeated("1", edges - 2)},
+                {"11", repeated("0", edges - 2)}, {"SS", repeated("-", edges - 2)});
+  endtask
+
+  // A window opened from a loop-model calibration and stopped by RST_N at E2. REFRESH
+  // stays high through the reset and its release with EN high, so a new calibration
+  // runs and the next window opens at the first edge after its DONE.
+  task automatic reset_in_window();
+    int  cycles = 0;
+    bit  failed;
+    bit  last_down;
+    calibrate(-8.0, 0.2, 0.0, cycles, failed, last_down);
+    check(done && !failed, "no DONE before the reset case");
+
+    @(negedge clk) refresh = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 check(short_in && busy, "no window open before the reset");
+    #2 rst_n = 1'b0;
+    #1 check({short_in, up, dn, upf, dnf, done, fail, busy} == '0, "RST_N does not clear a window at once");
+    repeat (2) begin
+      @(posedge clk);
+      #1 check({short_in, up, dn, upf, dnf, done, fail, busy} == '0, "outputs not low in reset with REFRESH high");
+    end
+    #5 rst_n = 1'b1;
+
+    cycles = 0;
+    while (!done && cycles < CycleLimit + 10) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+      check(!busy, "BUSY before DONE after a reset");
+    end
+    check(done && !fail, "no DONE after the reset");
+    check(!busy, "a window opens at the edge that raises DONE");
+    @(posedge clk);
+    #1 check(short_in && busy && done, "no window at the first edge after DONE");
+    $display("reset in a window: new calibration in %0d cycles, window at the next edge", cycles);
+
+    @(negedge clk) refresh = 1'b0;
+    repeat (3) @(posedge clk);
+    #1 check(!busy && !short_in, "the window after the reset does not close");
+    en <= 1'b0;
+    @(posedge clk);
+  endtask
+
+  // LOOP WITH REFRESH
+  // After a calibration the model's offset steps by +2.5 mV and then to -2.5 mV. Windows
+  // every 10 to 25 cycles must bring the residual back within a fine step each time.
+  localparam int LoopWindows = 40;
+
+  task automatic refresh_loop(input real offset, input real trim_gain);
     int  cycles;
     bit  failed;
     bit  last_down;
+    real steps[2] = '{2.5, -2.5};
+    real bound;
+    calibrate(offset, trim_gain, 0.0, cycles, failed, last_down);
+    check(done && !failed, "no DONE before the refresh loop");
+    detecting = 1'b1;
+
+    foreach (steps[index]) begin
+      int needed = 0;
+      int ups = 0;
+      int downs = 0;
+      offset_mv = offset + steps[index];
+      for (int count = 1; count <= LoopWindows; count++) begin
+        int gap = 10 + ($unsigned($random(seed)) % 16);
+        @(negedge clk) refresh = 1'b1;
+        repeat (refresh_decisions + 2) @(posedge clk);
+        #1;
+        if (upf) ups++;
+        if (dnf) downs++;
+        @(negedge clk) refresh = 1'b0;
+        repeat (gap - refresh_decisions - 2) @(posedge clk);
+        residual_mv = residual_of(vh);
+        bound = step_mv(vh, 1'b0) > step_mv(vh, 1'b1) ? step_mv(vh, 1'b0) : step_mv(vh, 1'b1);
+        if (needed == 0 && (residual_mv <= bound && residual_mv >= -bound)) needed = count;
+      end
+      $display("refresh step %+5.2f mV  windows %0d  needed %0d  up %0d  down %0d  residual %6.3f mV  fine step %5.3f mV",
+               steps[index], LoopWindows, needed, ups, downs, residual_mv, bound);
+      check(needed > 0, $sformatf("refresh never reached a fine step after %+0.2f mV", steps[index]));
+      check(residual_mv <= bound + 1e-6 && residual_mv >= -bound - 1e-6,
+            $sformatf("refresh residual %0.3f mV beyond a fine step %0.3f mV", residual_mv, bound));
+      check(steps[index] > 0.0 ? downs > 0 : ups > 0, "refresh applied no packet in the corrective direction");
+      check(done && !fail, "DONE or FAIL moved during refresh");
+    end
+
+    detecting = 1'b0;
+    en <= 1'b0;
+    @(posedge clk);
+  endtask
+
+  initial begin
+    int    cycles;
+    bit    failed;
+    bit    last_down;
+    int    plain_cycles;
+    real   plain_residual;
+    string plain_trace;
+    string requested_trace;
+
+    refresh_decisions = dut.RefreshDecisions;
+    refresh_agree = dut.RefreshAgree;
+    $display("refresh_decisions = %0d", refresh_decisions);
+    $display("refresh_agree = %0d", refresh_agree);
 
     // RESET
     repeat (2) @(posedge clk);
     #1;
-    check(!short_in && !up && !dn && !done && !fail, "outputs not low in reset");
+    check(!short_in && !up && !dn && !done && !fail && !busy, "outputs not low in reset");
     rst_n <= 1'b1;
 
     // BALANCE ACROSS THE TRIM RANGE
@@ -181,13 +427,43 @@ module zcd_sequencer_tb;
     converging(-12.0, 0.2, 1'b1, VoltsMid + 12.0 / 200.0 + 0.001);
 
     // SCRIPTED DECISIONS
-    scripted_case();
+    scripted_case(1'b0, plain_trace);
+    scripted_case(1'b1, requested_trace);
+    check(requested_trace == plain_trace, "REFRESH before DONE changes the calibration");
+
+    // REFRESH AT RANDOM UNTIL DONE
+    calibrate(-16.4, 0.2, 0.0, plain_cycles, failed, last_down);
+    plain_residual = residual_mv;
+    finish_calibration();
+    noisy_requests = 1'b1;
+    calibrate(-16.4, 0.2, 0.0, cycles, failed, last_down);
+    noisy_requests = 1'b0;
+    refresh <= 1'b0;
+    check(cycles == plain_cycles && residual_mv == plain_residual,
+          $sformatf("random REFRESH changes the calibration (%0d against %0d cycles)", cycles, plain_cycles));
+    finish_calibration();
+
+    // REFRESH WINDOWS
+    calibrate(-4.0, 0.2, 0.0, cycles, failed, last_down);
+    check(done && !failed, "no DONE before the window cases");
+    window_cases();
+    scripted = 1'b0;
+    en <= 1'b0;
+    @(posedge clk);
 
     // NO BALANCE
     calibrate(60.0, 0.2, 0.0, cycles, failed, last_down);
     check(failed && done, "an offset beyond the range does not end in FAIL");
     check(cycles == 4 + 192 + 1, $sformatf("FAIL after %0d cycles", cycles));
+    window_case("after FAIL", {repeated("1", refresh_decisions + 2), "00"}, repeated("1", refresh_decisions + 4),
+                repeated("1", refresh_decisions + 4), repeated("-", refresh_decisions + 4), 1'b1);
+    scripted = 1'b0;
     finish_calibration();
+
+    // EN LOW
+    window_case("EN low", repeated("1", refresh_decisions + 4), repeated("1", refresh_decisions + 4),
+                repeated("0", refresh_decisions + 4), repeated("-", refresh_decisions + 4));
+    scripted = 1'b0;
 
     // ABORT
     vh = 0.0;
@@ -207,6 +483,14 @@ module zcd_sequencer_tb;
     check(!short_in && !up && !dn && !done && !fail, "reset does not clear the outputs at once");
     en <= 1'b0;
     rst_n <= 1'b1;
+
+    // RESET IN A WINDOW
+    @(posedge clk);
+    reset_in_window();
+
+    // LOOP WITH REFRESH
+    refresh_loop(-4.0, 0.2);
+    refresh_loop(12.0, 0.2);
 
     $display("held_step_margin_mv = %0.4f", held_margin_mv);
     $display("checks = %0d", checks);
