@@ -61,7 +61,8 @@ logic-bench: $(BUILD)/logic/tb.vvp
 reset-test: $(BUILD)/logic/reset.vvp
 	vvp -n $<
 
-sim: cosim venv
+# The channel simulates the drawn blocks, so the layouts come first.
+sim: cosim venv layout
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
 pytest: venv

@@ -23,6 +23,9 @@ vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
 rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 ren en_src en 1k
+* No refresh is requested.
+vrefresh refresh_src 0 0
+rrefresh refresh_src refresh 1k
 
 * INPUT PATTERN
 * Steps land 1 ns after a rising clock edge, so each is 9 ns old at the next evaluation.
@@ -54,8 +57,9 @@ rvcal vcal_src vcal 200
 
 * DEVICE UNDER TEST
 * VCAL follows INN as in use.
-xdut inp inn vcal clk iref vu vl rst_n en out done fail vdd 0 zcd_channel
+xdut inp inn vcal clk iref vu vl rst_n en refresh out done fail busy vdd 0 zcd_channel
 cout out 0 20f
+cbusy busy 0 20f
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 Trim range: whole channel with the sequencer from Ch = 0 V against an offset VCAL
 
-* measure/trim_range.py sets these two and runs the deck twice.
+* measure/trim_range.py sets these two for every target of its search.
 .param vcal_offset = 22m
 .param ramp_center = 22m
 .param noise_rms = 0.33m
@@ -23,12 +23,16 @@ vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
 rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 ren en_src en 1k
+* No refresh is requested.
+vrefresh refresh_src 0 0
+rrefresh refresh_src refresh 1k
 
 * CALIBRATION REFERENCE AND RAMP
-* The ramp (phase 2) runs 0.06 mV a cycle over +-3 mV around the expected trip point,
-* with the noise off.
-vpattern pattern 0 pwl(0 {ramp_center - 3m} 4246n {ramp_center - 3m} 6246n {ramp_center + 3m} 6300n {ramp_center + 3m})
-vphase phase 0 pwl(0 0 4246n 0 4246.001n 2 6246n 2 6246.001n 0)
+* The ramp (phase 2) runs 0.1 mV a cycle over +-1.5 mV around the target, with the noise
+* off. A calibration whose residual exceeds the specification's 1.5 mV finds no trip point
+* on it, and that target counts as missed.
+vpattern pattern 0 pwl(0 {ramp_center - 1.5m} 4246n {ramp_center - 1.5m} 4846n {ramp_center + 1.5m} 4900n {ramp_center + 1.5m})
+vphase phase 0 pwl(0 0 4246n 0 4246.001n 2 4846n 2 4846.001n 0)
 vnoise_on noise_on 0 pwl(0 1 4206n 1 4206.001n 0)
 * The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
 * steps never coincide with the pattern's corners (ngspice stalls where they do).
@@ -49,13 +53,14 @@ rvcal vcal_src vcal 200
 .include "$ROOT/benches/evaluation_steps.inc"
 
 * DEVICE UNDER TEST
-xdut inp inn vcal clk iref vu vl rst_n en out done fail vdd 0 zcd_channel
+xdut inp inn vcal clk iref vu vl rst_n en refresh out done fail busy vdd 0 zcd_channel
 cout out 0 20f
+cbusy busy 0 20f
 
 .control
 set num_threads=1
 save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
-tran 100p 6300n 0 100p
+tran 100p 4900n 0 100p
 write trim_range.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
 .endc
 .end

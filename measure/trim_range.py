@@ -1,13 +1,14 @@
-"""Trim-range search: the open trip point, then two calibrations against VCAL beyond it.
+"""Trim-range search: the open trip point, then calibrations against VCAL ever further beyond it.
 
 Runs as a command bench. It builds its decks from signoff's header and cell netlist,
-runs ngspice one deck at a time in $SIGNOFF_DIR, and prints the figures.
+runs ngspice in $SIGNOFF_DIR, one folder and one thread a deck, and prints the figures.
 """
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,8 +16,14 @@ from measure import calibrate, offset
 from measure.rawfile import RawFileError, read_raw
 from measure.waveform import MeasurementError, figure, vector
 
-TARGET_MV = 22.0        # VCAL beyond the open trip point, a little past the 20 mV row
+# SEARCH
+# Offsets of VCAL from the open trip point (mV). The coarse targets run in parallel; the
+# fine ones then fill the step above the largest coarse target reached, so the range is
+# found to FINE_STEP_MV.
+COARSE_TARGETS_MV = (22.0, 26.0, 30.0, 34.0)
+FINE_STEP_MV = 1.0
 CYCLE_LIMIT = 200
+SIDES = (("up", +1), ("down", -1))
 
 
 def deck_text(root, source, header, netlist, parameters=None):
@@ -53,7 +60,10 @@ def calibrated_trip(data):
         return None, f"DONE came after {cycles} cycles"
     vin = vector(data, "v(pattern)") - vector(data, "v(inn_src)")
     window = calibrate.phase_window(time, vector(data, "v(phase)"), 2.0)
-    trip = calibrate.trip_point(time, vin, vector(data, "v(out)"), falling, period, window, half)
+    try:
+        trip = calibrate.trip_point(time, vin, vector(data, "v(out)"), falling, period, window, half)
+    except MeasurementError as error:
+        return None, f"no trip point on the ramp around the target ({error})"
     return trip * 1e3, cycles
 
 
@@ -69,29 +79,102 @@ def side_figures(data, label, sign, trip_open):
     return [(f"cycles_{label}", cycles), (f"trim_{label}_mv", sign * (trip - trip_open))], None
 
 
+def target_name(label, target_mv):
+    return f"trim_{label}_{target_mv:.0f}mv"
+
+
+def calibrate_at(root, folder, header, netlist, label, sign, trip_open, target_mv):
+    """One calibration against VCAL target_mv beyond the open trip point, in its own folder."""
+    name = target_name(label, target_mv)
+    where = os.path.join(folder, name)
+    os.makedirs(where, exist_ok=True)
+    vcal = (trip_open + sign * target_mv) * 1e-3
+    run(where, name, deck_text(root, "benches/trim_range.sp", header, netlist,
+                               {"vcal_offset": vcal, "ramp_center": vcal}))
+    return side_figures(read_raw(os.path.join(where, "trim_range.raw")), label, sign, trip_open)
+
+
+def fine_targets(results):
+    """Targets between the largest coarse target reached and the next, or below the first.
+
+    results maps each coarse target (mV) to True where it was calibrated out.
+    """
+    reached = [target for target, passed in results.items() if passed]
+    if reached:
+        base = max(reached)
+    else:
+        base = min(results) - 4 * FINE_STEP_MV
+    steps = int(round((COARSE_TARGETS_MV[1] - COARSE_TARGETS_MV[0]) / FINE_STEP_MV))
+    return [base + index * FINE_STEP_MV for index in range(1, steps)]
+
+
+def largest_reached(outcomes):
+    """The outcome of the largest target calibrated out, provided every smaller target was too.
+
+    outcomes maps target (mV) to (figures, reason). Returns (target, figures) or (None, reason).
+    """
+    best = None
+    for target in sorted(outcomes):
+        figures, reason = outcomes[target]
+        if reason is not None:
+            if best is None:
+                return None, reason
+            break
+        best = (target, figures)
+    return best
+
+
+def search(root, folder, header, netlist, trip_open, workers):
+    """Both ends searched at once: the coarse targets, then the fine ones. Returns outcomes by side."""
+    outcomes = {label: {} for label, _ in SIDES}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for stage in ("coarse", "fine"):
+            jobs = {}
+            for label, sign in SIDES:
+                if stage == "coarse":
+                    targets = COARSE_TARGETS_MV
+                else:
+                    passed = {target: outcomes[label][target][1] is None for target in COARSE_TARGETS_MV}
+                    targets = fine_targets(passed)
+                for target in targets:
+                    jobs[(label, target)] = pool.submit(calibrate_at, root, folder, header, netlist,
+                                                        label, sign, trip_open, target)
+            for (label, target), job in jobs.items():
+                outcomes[label][target] = job.result()
+    return outcomes
+
+
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    workers = max(1, min(2 * len(COARSE_TARGETS_MV), os.cpu_count() or 1))
+    missing = []
     try:
         run(folder, "open", deck_text(root, "benches/offset_open.sp", header, netlist))
         trip_open = offset.analyse(read_raw(os.path.join(folder, "offset_open.raw")))
         print(figure("trip_open_mv", trip_open))
-        missing = []
-        for label, sign in (("up", +1), ("down", -1)):
-            target = trip_open + sign * TARGET_MV
-            parameters = {"vcal_offset": target * 1e-3, "ramp_center": target * 1e-3}
-            run(folder, f"trim_{label}", deck_text(root, "benches/trim_range.sp", header, netlist, parameters))
-            figures, reason = side_figures(read_raw(os.path.join(folder, "trim_range.raw")),
-                                           label, sign, trip_open)
-            for name, value in figures:
-                print(figure(name, value))
-            if reason:
-                missing.append(reason)
+        outcomes = search(root, folder, header, netlist, trip_open, workers)
     except (RawFileError, MeasurementError, KeyError) as error:
         print(f"trim_range: {error}", file=sys.stderr)
         return 1
+
+    for label, _ in SIDES:
+        for target in sorted(outcomes[label]):
+            figures, reason = outcomes[label][target]
+            print(f"trim_range: {label} {target:.0f} mV: " + (reason or ", ".join(
+                f"{name} {value:.6g}" for name, value in figures)))
+        best = largest_reached(outcomes[label])
+        if best[0] is None:
+            missing.append(best[1])
+            continue
+        target, figures = best
+        for name, value in figures:
+            print(figure(name, value))
+        print(figure(f"target_{label}_mv", target))
+        if target == max(outcomes[label]):
+            print(f"trim_range: the {label} end reached every target searched, up to {target:.0f} mV")
     for reason in missing:
         print(f"trim_range: not measured, {reason}")
     return 0

@@ -122,14 +122,14 @@ def open_run(offset):
 
 
 def trim_range_run(trip, cycles=120, failed=False):
-    """A trim_range run: calibration against VCAL, then a ramp of 0.06 mV a cycle over trip +-3 mV.
+    """A trim_range run: calibration against VCAL, then a ramp of 0.1 mV a cycle over trip +-1.5 mV.
 
     The comparator trips at trip, as a calibration against a VCAL of trip leaves it.
     """
-    time = np.arange(0.0, 6300e-9, 0.05e-9)
-    pattern = np.interp(time, [0, 4246e-9, 6246e-9, 6300e-9],
-                        [trip - 3e-3, trip - 3e-3, trip + 3e-3, trip + 3e-3])
-    phase = np.where((time >= 4246e-9) & (time < 6246e-9), 2.0, 0.0)
+    time = np.arange(0.0, 4900e-9, 0.05e-9)
+    pattern = np.interp(time, [0, 4246e-9, 4846e-9, 4900e-9],
+                        [trip - 1.5e-3, trip - 1.5e-3, trip + 1.5e-3, trip + 1.5e-3])
+    phase = np.where((time >= 4246e-9) & (time < 4846e-9), 2.0, 0.0)
     t_en = 200.1e-9
     t_done = 205e-9 + (cycles - 1) * PERIOD + 1.3e-9
     return {
@@ -167,3 +167,98 @@ def write_raw(path, data, binary=True, title="synthetic"):
             for point in range(points):
                 values = "\n".join(f"\t{value:.15e}" for value in table[point])
                 handle.write(f" {point}{values}\n".encode())
+
+
+def refresh_schedule():
+    """The refresh bench's schedule sources, from the script that types them out."""
+    import importlib.util
+    import os
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "refresh_schedule.py")
+    spec = importlib.util.spec_from_file_location("refresh_schedule", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def refresh_run(packets=(9, 20), errors=(0.4e-3, -0.3e-3), residual=0.1e-3, dead=False,
+                busy_stuck=False, failed=False, delay=1.2e-9):
+    """A refresh run of an ideal channel on the bench's schedule.
+
+    After each VCAL step the first packets[i] windows apply a fine packet towards VCAL and the
+    rest none; the trip point moves in equal steps from where it was to VCAL + errors[i]. A
+    dead refresh applies no packet and leaves the trip point at the calibration's residual.
+    """
+    schedule = refresh_schedule()
+    sources, stop_ns = schedule.schedule()
+    time = np.arange(0.0, stop_ns * 1e-9, 0.05e-9)
+    levels = {}
+    for source in sources:
+        points_t, points_v = zip(*source.points)
+        levels[source.node] = np.interp(time, np.array(points_t) * 1e-9, points_v)
+    pattern = levels["pattern"] * 1e-3
+    vcal = levels["vcal_offset"] * 1e-3
+    edges = schedule.FIRST_EDGE_NS * 1e-9 + PERIOD * np.arange(int(stop_ns / 20.0) + 1)
+    edges = edges[edges < time[-1]]
+
+    # SEQUENCER
+    # Windows open where REFRESH is sampled high after DONE and always run to the end.
+    busy = np.zeros_like(time)
+    upf = np.zeros_like(time)
+    dnf = np.zeros_like(time)
+    refresh_at = np.interp(edges, time, levels["refresh_level"]) > 0.5
+    step_starts = [edge_index for edge_index in schedule.STEP_EDGE]
+    trip = np.full_like(time, residual)
+    window_count = [0, 0]
+    start_trip = residual
+    index = 0
+    while index < edges.size:
+        if not refresh_at[index]:
+            index += 1
+            continue
+        stage = 0 if index < step_starts[1] else 1
+        target = (schedule.STEP_MV[stage] * 1e-3) + errors[stage]
+        open_at, packet_at, close_at = edges[index], edges[index + 5], edges[index + 6]
+        busy[(time >= open_at + delay) & (time < close_at + delay)] = 1.0
+        window_count[stage] += 1
+        if window_count[stage] == 1:
+            start_trip = float(np.interp(open_at, time, trip))
+        if not dead and window_count[stage] <= packets[stage]:
+            line = upf if target < start_trip else dnf
+            line[(time >= packet_at + delay) & (time < close_at + delay)] = 1.0
+            moved = start_trip + (target - start_trip) * window_count[stage] / packets[stage]
+            trip[time >= packet_at + 3e-9] = moved
+        index += 6
+    if busy_stuck:
+        busy[time > edges[schedule.STEP_EDGE[0]]] = 1.0
+
+    # COMPARATOR
+    # While the window shorts the inputs, the comparator sees VCAL against INN.
+    falls = edges + PERIOD / 2
+    inputs = np.interp(falls, time, vcal + pattern)
+    shorted = np.interp(falls, time, busy) > 0.5
+    inputs[shorted] = np.interp(falls[shorted], time, vcal)
+    decisions = inputs > np.interp(falls, time, trip)
+    out = np.zeros_like(time)
+    for fall, decision in zip(falls, decisions):
+        out[(time >= fall + 1.5e-9) & (time < fall + PERIOD + 1.5e-9)] = VDD if decision else 0.0
+
+    t_done = 205e-9 + 87 * PERIOD + 1.3e-9
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": clock(time),
+        "v(pattern)": pattern,
+        "v(vcal_offset)": vcal,
+        "v(judge)": levels["judge"],
+        "v(phase)": levels["phase"],
+        "v(refresh)": levels["refresh_level"] * VDD,
+        "v(out)": out,
+        "v(en)": step(time, 200.1e-9),
+        "v(done)": step(time, t_done),
+        "v(fail)": step(time, t_done) if failed else np.zeros_like(time),
+        "v(busy)": busy * VDD,
+        "v(xdut.upf)": upf * VDD,
+        "v(xdut.dnf)": dnf * VDD,
+        "v(xdut.vh)": np.full_like(time, 0.4),
+        "v(noise_rms)": np.full_like(time, 0.33e-3),
+    }

@@ -39,5 +39,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Delay built from the edges that happened.** The delay figure took only the output edges that occurred, so OUT switching at 2 of 54 evaluations still printed a delay. Every evaluation must now bring OUT to its expected level within the period.
 - **Sequencer output budget taken from the mean clock arrival.** The routed sequencer met 1.2 ns from the registers' mean clock arrival, but from the CLK pin DN took 1.615 ns at slow, while the channel simulated 1.2 ns. The outputs are now timed from the pin at each corner against the delay that the d_cosim model uses there (2.1, 1.2 and 0.95 ns at slow, tt and fast), at the largest RC at slow and the least at fast.
 - **Latch integration finer than the time step.** At ff, 1.98 V, 85 C the untrimmed trip point read -1.22 mV and its decisions were not monotonic near the trip point. The latch integrates for about 185 ps there, and the benches' 100 ps largest step cannot follow it. A 20 ps step gave -0.02 mV at every corner. The decision benches now place breakpoints every 20 ps for 640 ps after each falling clock edge, which gave the same trip points as a 20 ps step at fast and on three mismatch samples at tt, in a third of the time.
-- **Mismatch of a copied deck.** A mismatch deck that signoff wrote, run again by hand in another folder, drew other mismatch than signoff's own run. Step and tolerance comparisons on mismatch samples are therefore made through `signoff sim`.
+- **Mismatch of a copied deck.** A mismatch sample's deck that signoff wrote, copied to another folder and run there with `ngspice -b`, drew other mismatch than signoff's own run of that sample. Step and tolerance comparisons on mismatch samples are therefore made through `signoff sim`.
 - **A planted fault stopped applying.** The NAND hold-latch patch was cut against the latch before its size notes were added, so `patch` rejected its hunk and the faults check failed. The patch was cut again from the current file. A change to a faulted block needs its patch regenerated.
