@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The benches' post scripts call python3, which must be the one with numpy and scipy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim venv layout layout-plots crossings sim test pytest signoff clean logic-bench reset-test plots distribution levers
+.PHONY: all cosim venv layout layout-plots crossings sim test pytest signoff clean logic-bench reset-test plots distribution levers refresh-levers
 
 all: cosim
 
@@ -120,3 +120,11 @@ levers: venv
 	  $(PYTHON) -m model.levers $(LEVER_PARAMS); \
 	  echo; echo "The calibrate bench's 330 uV at every corner:"; echo; \
 	  $(PYTHON) -m model.levers --noise-uv 330 $(LEVER_PARAMS); } > doc/residual_levers.md
+
+# REFRESH WINDOWS
+# D and the decision rule of the refresh window compared on the model, with the refresh
+# bench's 330 uV and each corner's own noise. Writes doc/refresh_levers.md.
+REFRESH_PARAMS = $(LEVER_PARAMS)
+refresh-levers: venv
+	$(PYTHON) -m model.refresh_levers $(REFRESH_PARAMS) > $(BUILD)/refresh_levers.md
+	mv $(BUILD)/refresh_levers.md doc/refresh_levers.md

@@ -3,12 +3,13 @@ import math
 import os
 import re
 import sys
+from dataclasses import replace
 
 from measure import calibrate, offset
 from measure.rawfile import RawFileError, read_raw
 from measure.trim_range import deck_text, run
 from measure.waveform import MeasurementError, figure
-from model import distribution, zcd_model
+from model import distribution, refresh, zcd_model
 
 BLOCK_BENCHES = (
     ("pump", "benches/pump.sp", ("packet_ratio", "injection_mv", "fine_ratio", "fine_injection_mv", "vmid_v")),
@@ -91,6 +92,11 @@ def main():
         _, cycles, residual, _ = distribution.distribution(params)
         for name, value in distribution.summary(cycles, residual):
             print(figure(name, value))
+
+        # REFRESH WINDOWS
+        for name, value in refresh.bench_figures(replace(params, noise=refresh.BENCH_NOISE)):
+            print(figure(name, value))
+
         model = zcd_model.median_cycles(params, CYCLE_SAMPLES, CYCLE_SEED)
         if model is None:
             raise MeasurementError(f"most of {CYCLE_SAMPLES} model calibrations end in FAIL")
