@@ -1,4 +1,4 @@
-"""Datasheet plots from a sign-off run: python3 -m doc.plots [RUN_FOLDER] [OUT_FOLDER]
+"""Datasheet plots from a sign-off run: python3 -m doc.plots [RUN_FOLDER] [OUT_FOLDER] [PLOT]
 
 RUN_FOLDER is the spec folder of a run (default build/signoff/zcd/spec); the PNG files in
 doc/ are written by this script from the run that the datasheet names.
@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from measure import calibrate, offset  # noqa: E402
+from measure import calibrate, offset, refresh  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 from measure.waveform import crossings, vector  # noqa: E402
 
@@ -67,11 +67,54 @@ def offset_plot(run, out):
     plt.close(figure)
 
 
+def refresh_plot(run, out, corner="tt"):
+    data = read_raw(os.path.join(run, "refresh", corner, "refresh.raw"))
+    time = vector(data, "time")
+    half = 0.5 * float(np.median(vector(data, "v(vdd)")))
+    _, falling, period = calibrate.clock_edges(time, vector(data, "v(clk)"), half)
+    phase = vector(data, "v(phase)")
+    start = calibrate.phase_window(time, phase, refresh.STEPS[0][1])[0]
+    keep = time >= start - 10 * period
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.4))
+
+    # TRIP POINT AGAINST VCAL
+    vcal = vector(data, "v(vcal_offset)")
+    top.plot((time[keep] - start) * 1e6, vcal[keep] * 1e3, color="grey", linewidth=1.0, label="VCAL")
+    for _, window_phase, ramp_phase in refresh.STEPS:
+        ramp = calibrate.phase_window(time, phase, ramp_phase)
+        trip = calibrate.trip_point(time, vector(data, "v(pattern)"), vector(data, "v(out)"), falling, period,
+                                    ramp, half)
+        level = float(np.interp(ramp[0], time, vcal))
+        top.plot((0.5 * (ramp[0] + ramp[1]) - start) * 1e6, (level + trip) * 1e3, "o", color="C3")
+    top.plot([], [], "o", color="C3", label="trip point after the windows")
+    top.set_ylabel("input (mV)")
+    top.legend(loc="upper right", fontsize=8)
+
+    # HELD TRIM AND PACKETS
+    bottom.plot((time[keep] - start) * 1e6, vector(data, "v(xdut.vh)")[keep], linewidth=1.0)
+    for name, color in (("v(xdut.upf)", "C2"), ("v(xdut.dnf)", "C1")):
+        edges = crossings(time, vector(data, name), half, +1)
+        for edge in edges[edges > start]:
+            bottom.axvline((edge - start) * 1e6, color=color, linewidth=0.4, alpha=0.6)
+    bottom.set_xlabel("time from the first step (us)")
+    bottom.set_ylabel("vh (V)")
+    bottom.set_title("fine packets up (green) and down (orange)", fontsize=9)
+    figure.suptitle(f"Refresh windows every 10 cycles, {CORNERS[corner]}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "refresh.png"), dpi=110)
+    plt.close(figure)
+
+
 def main(argv):
     run = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "zcd", "spec")
     out = argv[2] if len(argv) > 2 else "doc"
-    calibration_plot(run, out)
-    offset_plot(run, out)
+    only = argv[3] if len(argv) > 3 else None
+    if only in (None, "calibration"):
+        calibration_plot(run, out)
+    if only in (None, "offset"):
+        offset_plot(run, out)
+    if only in (None, "refresh"):
+        refresh_plot(run, out)
     return 0
 
 

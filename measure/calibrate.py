@@ -25,11 +25,19 @@ def clock_edges(time, clock, half):
 
 
 def phase_window(time, phase, value):
-    """First and last time at which the bench's phase marker equals value."""
+    """First and last time of the longest stretch in which the bench's phase marker equals value.
+
+    A marker that steps between two other values can pass through value at a single time
+    point, which the longest stretch leaves out.
+    """
     inside = np.abs(phase - value) < 0.25
     if not inside.any():
         raise MeasurementError(f"phase {value} is missing from the run")
-    return float(time[inside][0]), float(time[inside][-1])
+    edges = np.diff(np.concatenate(([0], inside.astype(np.int8), [0])))
+    starts = np.nonzero(edges == 1)[0]
+    stops = np.nonzero(edges == -1)[0] - 1
+    longest = int(np.argmax(time[stops] - time[starts]))
+    return float(time[starts[longest]]), float(time[stops[longest]])
 
 
 def calibration(time, en, done, fail, rising, half):

@@ -16,11 +16,12 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
                  |                   | 8 switches, timed |                          |
                  |                   | pulses, vmid div. |<-- CLK                   |
                  |                   +-------------------+                          |
-                 |                        ^ up   ^ dn                               |
+                 |                     ^ up ^ dn ^ upf ^ dnf                        |
             +----------------------------------------------+                        |
             |  sequencer (SystemVerilog, d_cosim in SPICE) |<-----------------------+
-            |  short, steer, detect dither, done, fail     |<-- CLK, RST_N, EN
-            +----------------------------------------------+----> DONE, FAIL
+            |  short, steer, detect dither, done, fail,    |<-- CLK, RST_N, EN, REFRESH
+            |  refresh windows                             |----> DONE, FAIL, BUSY
+            +----------------------------------------------+
 ```
 
 ## Results
@@ -73,6 +74,21 @@ The pulse times come from current-starved delays biased from the IREF mirror, so
 
 A rising EN starts a calibration. The sequencer shorts the preamplifier's + input to VCAL for 4 cycles, then steers one coarse packet a cycle, up when OUT is 0 and down when it is 1. From the first reversal on every packet is a fine one. The sequencer counts up and down packets over 16 packets, and then raises DONE at the next reversal that ends a run in the more frequent direction, without applying that packet. The state held is then the one left by the smaller step. SHORT drops at DONE and Ch holds. A calibration with no balance within 192 packets ends with DONE and FAIL together, and benches count it as an error. Ch is not preset, so a calibration after power-up starts from 0 V, where both packets raise vh until it passes VL.
 
+### Background refresh
+
+The held trim leaks (0.18 mV/ms input-referred at fast, 85 C), and an offset can drift while the converter runs. In discontinuous conduction the controller does not need OUT from the zero crossing to the next cycle, so it can raise REFRESH there and the channel re-trims itself with fine packets. A window opens at the first rising edge E0 that samples REFRESH high after DONE without FAIL. SHORT rises at E0 and ties the preamplifier's + input to VCAL. The evaluation after E0 is discarded while the input switch and the preamplifier settle. The next four evaluations, read at E2 to E5, are counted, and at E5 one fine packet is applied only if all four agree, in the direction that corrects them. SHORT falls at E5, and BUSY falls at E6, once the first evaluation with the inputs released has been latched. REFRESH sampled low at any edge from E1 to E5 ends the window at that edge with no packet. REFRESH is ignored before DONE, after FAIL, while EN is low and in reset.
+
+| edge | time from the controller's edge (cycles) | REFRESH sampled | SHORT | BUSY | packet |
+|---|---|---|---|---|---|
+| controller raises REFRESH | 0 | | low | low | |
+| E0 | 1 | high | rises | rises | |
+| E1 | 2 | high | high | high | evaluation discarded |
+| E2 to E5 | 3 to 6 | high | high | high | four evaluations counted |
+| E5 | 6 | high | falls | high | UPF or DNF when all four agree |
+| E6 | 7 | any | low | falls | OUT valid from the evaluation 10 ns before |
+
+OUT is valid again 7 cycles plus the clock-to-output delay after the controller raised REFRESH (142 ns at slow). The window length and rule (four decisions, all agreeing) were chosen on the loop model (doc/refresh.md).
+
 ## Pins
 
 | pin | direction | description |
@@ -85,8 +101,10 @@ A rising EN starts a calibration. The sequencer shorts the preamplifier's + inpu
 | IREF | analog in | 10 uA reference current sunk by the chip |
 | VU, VL | analog in | pump rails from a reference, 0.6 V and 0.2 V |
 | RST_N, EN | digital in | asynchronous reset, active low; a rising EN starts calibration |
+| REFRESH | digital in | synchronous to CLK; high while the controller does not need OUT, which requests refresh windows after DONE without FAIL |
 | OUT | digital out | 1 when INP > INN |
 | DONE, FAIL | digital out | calibration finished; finished without dither |
+| BUSY | digital out | high from the edge that opens a refresh window until the first evaluation after it has been latched; OUT is not valid while BUSY is high |
 
 ## Blocks
 
