@@ -4,8 +4,10 @@ Design review
 The first table holds the findings of the review of the plan against the
 specification, each fixed in the plan or the design and covered by a bench or test
 that runs in CI. The second holds the cases of a later reading of the plan, the third
-the cases found in the first channel's sign-off run, and the fourth the review of the
-plan for the drawn core, the residual levers and the sequencer's timing.
+the cases found in the first channel's sign-off run, the fourth the review of the
+plan for the drawn core, the residual levers and the sequencer's timing, and the fifth
+the review of the plan beyond the specification (background refresh, the whole channel
+as one macro, views and margin).
 
 First review
 ------------
@@ -285,3 +287,55 @@ Review of the plan for the drawn core
        join blocks without the channel carry the same route estimates.
      - ``spice/zcd_channel.spice``, and LVS of each drawn block in its own
        configuration, whose schematic holds no capacitor but its devices
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Findings 1, 3 and 4 are covered below. Finding 2 (the steering path between the
+sequencer and the pump inside one macro) and finding 5 (no power goal below the static
+floor) belong to the macro, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With +-1 mV steps a refresh that never applies a packet stays within 0.75 mV
+       of VCAL, and decisions judged against INP - INN favour a dead refresh.
+     - A dead refresh passes its bench
+     - VCAL steps by +2.5 mV and then to -2.5 mV, the trip point is measured after
+       each step's windows, every evaluation with BUSY low is judged relative to
+       VCAL's source, and the packets applied are printed. The closing slots of each
+       step hold 2 mV levels, so a dead refresh also makes detect errors (10 in the
+       known-answer test).
+     - ``refresh`` bench at tt, slow and fast (rows ``refresh_trip_error``,
+       ``refresh_detect``), fault ``refresh_no_packet`` on row
+       ``refresh_trip_error_typical``, ``tests/test_refresh.py``
+       (``test_dead_refresh_fails``)
+   * - 3
+     - REFRESH must be sampled high from E0 to E5, so OUT is valid 7 cycles plus the
+       delay after the controller's edge, and windows placed only in a short on-time
+       are always cut short.
+     - Trim leaves the 1.5 mV row after about 6 ms
+     - Timing stated from the controller's edge in the README and datasheet, a cut
+       window applies no packet, and the model counts complete windows only.
+     - ``logic`` bench (whole windows with each outcome, a cut at each edge E1 to
+       E5, a request before DONE, after FAIL, with EN low and across reset), the
+       reset test through windows, ``model/refresh.py`` and row
+       ``model_refresh_residual``
+   * - 4
+     - A +-30 mV trim range at slow cannot be reached within 200 cycles from
+       Ch = 0 V.
+     - Margin goal out of reach
+     - The range is searched at both ends in parallel runs and printed. The case
+       holds for the lower end, which failed at -28 mV, but not for the upper end,
+       which reached +32 mV in 52 cycles, because its balance lies with vh below
+       vmid, where the approach from 0 V is fast. Both ends meet the +-25 mV goal.
+     - ``trim_range`` at slow (rows ``trim_range_up`` and ``trim_range_down``,
+       figures ``target_up_mv``, ``target_down_mv`` and their cycles),
+       ``tests/test_trim_range.py``

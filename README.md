@@ -50,11 +50,22 @@ Every other row of the extracted run:
 | detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | extracted |
 | residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 1.0 (own row) | 0.71 | 0.59 | 0.79 | model |
 | untrimmed offset sigma, 20 mismatch samples (mV) | reported | 3.79 | | | extracted |
-| offset calibrated out from Ch = 0 V, above and below the trip point (mV) | at least 20, at slow | | 21.70 / 21.76 | | extracted |
+| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 31.5 / 26.9 (52 and 183 cycles) | | extracted, search run |
 | cycles from EN to DONE | at most 200 | 88 | 88 | 87 | extracted |
 | model cycles-to-done against transistors (%) | at most 15 | 0.0 | 0.0 | 0.0 | model |
 | sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
 | routed sequencer setup / hold slack against the pin-timed budgets (ns), violations | at least 0, 0 | 0.218 / 0.217, 0 | | | flow |
+
+The trim range line comes from the search that now replaces the single 22 mV target, run as `signoff sim signoff/zcd.toml trim_range --corner slow` on commit fc06364's search with the channel of commit 572f38a. It reached +32 mV and failed at +33 mV, and reached -27 mV and failed at -28 mV.
+
+Background refresh, from `signoff sim signoff/zcd.toml refresh --corner CORNER` on the bench and sequencer of commit 1620800 (preamplifier, latch and pump extracted, seeded noise in the loop), and from the loop model with the parameters that `signoff sim signoff/zcd.toml model` fitted at each corner on commit 572f38a:
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.01 | 0.16 | 0.16 | extracted |
+| detect errors, 204 evaluations with BUSY low judged relative to VCAL | 0 (own row) | 0 | 0 | 0 | extracted |
+| fine packets to follow the +2.5 mV / -5 mV move | | 11 / 22 | 11 / 22 | 14 / 22 | extracted |
+| held residual with a window every 2500 cycles, 99.9th percentile over a second (mV) | at most 0.75 (own row) | 0.47 | 0.47 | 0.48 | model |
 
 The project's own rows in the same run also hold at every corner. The dump gate opens 1.03 to 1.72 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.02 ns after CLK rises. The fine packet ratio is 166 to 167. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml): zero DRC errors in KLayout's and Magic's decks, an LVS match, and its own row on the extracted block. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
 
@@ -116,9 +127,9 @@ OUT is valid again 7 cycles plus the clock-to-output delay after the controller 
 | zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator, res_high_po vmid divider |
 | zcd_bias | spice/zcd_bias.spice | PMOS diode for IREF and an NMOS reference for the pulse generator |
 | zcd_channel | spice/zcd_channel.spice | the five blocks and the sequencer in d_cosim with its bridges |
-| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer; rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
+| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer and refresh windows; rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
 
-The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers compared on the model) and doc/datasheet.md.
+The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers compared on the model), doc/refresh.md (the refresh window chosen on the model) and doc/datasheet.md.
 
 ## Layout
 
@@ -137,7 +148,7 @@ make sim     # builds the sequencer for d_cosim and runs the calibrate bench at 
 make test    # what CI runs: the build, pytest, then signoff run on every configuration in signoff/
 ```
 
-Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, and `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md. `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
+Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
 
 ## Tools
 

@@ -34,14 +34,14 @@ The 10,000-sample line comes from the model bench of the same run, which fits th
 |---|---|---|---|---|
 | cycles from EN to DONE, no mismatch | 88 | 88 | 87 | at most 200 |
 | cycles from EN to DONE, 20 mismatch samples | 78 to 101 | | | at most 200 |
-| offset calibrated out from Ch = 0 V, VCAL 22 mV above and below the trip point (mV) | | 21.70, 21.76 | | at least 20, at slow |
-| cycles to calibrate it, above and below | | 63, 145 | | at most 200 |
+| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | | 31.5, 26.9 | | at least 20, at slow |
+| cycles to calibrate it, above and below | | 52, 183 | | at most 200 |
 | trim gain Gt at vh = vmid | 0.197 | 0.194 | 0.194 | |
 | packet ratio Ch / Cu, with parasitics | 59.6 | 60.0 | 59.2 | at least 55 |
 | fine packet ratio Ch / Cuf, with parasitics | 167.4 | 166.0 | 167.3 | at least 150 |
 | model cycles-to-done against transistors (%) | 0.0 | 0.0 | 0.0 | at most 15 |
 
-The trim range is measured by calibrating the whole channel from Ch = 0 V against VCAL 22 mV either side of the untrimmed trip point, then ramping the input. A figure is printed only where DONE came without FAIL within 200 cycles, so 21.70 and 21.76 mV are the 22 mV targets reached, not the limits of the range. The trim pair itself reaches about +-32 mV at slow.
+The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Four targets a side (22, 26, 30 and 34 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +32 mV (a trip point 31.5 mV above the untrimmed one, in 52 cycles) and failed at +33 mV, and reached -27 mV (26.9 mV, in 183 cycles) and failed at -28 mV. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from `signoff sim signoff/zcd.toml trim_range --corner slow` on commit fc06364's search, with the channel of commit 572f38a.
 
 ![Calibration from power-up](calibration.png)
 
@@ -66,6 +66,40 @@ The routed sequencer is timed from the CLK pin against the delay that the channe
 | hold node leakage, pump idle, clock stopped (pA) | 0.0049 | 1.15 | |
 | input-referred drift over 100 us (mV) | | 0.018 | at most 1, at fast |
 | input-referred drift over 1 ms (mV) | | 0.18 | stretch, at most 1 |
+
+## Background refresh
+
+A refresh window re-trims the held offset while the converter runs. The controller raises REFRESH, synchronous to CLK, while it does not need OUT, for example in the idle time of discontinuous conduction after a zero crossing. Windows are honoured only after DONE without FAIL.
+
+| pin | direction | description |
+|---|---|---|
+| REFRESH | digital in | high from the edge before E0 through E5 for a whole window; low at any of E1 to E5 ends the window at that edge with no packet |
+| BUSY | digital out | high from E0 until E6; OUT is not valid while BUSY is high |
+
+| edge | cycles from the controller raising REFRESH | SHORT | BUSY | evaluation 10 ns later | packet |
+|---|---|---|---|---|---|
+| E0 | 1 | rises | rises | discarded | |
+| E1 | 2 | high | high | counted | |
+| E2 to E4 | 3 to 5 | high | high | counted | |
+| E5 | 6 | falls | high | valid, inputs released | one fine packet if the four counted decisions agree |
+| E6 | 7 | low | falls | valid | |
+
+The decisions read at E2 to E5 are those of the evaluations after E1 to E4. OUT is valid again 7 cycles plus the clock-to-output delay after REFRESH rose, 142 ns at slow. The rule of four agreeing decisions was chosen on the loop model (doc/refresh.md): at fast, with windows every 2500 cycles and 330 uV of noise, it holds the residual at 0.48 mV (99.9th percentile over a simulated second), where a majority of four holds 0.62 mV.
+
+The refresh bench calibrates the whole channel with the preamplifier, latch and pump extracted and the seeded noise in the loop, then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from `signoff sim signoff/zcd.toml refresh --corner CORNER` on the bench and sequencer of commit 1620800.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| trip point less VCAL after the +2.5 mV step (mV) | -0.01 | -0.01 | -0.01 | within 0.75 (own row) |
+| trip point less VCAL after the step to -2.5 mV (mV) | -0.01 | -0.16 | -0.16 | within 0.75 (own row) |
+| fine packets applied after the +2.5 mV step, down and up | 11, 0 | 11, 0 | 14, 0 | |
+| fine packets applied after the step to -2.5 mV, down and up | 0, 22 | 0, 22 | 0, 22 | |
+| windows until the first without a correcting packet, after each step | 11, 22 | 11, 22 | 15, 20 | |
+| detect errors, 204 evaluations with BUSY low | 0 | 0 | 0 | 0 (own row) |
+
+The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet leaves the trip point 2.4 mV from VCAL after the first step, and the planted fault refresh_no_packet shows that the row catches it.
+
+![Refresh after VCAL steps](refresh.png)
 
 ## Power and noise
 

@@ -13,6 +13,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Residual too close to the stretch with the noise in the loop.** Once the seeded noise reached the preamplifier during calibration, the coarse step near balance (0.65 mV) left the held state a step or more off. The model put 9 % of calibrations above 0.75 mV at 330 uV rms, and four mismatch samples at tt held 0.25 to 1.00 mV. A fine packet pair now takes every packet from the first reversal on (doc/residual.md).
 - **Fine packets about a third of a coarse one, not a quarter.** Cuf and Clf have a quarter of the unit's area, but the two minimum switches add about 1.5 fF to each, so the fine ratio is 186 to 198 against 256. The model takes the ratio as the pump bench measures it.
 - **Hold leakage doubled at fast.** The fine pair puts two more off dump switches on vh, and the leakage at fast rose from 0.58 to 1.15 pA. The drift over 100 us is 0.021 mV against the 1 mV row.
+- **BUSY glitched when a window reopened at once.** The first refresh logic assigned busy twice in one edge's branch, so Icarus showed a zero-width low pulse where BUSY falls and a new window opens at the same edge. Each branch now assigns busy once.
 - **Sequencer held SHORT for five cycles.** The settle counter compared against the full count, so the first packet came one cycle late. The comparison now ends on the fourth shorted cycle.
 
 ## Layout
@@ -41,3 +42,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Latch integration finer than the time step.** At ff, 1.98 V, 85 C the untrimmed trip point read -1.22 mV and its decisions were not monotonic near the trip point. The latch integrates for about 185 ps there, and the benches' 100 ps largest step cannot follow it. A 20 ps step gave -0.02 mV at every corner. The decision benches now place breakpoints every 20 ps for 640 ps after each falling clock edge, which gave the same trip points as a 20 ps step at fast and on three mismatch samples at tt, in a third of the time.
 - **Mismatch of a copied deck.** A mismatch sample's deck that signoff wrote, copied to another folder and run there with `ngspice -b`, drew other mismatch than signoff's own run of that sample. Step and tolerance comparisons on mismatch samples are therefore made through `signoff sim`.
 - **A planted fault stopped applying.** The NAND hold-latch patch was cut against the latch before its size notes were added, so `patch` rejected its hunk and the faults check failed. The patch was cut again from the current file. A change to a faulted block needs its patch regenerated.
+- **Refresh evaluations with no level.** The first refresh schedule left the input at 0 mV relative to VCAL for the two evaluations between each VCAL step and its first window. BUSY was low there, so they had to be judged, and the measurement stopped on a zero source level. The schedule now holds +20 and -20 mV there and marks both as evaluations to judge.
+- **Phase marker read through a transition.** The refresh bench's phase marker steps from 4 to 0 at its end, and one time point inside that 1 ps step read 1, so the first phase seemed to last to the end of the run. The measurement now takes the longest stretch at each phase value.

@@ -55,4 +55,4 @@ The model bench (model/bench.py) prints three more figures at every corner from 
 
 A refresh_max_spacing of 1000000 is the top of the grid, so it reads as at least that. The three figures take about 4 s of CPU a corner.
 
-Nothing here was run on transistors. The refresh bench and the sequencer's refresh logic are not built yet.
+The sequencer takes RefreshDecisions = 4 and RefreshAgree = 4 as its defaults. On transistors the refresh bench (benches/refresh.sp, whole channel with the preamplifier, latch and pump extracted and 330 uV of seeded noise) brought the trip point within 0.16 mV of VCAL after steps of +2.5 mV and then to -2.5 mV at tt, slow and fast. doc/datasheet.md gives its figures and the run that made them. That bench cannot show the held residual over a second, which stays a model figure.
