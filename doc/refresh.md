@@ -45,7 +45,7 @@ Note that the model draws white noise for every decision. The .noise estimate co
 
 ## Model bench figures
 
-The model bench (model/bench.py) prints three more figures at every corner from that corner's fitted parameters, with D = 4, A = 4 and the bench's 330 uV. They were computed with refresh.bench_figures on the same three parameter files. The model bench itself was not rerun through signoff with these lines.
+The model bench (model/bench.py) prints three more figures at every corner from that corner's fitted parameters, with D = 4, A = 4 and the bench's 330 uV. They were computed with refresh.bench_figures on the same three parameter files. The model bench itself, run as `signoff sim signoff/zcd.toml model --corner fast` on commit 6dfe88c, printed the same fast figures (0.478 mV, 25000 cycles, 9 windows).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
