@@ -42,6 +42,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	test -f $@ || { tail -n 30 $(BUILD)/layout/$*.log; exit 1; }
 
+# The analog part reads the five drawn blocks from build/layout.
+BLOCKS := zcd_inswitch zcd_preamp zcd_latch zcd_pump zcd_bias
+$(BUILD)/layout/zcd_analog.gds: $(patsubst %,$(BUILD)/layout/%.gds,$(BLOCKS))
+
 layout: $(LAYOUTS)
 
 include flow/flow.mk

@@ -10,8 +10,11 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# A fixed outline, so that the macro's routes meet the pins where flow/pins.tcl puts them
+export DIE_AREA      = 0 0 80 80
+export CORE_AREA     = 1.38 2.72 78.66 76.16
+export PLACE_DENSITY = 0.60
+export FOOTPRINT_TCL = $(DESIGN_DIR)/pins.tcl
 
 # CORNERS
 SKY130_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
