@@ -13,9 +13,8 @@ xmiso inp shortb inp_int vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmsht inp_int shortd vcal vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same size as the isolation switch
 xmdum inn vdd inn_int vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always on, matches the isolation switch
 
-* WIRE LOADS
-cw_inp_int inp_int vss 3f  $ wire estimate
-cw_inn_int inn_int vss 3f  $ wire estimate
-cw_shortb shortb vss 2f  $ wire estimate
-cw_shortd shortd vss 2f  $ wire estimate
+* Held off, so that inn_int carries the same junction and overlap as the shorting
+* switch puts on inp_int, and both inputs leak alike to vcal.
+xmoff inn_int vss vcal vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches the shorting switch
+
 .ends zcd_inswitch

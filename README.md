@@ -121,7 +121,7 @@ OUT is valid again 7 cycles plus the clock-to-output delay after the controller 
 
 | block | file | contents |
 |---|---|---|
-| zcd_inswitch | spice/zcd_inswitch.spice | 1 um isolation and shorting switches, an always-on dummy on INN, SHORT inverters |
+| zcd_inswitch | spice/zcd_inswitch.spice | 1 um isolation and shorting switches, an always-on and an off dummy on INN that match them, SHORT inverters |
 | zcd_preamp | spice/zcd_preamp.spice | PMOS main pair (4 x 20/0.5 a side, own well, 40 uA), 9 kOhm res_high_po loads, LVT trim pair (15 uA, own well) |
 | zcd_latch | spice/zcd_latch.spice | PMOS-input StrongARM (16/0.15 inputs), NOR hold latch, output and clock buffers |
 | zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator, res_high_po vmid divider |
@@ -140,6 +140,7 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's device
 | zcd_preamp | 28 x 97 | main pair A B B A over B A A B with end dummies in its own well on the tail, trim pair A B B A in its own well, tail units interleaved, loads between dummy bars in a substrate ring |
 | zcd_latch | 13 x 41 | input pair A B B A in one well, cross-coupled and reset devices mirrored about its axis, hold latch and clock buffer at the far end |
 | zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row and divider outside the array |
+| zcd_inswitch | 6.5 x 7.9 | isolation and shorting switches on the INP side mirrored by the always-on and off dummies on the INN side, inp_int, vcal and inn_int out on metal 3 at the top, SHORT inverters under the INP side between the VSS and VDD rails |
 
 ## Use
 

@@ -24,6 +24,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Packet leads longer than planned.** The switches sit outside the dummy ring, and the via pad must keep 1.34 um from every MIM, so each Cu and Cl lead is about 8.6 um rather than under 3 um. Run under a dummy's VSS plate, it adds about 1.0 fF beyond the unit's own fringe, and the packet ratio is 59.2 to 60.0 against the 55 row. The fine capacitors carry 2.2 fF, which brings the fine ratio to 166 to 167.
 - **Undrawn cell in a block's own bench.** signoff fails a row of an analog configuration while any cell of its bench has no layout, so the preamplifier and pump benches could not keep the bias block as a cell. They now write out its three devices at the same sizes.
 - **Extracted names in the noise bench.** The noise bench named the load resistors by their schematic instances, which the extracted preamplifier renumbers. It now writes its integrated totals, and measure/noise.py sums the resistor model's noise sources wherever they are.
+- **Planted switch fault hidden by the drawing.** The isolation-switch phase fault patched the schematic, but once the input switches were drawn the channel simulated their extracted layout. With the schematic patched alone the inswitch bench still settled in 0.37 ns at tt, so the fault would have passed. The slip is now drawn in layout/zcd_inswitch.tcl, and the bench then settles in 19 ns.
 
 ## Benches and tools
 
