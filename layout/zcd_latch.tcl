@@ -124,31 +124,34 @@ vwire metal2 -3.0 $leg_y 1.4 0.2
 vwire metal2 3.0 $leg_y 1.4 0.2
 
 # INPUT PAIR
-# One diffusion of eight fingers, A B B A in pairs: xminp (A, gate inp, drain xn)
-# takes the outer pairs and xminn (B, gate inn, drain xp) the inner ones.
-device xminpn pfet_01v8 0 $pair_y 4 8
+# One diffusion of ten fingers, a dummy at each end and A B B A in pairs between them:
+# xminp (A, gate inp, drain xn) takes the outer pairs and xminn (B, gate inn, drain xp)
+# the inner ones. Each dummy has the tail on both sides and its gate on VDD, so the
+# outer A fingers see a gate beside them as the inner fingers do.
+device xminpn pfet_01v8 0 $pair_y 4 10
 set pitch 0.48
 set strap_top 0.4
-foreach j {3 5} { via1 [expr {($j - 4) * $pitch}] $strap_top }
+foreach j {4 6} { via1 [expr {($j - 5) * $pitch}] $strap_top }
 hwire metal2 $strap_top -4.24 1.44
-foreach j {1 7} { via1 [expr {($j - 4) * $pitch}] -$strap_top }
+foreach j {2 8} { via1 [expr {($j - 5) * $pitch}] -$strap_top }
 hwire metal2 -$strap_top -1.44 4.24
 
 # The lower tail strap only balances the drain straps, which lie between the two.
 foreach y {1.4 -1.4} {
-    foreach j {0 2 4 6 8} { via1 [expr {($j - 4) * $pitch}] $y }
+    foreach j {0 1 3 5 7 9 10} { via1 [expr {($j - 5) * $pitch}] $y }
     hwire metal2 $y -3.0 3.0
 }
 
-# Odd fingers have their poly contact below the diffusion, even fingers above.
-foreach {finger net} {1 A 2 A 3 B 4 B 5 B 6 B 7 A 8 A} {
-    set x [expr {($finger - 4.5) * $pitch}]
+# Odd fingers have their poly contact below the diffusion, even fingers above. The
+# dummies' gates run out to the VDD tracks, each across one inp and one inn track.
+foreach {finger net} {1 dummy 2 A 3 A 4 B 5 B 6 B 7 B 8 A 9 A 10 dummy} {
+    set x [expr {($finger - 5.5) * $pitch}]
     if {$finger % 2} {
         set pad [gate_y pfet_01v8 -2.0 bottom]
-        set track [expr {$net eq "A" ? -4.0 : -3.2}]
+        set track [dict get {A -4.0 B -3.2 dummy -4.8} $net]
     } else {
         set pad [gate_y pfet_01v8 2.0 top]
-        set track [expr {$net eq "A" ? 3.2 : 4.0}]
+        set track [dict get {A 3.2 B 4.0 dummy 4.8} $net]
     }
     via1 $x $pad
     vwire metal2 $x $pad $track 0.2

@@ -15,6 +15,12 @@ xmtail tail clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xminp xn inp tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide for noise and offset
 xminn xp inn tail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches xminp
 
+* PAIR DUMMIES
+* The end fingers of the pair's diffusion, held off with the gate on VDD. Their source
+* and drain are both on tail but the gate is not, so LVS keeps them as devices.
+xmdum1 tail vdd tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one pair finger, beside xminp
+xmdum2 tail vdd tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one pair finger, beside xminp
+
 * REGENERATION
 xmcpp sp sn xp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regeneration gain, small load on sp
 xmcpn sn sp xn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xmcpp
