@@ -138,8 +138,13 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's device
 | block | size (um) | floorplan |
 |---|---|---|
 | zcd_preamp | 28 x 97 | main pair A B B A over B A A B with end dummies in its own well on the tail, trim pair A B B A in its own well, tail units interleaved, loads between dummy bars in a substrate ring |
-| zcd_latch | 13 x 41 | input pair A B B A in one well, cross-coupled and reset devices mirrored about its axis, hold latch and clock buffer at the far end |
+| zcd_latch | 13 x 41 | input pair A B B A with a dummy finger at each end in one well, cross-coupled and reset devices mirrored about its axis, hold latch and clock buffer at the far end |
 | zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row and divider outside the array |
+| zcd_bias | 12 x 10 | PMOS diode and half-unit output side by side between dummies in one well, NMOS diode between two dummies |
+
+The bias mirror's diode and output are single fingers of the same sizes as the preamplifier's tail unit (W 4 L 1) and half unit (W 2 L 1). They are not split into common-centroid fingers, because sky130's models are binned by width: with the diode drawn as two W 2 fingers, a W 4 unit on pbias carried 8.73 uA instead of 9.88 uA at tt. The drawn mirror gives the same currents as its schematic, 5.42 to 5.73 uA into the NMOS diode over the corners, and signoff/zcd_bias.toml holds that current within 5.25 to 8.6 uA, the range in which the pump's dump ends early enough for the trim to settle and still opens after its steering inputs.
+
+With the bias mirror drawn and the latch's end dummies, the slow delay is 2.14 ns (2.08 ns before) from `signoff sim signoff/zcd.toml delay --corner slow`, and `signoff sim signoff/zcd.toml calibrate --corner tt --samples 0` gives no detect error, 86 cycles to DONE, a residual of 0.25 mV and 191 uW, both on commit d1b5fb0.
 
 ## Use
 

@@ -121,12 +121,17 @@ The sequencer's own power is not included. The pump's delay line, resized for it
 | zcd_preamp | 28.2 x 97.0 | 0, 0 | match |
 | zcd_latch | 13.4 x 40.7 | 0, 0 | match |
 | zcd_pump | 162.2 x 89.4 | 0, 0 | match |
+| zcd_bias | 11.8 x 10.3 | 0, 0 | match |
+
+The bias mirror's line comes from `signoff run signoff/zcd_bias.toml` on commit d1b5fb0.
 
 ![Preamplifier](zcd_preamp.png)
 
 ![Latch](zcd_latch.png)
 
 ![Pump](zcd_pump.png)
+
+![Bias mirror](zcd_bias.png)
 
 ## Stability and start-up
 

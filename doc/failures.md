@@ -14,6 +14,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Fine packets about a third of a coarse one, not a quarter.** Cuf and Clf have a quarter of the unit's area, but the two minimum switches add about 1.5 fF to each, so the fine ratio is 186 to 198 against 256. The model takes the ratio as the pump bench measures it.
 - **Hold leakage doubled at fast.** The fine pair puts two more off dump switches on vh, and the leakage at fast rose from 0.58 to 1.15 pA. The drift over 100 us is 0.021 mV against the 1 mV row.
 - **BUSY glitched when a window reopened at once.** The first refresh logic assigned busy twice in one edge's branch, so Icarus showed a zero-width low pulse where BUSY falls and a new window opens at the same edge. Each branch now assigns busy once.
+- **NMOS reference 8 to 15 % above 5 uA.** The bias bench found 5.42, 5.57 and 5.73 uA into the NMOS diode at slow, tt and fast. xmpn (W 2) lies in another model bin from the diode xmpd (W 4) and carries more current per um. The pump's delay line had been sized with these same devices written out in its bench, so the current was kept, and the schematic gives the figures.
 - **Sequencer held SHORT for five cycles.** The settle counter compared against the full count, so the first packet came one cycle late. The comparison now ends on the fourth shorted cycle.
 
 ## Layout
@@ -22,6 +23,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Drawn latch slower than its schematic.** sp and sn carry about 5.5 fF of wiring and xp and xn about 6.8 fF, which the schematic's estimates left out, so the latch's own delay is 1.5 to 1.8 times the schematic's (2.3 ns at slow against 1.3 ns).
 - **Drawn pump's delay line slow.** The current-starved stages were sized with 0.5 fF wire estimates. Drawn, each timing node carries about 2.4 fF and the taps t1, t2, t3b and t4b 10 to 21 fF, each driven by a minimum inverter, so the dump ended at 9.7 ns at slow against 5.3 ns. A compact logic row brought it to 8.4 ns, and the delay line was then resized for the drawn wiring: stages 2 and 3 at 20 uA, timing capacitors of 2.2, 2.2, 1.8 and 1.45 um, and doubled drivers on the taps, the charge gate and the dump gates. The drawn dump now ends at 5.0 ns at slow, and the pump draws about 11 % more current.
 - **Packet leads longer than planned.** The switches sit outside the dummy ring, and the via pad must keep 1.34 um from every MIM, so each Cu and Cl lead is about 8.6 um rather than under 3 um. Run under a dummy's VSS plate, it adds about 1.0 fF beyond the unit's own fringe, and the packet ratio is 59.2 to 60.0 against the 55 row. The fine capacitors carry 2.2 fF, which brings the fine ratio to 166 to 167.
+- **Bias diode split across model bins.** The first drawing of the bias mirror interdigitated it as dummy, D, O, D, dummy in W 2 fingers. sky130's pfet_01v8 models are binned by width, and a W 2 finger carries more current per um than the W 4 units of the preamplifier's tails, so a W 4 unit on pbias carried 8.73 uA against 9.88 uA at tt, and every PMOS mirror in the channel would have run 12 % low. The diode and its output are now single fingers of the tail unit and half unit, between dummies.
+- **Metal1 notch at the NMOS diode.** The strap from the diode's drain strip to its gate contact overlapped the contact by only 0.09 um at one corner, and the 0.12 um diagonal left there failed met1 width in both DRC decks. The strap now covers the full height of the contact.
+- **Latch pair dummies kept by LVS.** The end dummies of the input pair have the tail on both sides and the gate on VDD. LVS dropped the bias mirror's dummies, which have every terminal on one net, but kept these two as devices, so they are in the schematic as xmdum1 and xmdum2.
 - **Undrawn cell in a block's own bench.** signoff fails a row of an analog configuration while any cell of its bench has no layout, so the preamplifier and pump benches could not keep the bias block as a cell. They now write out its three devices at the same sizes.
 - **Extracted names in the noise bench.** The noise bench named the load resistors by their schematic instances, which the extracted preamplifier renumbers. It now writes its integrated totals, and measure/noise.py sums the resistor model's noise sources wherever they are.
 
