@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The benches' post scripts call python3, which must be the one with numpy and scipy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim venv layout layout-plots crossings sim test pytest signoff clean logic-bench reset-test plots distribution levers refresh-levers
+.PHONY: all cosim venv layout layout-plots crossings sim test pytest signoff clean logic-bench reset-test model-bench plots distribution levers refresh-levers
 
 all: cosim
 
@@ -60,6 +60,14 @@ logic-bench: $(BUILD)/logic/tb.vvp
 
 reset-test: $(BUILD)/logic/reset.vvp
 	vvp -n $<
+
+# CHANNEL MODEL TESTBENCH
+$(BUILD)/views/tb.vvp: views/zcd_channel.sv views/tb/zcd_channel_tb.sv
+	mkdir -p $(BUILD)/views
+	iverilog -g2012 -o $@ $^
+
+model-bench: $(BUILD)/views/tb.vvp
+	cd $(BUILD)/views && vvp -n tb.vvp
 
 # The channel simulates the drawn blocks, so the layouts come first.
 sim: cosim venv layout

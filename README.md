@@ -141,11 +141,27 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's device
 | zcd_latch | 13 x 41 | input pair A B B A in one well, cross-coupled and reset devices mirrored about its axis, hold latch and clock buffer at the far end |
 | zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row and divider outside the array |
 
+## Views
+
+The xschem symbol views/zcd_channel.sym places the channel with its pins in the order of the subcircuit: inputs on the left, outputs on the right, VDD at the top and VSS at the bottom. With views/ on XSCHEM_LIBRARY_PATH, an instance netlists as a call of zcd_channel, and the deck must include spice/zcd_channel.spice, its blocks and the sequencer's d_cosim model. tests/test_views.py netlists a one-instance schematic in batch and compares the nets with the .subckt line.
+
+The behavioural model views/zcd_channel.sv is the module zcd_channel with the same ports, for the chip's digital verification. INP, INN and VCAL are real (volts). The supplies and references are logic, and every output is X unless VDD, IREF, VU and VL are 1 and VSS is 0. Its parameters are the datasheet's typical figures, and its trim range is the one searched at slow. A calibration ends in DONE after the typical cycle count with the trip point at VCAL plus the residual, or in DONE and FAIL after 192 packets when VCAL lies outside the trim range. OUT is the latch's decision at each falling CLK edge after its delay, and it is X until a calibration has ended without FAIL and while BUSY is high. REFRESH and BUSY follow the sequencer edge for edge, and a complete window whose four decisions agree moves the trip point one fine step towards VCAL.
+
+The model leaves out:
+
+- noise, so every window applies a packet until the trip point lies within half a fine step of VCAL, and none after that
+- analog settling, so every calibration takes the same cycles whatever its offset, and OUT has one delay each way whatever the overdrive
+- the held trim's leakage, and every corner but typical
+- supply and bias levels, which are checked only for being present
+
+`make model-bench` runs its testbench, views/tb/zcd_channel_tb.sv, under Icarus. The model also passes `verilator --lint-only -Wall` with its real ports.
+
 ## Use
 
 ```
-make sim     # builds the sequencer for d_cosim and runs the calibrate bench at typical
-make test    # what CI runs: the build, pytest, then signoff run on every configuration in signoff/
+make sim          # builds the sequencer for d_cosim and runs the calibrate bench at typical
+make test         # what CI runs: the build, pytest, then signoff run on every configuration in signoff/
+make model-bench  # runs the channel's behavioural model through its testbench in build/views
 ```
 
 Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.

@@ -4,6 +4,29 @@ amity-null is a clocked zero-current-detect comparator with a self-calibrated in
 
 Figures come from the sign-off run of `bash .ci/run` on commit b00f2a9 in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance, and the input switches and bias mirror as schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases.
 
+## Pins
+
+The pins are listed in the order of the subcircuit zcd_channel (spice/zcd_channel.spice), which the symbol views/zcd_channel.sym and the model views/zcd_channel.sv follow.
+
+| pin | direction | description |
+|---|---|---|
+| INP | analog in | blanked switch node, -100 to +100 mV while sensing |
+| INN | analog in | power ground reference, 0 V |
+| VCAL | analog in | calibration reference, tied to INN in use (an offset here sets the trip point) |
+| CLK | digital in | 50 MHz, 50 % duty |
+| IREF | analog in | 10 uA reference current sunk by the chip |
+| VU | analog in | upper pump rail from a reference, 0.6 V |
+| VL | analog in | lower pump rail from a reference, 0.2 V |
+| RST_N | digital in | asynchronous reset, active low |
+| EN | digital in | a rising EN starts calibration |
+| REFRESH | digital in | synchronous to CLK, high while the controller does not need OUT, which requests refresh windows after DONE without FAIL |
+| OUT | digital out | 1 when INP > INN |
+| DONE | digital out | calibration finished |
+| FAIL | digital out | calibration finished without dither |
+| BUSY | digital out | high from the edge that opens a refresh window until the first evaluation after it has been latched (OUT is not valid while BUSY is high) |
+| VDD | supply | 1.8 V (1.62 to 1.98 V) |
+| VSS | supply | ground and power ground |
+
 ## Conditions
 
 | corner | process | VDD | temperature | resistors and capacitors |

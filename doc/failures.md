@@ -25,6 +25,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Undrawn cell in a block's own bench.** signoff fails a row of an analog configuration while any cell of its bench has no layout, so the preamplifier and pump benches could not keep the bias block as a cell. They now write out its three devices at the same sizes.
 - **Extracted names in the noise bench.** The noise bench named the load resistors by their schematic instances, which the extracted preamplifier renumbers. It now writes its integrated totals, and measure/noise.py sums the resistor model's noise sources wherever they are.
 
+## Views
+
+- **Symbol pins netlisted as net1 to net16.** xschem takes net names from label symbols, not from a lab attribute on a wire, and it did not find a symbol given by a path relative to the schematic. The test schematic now puts a lab_pin from xschem's devices library on each pin and finds both symbols through XSCHEM_LIBRARY_PATH.
+- **Empty zcd_channel in the symbol's netlist.** With no schematic beside the symbol, xschem wrote an empty .subckt zcd_channel after the instance, which would clash with the deck's own. The symbol now sets spice_sym_def to a comment naming spice/zcd_channel.spice.
+- **Model's OUT known before any calibration.** The trim flag starts unknown, and a plain test on it took the else branch, so the first evaluation drove OUT to a decision. The latch now treats anything but a finished trim as untrimmed.
+- **Rise and fall delays lost under Verilator.** A continuous assignment with two delays draws RISEFALLDLY, and Verilator keeps only the first. The latch now schedules each value with its own delay.
+- **Icarus crashed in the model's testbench.** vvp 13.0 segfaults when an array literal is passed to a task's dynamic-array argument. The detection levels now go through a module variable.
+
 ## Benches and tools
 
 - **ngspice stalled in the calibrate bench.** The run stopped with "timestep too small" at a logic bridge where a step of the seeded noise fell on a corner of the input pattern. The noise now changes 1.5 ns before each rising clock edge, away from every pattern corner, and passes through a 100 ps RC.
