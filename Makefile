@@ -7,13 +7,14 @@ COSIM  := $(BUILD)/cosim/zcd_sequencer_cosim.so
 RTL    := rtl/zcd_sequencer.sv rtl/zcd_sequencer_cosim.v
 CONFIG := signoff/zcd.toml
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(filter-out layout/zcd_macro.tcl,$(wildcard layout/*.tcl)))
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/zcd_sequencer/base
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # The benches' post scripts call python3, which must be the one with numpy and scipy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim venv layout layout-plots crossings sim test pytest signoff clean logic-bench reset-test model-bench plots distribution levers refresh-levers
+.PHONY: all cosim venv layout macro layout-plots crossings sim test pytest signoff clean logic-bench reset-test model-bench plots distribution levers refresh-levers
 
 all: cosim
 
@@ -48,6 +49,27 @@ $(BUILD)/layout/zcd_analog.gds: $(patsubst %,$(BUILD)/layout/%.gds,$(BLOCKS))
 
 layout: $(LAYOUTS)
 
+# MACRO
+# The analog part and the routed sequencer side by side, with the macro's LEF. LVS of the
+# macro takes the sequencer's netlist from the routed database, with escaped bus names
+# renamed, since netgen would merge them.
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: rtl/zcd_sequencer.sv $(wildcard flow/*)
+	bash flow/run_flow.sh
+
+$(BUILD)/macro/zcd_sequencer.spice: $(FLOW_RESULTS)/6_final.odb flow/write_cdl.tcl
+	mkdir -p $(BUILD)/macro
+	ZCD_ODB=$(FLOW_RESULTS)/6_final.odb ZCD_CDL=$(BUILD)/macro/zcd_sequencer.cdl \
+	  openroad -no_init -no_splash -exit flow/write_cdl.tcl > $(BUILD)/macro/write_cdl.log 2>&1
+	sed 's/\\\[/_/g; s/\\\]/_/g' $(BUILD)/macro/zcd_sequencer.cdl > $@
+
+$(BUILD)/layout/zcd_macro.gds: layout/zcd_macro.tcl $(BUILD)/layout/zcd_analog.gds $(FLOW_RESULTS)/6_final.gds
+	mkdir -p $(BUILD)/layout
+	rm -f $@ $(BUILD)/layout/zcd_macro.lef
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > zcd_macro.log 2>&1
+	test -f $@ -a -f $(BUILD)/layout/zcd_macro.lef || { tail -n 30 $(BUILD)/layout/zcd_macro.log; exit 1; }
+
+macro: $(BUILD)/layout/zcd_macro.gds $(BUILD)/macro/zcd_sequencer.spice
+
 include flow/flow.mk
 
 # SEQUENCER TESTBENCHES
@@ -80,10 +102,10 @@ sim: cosim venv layout
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim venv layout
+signoff: cosim venv layout macro
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: cosim layout pytest signoff
+test: cosim layout macro pytest signoff
 
 clean:
 	rm -rf $(BUILD)
@@ -95,9 +117,9 @@ plots: venv
 
 # LAYOUT PICTURES
 # KLayout's Python module lives in the EDA tools' interpreter, not in build/venv.
-layout-plots: layout
+layout-plots: layout macro
 	test -n "$(PYTHON_EXE)" || { echo "layout-plots: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) -m doc.layout_plots $(LAYOUTS) doc
+	$(PYTHON_EXE) -m doc.layout_plots $(LAYOUTS) $(BUILD)/layout/zcd_macro.gds doc
 
 # CROSSINGS
 # Calibrate and delay where the specification's ranges cross: slow process hot, fast

@@ -63,10 +63,10 @@ cbusy busy 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
+save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
 * A 100 ps largest step keeps the packet steps within 3 % of the pump bench's 5 ps ones,
 * and the evaluation steps hold the latch's integration.
 tran 20p 7100n 0 100p
-write calibrate.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
+write calibrate.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
 .endc
 .end

@@ -6,7 +6,10 @@ Clock-to-output delay at 2 mV overdrive, comparator with the trim held at vmid
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 iiref iref 0 10u
-vhold hold 0 {0.4 + 0}
+vvu vu_src 0 {0.6 + 0}
+rvu vu_src vu 100
+vvl vl_src 0 {0.2 + 0}
+rvl vl_src vl 100
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
@@ -29,14 +32,11 @@ vshort short 0 0
 .include "$ROOT/benches/evaluation_steps.inc"
 
 * COMPARATOR
-xinswitch inp inn inn short inp_int inn_int vdd 0 zcd_inswitch
-xpreamp inp_int inn_int hold hold iref outp outn vdd 0 zcd_preamp
-xlatch outp outn clk out vdd 0 zcd_latch
-xbias iref nbias vdd 0 zcd_bias
-cnbias nbias 0 50f
+* Ch starts at vmid and no packet is steered, so the trim pair stays balanced.
+vsteer steer 0 0
+xdut inp inn inn clk iref vu vl short steer steer steer steer out vdd 0 zcd_analog
+.ic v(xdut.vh)=0.4
 cout out 0 20f
-cw_outp outp 0 5f  $ route estimate, preamplifier to latch, as in zcd_channel
-cw_outn outn 0 5f  $ route estimate
 
 .control
 set num_threads=1

@@ -22,25 +22,24 @@ rdn dn_src dn 50
 vin in 0 0
 
 * THREE HELD LEVELS
-* Each pump holds its own Ch and drives its own trim pair, as in the channel.
-xpump1 clk up dn up dn vu vl iref nbias vh1 vmid1 vdd 0 zcd_pump
-xpreamp1 in in vh1 vmid1 iref outp1 outn1 vdd 0 zcd_preamp
-xpump2 clk up dn up dn vu vl iref nbias vh2 vmid2 vdd 0 zcd_pump
-xpreamp2 in in vh2 vmid2 iref outp2 outn2 vdd 0 zcd_preamp
-xpump3 clk up dn up dn vu vl iref nbias vh3 vmid3 vdd 0 zcd_pump
-xpreamp3 in in vh3 vmid3 iref outp3 outn3 vdd 0 zcd_preamp
-xbias iref nbias vdd 0 zcd_bias
-cw_vh1 vh1 0 5f  $ route estimate, pump to the trim gate, as in zcd_channel
-cw_vh2 vh2 0 5f  $ route estimate
-cw_vh3 vh3 0 5f  $ route estimate
-.ic v(vh1)=0.25 v(vh2)=0.4 v(vh3)=0.55
+* Each analog part holds its own Ch on its own trim pair, with the inputs shorted to VCAL.
+vshort short 0 0
+xhold1 in in in clk iref1 vu vl short up dn up dn out1 vdd 0 zcd_analog
+xhold2 in in in clk iref2 vu vl short up dn up dn out2 vdd 0 zcd_analog
+xhold3 in in in clk iref3 vu vl short up dn up dn out3 vdd 0 zcd_analog
+iiref1 iref1 0 10u
+iiref2 iref2 0 10u
+iiref3 iref3 0 10u
+.ic v(xhold1.vh)=0.25 v(xhold2.vh)=0.4 v(xhold3.vh)=0.55
 
 * TRIM GAIN
-* A fourth preamplifier, its vh and input swept in DC, gives Gt at this corner.
+* A preamplifier alone, its vh and input swept in DC about a vmid of 0.4 V, gives Gt.
 vtrim vtrim 0 {0.4 + 0}
+vvmid vmid 0 {0.4 + 0}
 vgain_p gain_p 0 0
 vgain_n gain_n 0 0
-xpreamp4 gain_p gain_n vtrim vmid1 iref outp4 outn4 vdd 0 zcd_preamp
+xpreamp4 gain_p gain_n vtrim vmid iref outp4 outn4 vdd 0 zcd_preamp
+xbias iref nbias vdd 0 zcd_bias
 
 .control
 set num_threads=1
@@ -48,8 +47,8 @@ dc vtrim 0.2 0.6 0.01
 write hold_trim.raw v(vtrim) v(outp4) v(outn4)
 dc vgain_p -2m 2m 0.5m
 write hold_gain.raw v(gain_p) v(outp4) v(outn4)
-save time v(vh1) v(vh2) v(vh3)
+save time v(xhold1.vh) v(xhold2.vh) v(xhold3.vh)
 tran 1u 1m 0 1u
-write hold.raw time v(vh1) v(vh2) v(vh3)
+write hold.raw time v(xhold1.vh) v(xhold2.vh) v(xhold3.vh)
 .endc
 .end

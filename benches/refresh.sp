@@ -58,10 +58,10 @@ cbusy busy 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(vcal_offset) v(judge) v(phase) v(refresh) v(out) v(en) v(done) v(fail) v(busy) v(xdut.upf) v(xdut.dnf) v(xdut.vh) v(noise_rms)
+save time v(vdd) v(clk) v(pattern) v(vcal_offset) v(judge) v(phase) v(refresh) v(out) v(en) v(done) v(fail) v(busy) v(xdut.upf) v(xdut.dnf) v(xdut.xanalog.vh) v(noise_rms)
 * A 100 ps largest step, as in the calibrate bench. The run ends with the schedule
 * (refresh_stop in refresh_schedule.inc).
 tran 20p 14645n 0 100p
-write refresh.raw time v(vdd) v(clk) v(pattern) v(vcal_offset) v(judge) v(phase) v(refresh) v(out) v(en) v(done) v(fail) v(busy) v(xdut.upf) v(xdut.dnf) v(xdut.vh) v(noise_rms)
+write refresh.raw time v(vdd) v(clk) v(pattern) v(vcal_offset) v(judge) v(phase) v(refresh) v(out) v(en) v(done) v(fail) v(busy) v(xdut.upf) v(xdut.dnf) v(xdut.xanalog.vh) v(noise_rms)
 .endc
 .end

@@ -59,8 +59,8 @@ cbusy busy 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
+save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
 tran 100p 4900n 0 100p
-write trim_range.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.vh) v(xdut.inp_int) v(xdut.inn_int) v(noise_rms) v(random)
+write trim_range.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
 .endc
 .end

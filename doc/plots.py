@@ -31,7 +31,7 @@ def calibration_plot(run, out):
         t_en = crossings(time, vector(data, "v(en)"), half, +1)[0]
         t_done = crossings(time, vector(data, "v(done)"), half, +1)
         keep = (time >= t_en) & (time <= t_en + 4.2e-6)
-        axis.plot((time[keep] - t_en) / 20e-9, vector(data, "v(xdut.vh)")[keep], label=label, linewidth=1.0)
+        axis.plot((time[keep] - t_en) / 20e-9, vector(data, "v(xdut.xanalog.vh)")[keep], label=label, linewidth=1.0)
         if t_done.size:
             axis.axvline((t_done[0] - t_en) / 20e-9, color=axis.lines[-1].get_color(), linestyle=":", linewidth=0.8)
     axis.axhline(0.2, color="grey", linewidth=0.5)
@@ -91,7 +91,7 @@ def refresh_plot(run, out, corner="tt"):
     top.legend(loc="upper right", fontsize=8)
 
     # HELD TRIM AND PACKETS
-    bottom.plot((time[keep] - start) * 1e6, vector(data, "v(xdut.vh)")[keep], linewidth=1.0)
+    bottom.plot((time[keep] - start) * 1e6, vector(data, "v(xdut.xanalog.vh)")[keep], linewidth=1.0)
     for name, color in (("v(xdut.upf)", "C2"), ("v(xdut.dnf)", "C1")):
         edges = crossings(time, vector(data, name), half, +1)
         for edge in edges[edges > start]:

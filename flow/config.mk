@@ -22,6 +22,15 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
+# CELLS
+# Magic's full rules find licon.8a in the poly of the clkdlybuf4s delay cells, where
+# the KLayout deck finds nothing, so hold repair must use the dlygate cells instead.
+export DONT_USE_CELLS += \
+    sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+    sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+    sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+
 # TIMING REPAIR
 # The input budgets count from the mean clock arrival, which exists only once
 # the tree is built. Repair therefore runs after the SDC is read again in POST_CTS_TCL.

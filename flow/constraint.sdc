@@ -20,7 +20,14 @@ foreach port [all_outputs] {
 # PORT ELECTRICALS
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-set_load 0.01 [all_outputs]
+# SHORT and the steering outputs carry the macro's extracted loads (ZCD_SHORT_LOAD and
+# ZCD_STEERING_LOAD, pF). DONE, FAIL and BUSY leave the macro.
+foreach name {ZCD_STEERING_LOAD ZCD_SHORT_LOAD} {
+  if {![info exists ::env($name)]} { error "constraint.sdc: $name (pF) is not set" }
+}
+set_load $::env(ZCD_STEERING_LOAD) [get_ports {up dn upf dnf}]
+set_load $::env(ZCD_SHORT_LOAD) [get_ports short_in]
+set_load 0.01 $status_outputs
 
 # INPUT BUDGETS
 # Inputs count from the mean clock arrival at the registers once the tree is built.

@@ -40,6 +40,19 @@ for corner in "${corners[@]}"; do
     || fail "sequencer_delay_$corner of ${budget[$corner]} ns is outside the clock period"
 done
 
+# OUTPUT LOADS
+# The macro's extracted loads on UP, DN, UPF, DNF and SHORT, from the same file (pF).
+declare -A load
+for group in steering short; do
+  line=$(grep -E "^\.param[[:space:]]+sequencer_load_$group[[:space:]]*=" "$timing" || true)
+  [[ $line != *$'\n'* && $line =~ =[[:space:]]*([0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)f[[:space:]]*$ ]] \
+    || fail "no single parsable sequencer_load_$group in fF in $timing"
+  load[$group]=$(awk -v v="${BASH_REMATCH[1]}" 'BEGIN {printf "%.4f", v * 1e-3}')
+  awk -v v="${load[$group]}" 'BEGIN {exit !(v > 0 && v < 1)}' \
+    || fail "sequencer_load_$group of ${load[$group]} pF is out of range"
+done
+export ZCD_STEERING_LOAD=${load[steering]} ZCD_SHORT_LOAD=${load[short]}
+
 # STOCK FLOW
 # The flow repairs both Liberty corners in one session against the slow budget.
 rm -rf "$work"
@@ -93,3 +106,5 @@ done
 for corner in "${corners[@]}"; do
   printf 'output_budget_%s_ns = %.3f\n' "$corner" "${budget[$corner]}"
 done
+printf 'output_load_steering_ff = %.1f\n' "$(awk -v v="${load[steering]}" 'BEGIN {print v * 1e3}')"
+printf 'output_load_short_ff = %.1f\n' "$(awk -v v="${load[short]}" 'BEGIN {print v * 1e3}')"

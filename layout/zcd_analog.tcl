@@ -164,7 +164,7 @@ foreach side {-1 1} {
 
 # BIAS
 # IREF reaches the preamplifier's tails and the pump's delay line on metal4, and leaves
-# for its pin on metal5. nbias crosses to the pump on metal5, above the pump's logic, and
+# for its pin on metal5, which turns to metal4 at the top edge to pass under the supplies. nbias crosses to the pump on metal5, above the pump's logic, and
 # drops straight onto its strap.
 set pbias_y [expr {$bias_y + 2.32}]
 set nbias_y [expr {$bias_y - 2.3}]
@@ -177,7 +177,9 @@ vwire metal4 -6.0 $tail_y $pbias_y
 stack [expr {$bias_x - 5.2}] $pbias_y 2 4
 hwire metal4 $pbias_y [expr {$bias_x - 5.2}] -6.0
 via4 -10.0 $pbias_y
-vwire metal5 -10.0 $pbias_y $top_edge 1.6
+vwire metal5 -10.0 $pbias_y [expr {$top_edge - 1.5}] 1.6
+via4 -10.0 [expr {$top_edge - 1.5}]
+vwire metal4 -10.0 [expr {$top_edge - 1.5}] $top_edge
 stack [expr {$bias_x - 5.2}] $nbias_y 2 5
 hwire metal5 $nbias_y [expr {$bias_x - 5.2}] 31.0 1.6
 via4 31.0 $nbias_y
@@ -252,7 +254,7 @@ foreach {name layer x y} [list \
     inn metal4 [expr {$axis + 2.6}] $bottom_edge \
     vcal metal4 $axis $bottom_edge \
     clk metal4 $right_edge $clock_y \
-    iref metal5 -10.0 $top_edge \
+    iref metal4 -10.0 $top_edge \
     vu metal2 -9.5 $bottom_edge \
     vl metal2 -10.3 $bottom_edge \
     short metal3 $right_edge $short_track \

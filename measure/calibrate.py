@@ -130,7 +130,7 @@ def analyse(data):
     rising, falling, period = clock_edges(time, vector(data, "v(clk)"), half)
     pattern = vector(data, "v(pattern)")
     source_input = pattern - vector(data, "v(inn_src)")
-    preamp_input = vector(data, "v(xdut.inp_int)") - vector(data, "v(xdut.inn_int)")
+    preamp_input = vector(data, "v(xdut.xanalog.inp_int)") - vector(data, "v(xdut.xanalog.inn_int)")
     noise_rms = float(np.median(vector(data, "v(noise_rms)")))
     if noise_rms <= 0:
         raise MeasurementError("noise_rms is not positive, so the quiet ramp cannot be judged")

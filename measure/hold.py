@@ -8,7 +8,7 @@ import numpy as np
 from measure.rawfile import RawFileError, read_raw
 from measure.waveform import MeasurementError, figure, sample, vector
 
-LEVELS = ("v(vh1)", "v(vh2)", "v(vh3)")
+LEVELS = ("v(xhold1.vh)", "v(xhold2.vh)", "v(xhold3.vh)")
 
 
 def slope(x, y, at):

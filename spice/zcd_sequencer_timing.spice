@@ -6,3 +6,9 @@
 .param sequencer_delay_tt = 1.2n
 .param sequencer_delay_fast = 0.95n
 .param sequencer_delay = {vdd < 1.71 ? sequencer_delay_slow : (vdd < 1.89 ? sequencer_delay_tt : sequencer_delay_fast)}
+
+* Loads on the sequencer's outputs in the macro, route and input gates together. The flow
+* times the outputs at these loads, and the macro's route_load bench holds the extracted
+* loads within them.
+.param sequencer_load_steering = 15f
+.param sequencer_load_short = 35f

@@ -103,8 +103,8 @@ def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=Fa
         "v(fail)": step(time, t_done) if failed else np.zeros_like(time),
         "v(phase)": phase,
         "i(vdd)": current,
-        "v(xdut.inp_int)": pattern + reach * draw + inn,
-        "v(xdut.inn_int)": inn.copy(),
+        "v(xdut.xanalog.inp_int)": pattern + reach * draw + inn,
+        "v(xdut.xanalog.inn_int)": inn.copy(),
         "v(noise_rms)": np.full_like(time, noise_rms),
         "v(random)": draw,
     }
@@ -144,7 +144,7 @@ def trim_range_run(trip, cycles=120, failed=False):
         "v(done)": step(time, t_done),
         "v(fail)": step(time, t_done) if failed else np.zeros_like(time),
         "v(phase)": phase,
-        "v(xdut.vh)": np.full_like(time, 0.4),
+        "v(xdut.xanalog.vh)": np.full_like(time, 0.4),
     }
 
 
@@ -259,6 +259,6 @@ def refresh_run(packets=(9, 20), errors=(0.4e-3, -0.3e-3), residual=0.1e-3, dead
         "v(busy)": busy * VDD,
         "v(xdut.upf)": upf * VDD,
         "v(xdut.dnf)": dnf * VDD,
-        "v(xdut.vh)": np.full_like(time, 0.4),
+        "v(xdut.xanalog.vh)": np.full_like(time, 0.4),
         "v(noise_rms)": np.full_like(time, 0.33e-3),
     }

@@ -153,8 +153,8 @@ def test_calibration_without_done_leaves_noise_unmeasured():
 
 # INPUTS
 
-@pytest.mark.parametrize("name", ["v(phase)", "v(pattern)", "v(inn_src)", "v(xdut.inp_int)",
-                                  "v(xdut.inn_int)", "v(noise_rms)", "v(random)", "v(out)", "i(vdd)"])
+@pytest.mark.parametrize("name", ["v(phase)", "v(pattern)", "v(inn_src)", "v(xdut.xanalog.inp_int)",
+                                  "v(xdut.xanalog.inn_int)", "v(noise_rms)", "v(random)", "v(out)", "i(vdd)"])
 def test_missing_vector_fails(name):
     data = synthetic.calibrate_run()
     del data[name]

@@ -22,8 +22,8 @@ def test_trip_after_calibration():
 def test_noise_vectors_are_accepted():
     data = synthetic.trim_range_run(-21.0e-3)
     data["v(inn_src)"] = np.zeros_like(data["time"])
-    data["v(xdut.inp_int)"] = data["v(pattern)"].copy()
-    data["v(xdut.inn_int)"] = data["v(inn)"].copy()
+    data["v(xdut.xanalog.inp_int)"] = data["v(pattern)"].copy()
+    data["v(xdut.xanalog.inn_int)"] = data["v(inn)"].copy()
     data["v(noise_rms)"] = np.full_like(data["time"], 0.33e-3)
     trip, _ = calibrated_trip(data)
     assert trip == pytest.approx(-21.005, abs=0.002)
