@@ -194,7 +194,7 @@ returns.
        Fault ``fine_caps_full_unit`` sizes and draws the fine packet capacitors
        as whole units, in the schematic and the layout together, which the model
        sees through the fine packet ratio (1.17 mV at tt on a copy).
-     - Fault ``fine_caps_full_unit`` (fails ``model_residual``)
+     - Fault ``fine_caps_full_unit`` (fails ``model_residual_typical``, the same figure at tt)
    * - 7
      - The residual distribution was not in CI, took an offset sigma typed from
        one run and varied only the offset.

@@ -20,7 +20,7 @@ from measure.waveform import MeasurementError, figure, vector
 # Offsets of VCAL from the open trip point (mV). The coarse targets run in parallel; the
 # fine ones then fill the step above the largest coarse target reached, so the range is
 # found to FINE_STEP_MV.
-COARSE_TARGETS_MV = (22.0, 26.0, 30.0, 34.0)
+COARSE_TARGETS_MV = (23.0, 27.0, 31.0)
 FINE_STEP_MV = 1.0
 CYCLE_LIMIT = 200
 SIDES = (("up", +1), ("down", -1))

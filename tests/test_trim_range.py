@@ -79,9 +79,9 @@ def test_garbled_run_fails():
 # SEARCH
 
 @pytest.mark.parametrize("results, expected", [
-    ({22.0: True, 26.0: True, 30.0: False, 34.0: False}, [27.0, 28.0, 29.0]),
-    ({22.0: True, 26.0: True, 30.0: True, 34.0: True}, [35.0, 36.0, 37.0]),
-    ({22.0: False, 26.0: False, 30.0: False, 34.0: False}, [19.0, 20.0, 21.0]),
+    ({23.0: True, 27.0: True, 31.0: False}, [28.0, 29.0, 30.0]),
+    ({23.0: True, 27.0: True, 31.0: True}, [32.0, 33.0, 34.0]),
+    ({23.0: False, 27.0: False, 31.0: False}, [20.0, 21.0, 22.0]),
 ])
 def test_fine_targets(results, expected):
     assert trim_range.fine_targets(results) == expected
@@ -143,7 +143,7 @@ def test_search_finds_both_ends(tmp_path, monkeypatch, capsys):
 
 def test_search_says_when_its_ceiling_is_reached(tmp_path, monkeypatch, capsys):
     figures, lines = bench_figures({"up": 50.0, "down": 25.0}, tmp_path, monkeypatch, capsys)
-    assert float(figures["target_up_mv"]) == 37.0
+    assert float(figures["target_up_mv"]) == 34.0
     assert float(figures["target_down_mv"]) == 25.0
     assert any("up end reached every target searched" in line for line in lines)
 

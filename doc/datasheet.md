@@ -64,7 +64,7 @@ The 10,000-sample line comes from the model bench of the same run, which fits th
 | fine packet ratio Ch / Cuf, with parasitics | 167.4 | 166.0 | 167.3 | at least 150 |
 | model cycles-to-done against transistors (%) | 0.0 | 0.0 | 0.0 | at most 15 |
 
-The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Four targets a side (22, 26, 30 and 34 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +32 mV (a trip point 31.5 mV above the untrimmed one, in 52 cycles) and failed at +33 mV, and reached -27 mV (26.9 mV, in 183 cycles) and failed at -28 mV. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from `signoff sim signoff/zcd.toml trim_range --corner slow` on commit fc06364's search, with the channel of commit 572f38a.
+The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Three targets a side (23, 27 and 31 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +32 mV (a trip point 31.5 mV above the untrimmed one, in 52 cycles) and failed at +33 mV, and reached -27 mV (26.9 mV, in 183 cycles) and failed at -28 mV. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from `signoff sim signoff/zcd.toml trim_range --corner slow` on commit fc06364's search, with the channel of commit 572f38a.
 
 ![Calibration from power-up](calibration.png)
 

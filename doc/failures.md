@@ -30,6 +30,13 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Extracted names in the noise bench.** The noise bench named the load resistors by their schematic instances, which the extracted preamplifier renumbers. It now writes its integrated totals, and measure/noise.py sums the resistor model's noise sources wherever they are.
 - **Planted switch fault hidden by the drawing.** The isolation-switch phase fault patched the schematic, but once the input switches were drawn the channel simulated their extracted layout. With the schematic patched alone the inswitch bench still settled in 0.37 ns at tt, so the fault would have passed. The slip is now drawn in layout/zcd_inswitch.tcl, and the bench then settles in 19 ns.
 
+- **High-resistance poly lost in the analog part.** The first zcd_analog.gds read the blocks' GDS into Magic and wrote them back, and Magic's own GDS dropped the poly resistor implant (86/20) of every res_high_po, so LVS found res_generic_po in the preamplifier's loads and the pump's divider. The blocks are now read with `gds readonly true`, which writes them back as they were read.
+- **Pump supply taken from its bounding box.** The first VDD stack of the analog part landed inside the bounding box of the pump's VDD rail, which is a 0.5 um strip at its top edge, and so on no metal. LVS found the pump's logic well and its PMOS sources on a net of their own. The stack now sits on the rail at its label.
+- **Port pads under the metal4 area rule.** The pads for UP, DN, UPF and DNF on the pump's stubs were 0.4 um squares, 0.16 um2 against the 0.24 um2 minimum. They are now 0.5 um squares.
+- **Routing procedure named port.** A helper named `port` in the analog part's script hid Magic's own `port make`, so the script called itself. It is named `pin`.
+- **IREF against the macro's supply track.** The bias's metal5 ran up to the analog part's top edge, 0.4 um from the macro's VDD track on the same layer. IREF now turns to metal4 below that edge and passes under both supply tracks.
+- **Magic's licon.8a in the routed sequencer.** Magic's full rules found ten licon.8a errors in the macro, all inside clkdlybuf4s15_1 cells that the flow's hold repair had placed, while the KLayout deck found none. The cell placed alone in Magic, in each of four orientations, showed no licon.8a error, so the errors arise only where the flow placed it. The flow now leaves out the clkdlybuf4s cells, and hold repair uses the dlygate cells.
+
 ## Views
 
 - **Symbol pins netlisted as net1 to net16.** xschem takes net names from label symbols, not from a lab attribute on a wire, and it did not find a symbol given by a path relative to the schematic. The test schematic now puts a lab_pin from xschem's devices library on each pin and finds both symbols through XSCHEM_LIBRARY_PATH.
