@@ -26,7 +26,7 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-The figures below come from two runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, and the extracted figures from commit b00f2a9, where the preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance. The input switches and the bias mirror stay schematic. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
+The figures below come from two runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, and the extracted figures from commit 0669f83, where the preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance. The input switches and the bias mirror stay schematic. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
 
 | figure | limit | source | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -54,11 +54,11 @@ Every other row of the extracted run:
 | cycles from EN to DONE | at most 200 | 88 | 88 | 87 | extracted |
 | model cycles-to-done against transistors (%) | at most 15 | 0.0 | 0.0 | 0.0 | model |
 | sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
-| routed sequencer setup / hold slack against the pin-timed budgets (ns), violations | at least 0, 0 | 0.218 / 0.217, 0 | | | flow |
+| routed sequencer setup / hold slack against the pin-timed budgets (ns), violations | at least 0, 0 | 0.187 / 0.175, 0 | | | flow |
 
-The trim range line comes from the search that now replaces the single 22 mV target, run as `signoff sim signoff/zcd.toml trim_range --corner slow` on commit fc06364's search with the channel of commit 572f38a. It reached +32 mV and failed at +33 mV, and reached -27 mV and failed at -28 mV.
+The trim range line comes from the search that now replaces the single 22 mV target, in the same run. It reached +32 mV and failed at +33 mV, and reached -27 mV and failed at -28 mV.
 
-Background refresh, from `signoff sim signoff/zcd.toml refresh --corner CORNER` on the bench and sequencer of commit 1620800 (preamplifier, latch and pump extracted, seeded noise in the loop), and from the loop model with the parameters that `signoff sim signoff/zcd.toml model` fitted at each corner on commit 572f38a:
+Background refresh, from the refresh bench of the same run (preamplifier, latch and pump extracted, seeded noise in the loop), and from the loop model with the parameters that the run's model bench fitted at each corner:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 amity-null is a clocked zero-current-detect comparator with a self-calibrated input offset. A start-up calibration steers charge packets onto a 64-unit holding capacitor, whose voltage drives a trim pair in the preamplifier, until the comparator dithers about its own trip point. Coarse packets approach the balance, and a fine pair of about a third of the step holds it from the first reversal on. The trim is then held with the clock running or stopped.
 
-Figures come from the sign-off run of `bash .ci/run` on commit b00f2a9 in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance, and the input switches and bias mirror as schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases.
+Figures come from the sign-off run of `bash .ci/run` on commit 0669f83 in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance, and the input switches and bias mirror as schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases.
 
 ## Conditions
 
@@ -41,7 +41,7 @@ The 10,000-sample line comes from the model bench of the same run, which fits th
 | fine packet ratio Ch / Cuf, with parasitics | 167.4 | 166.0 | 167.3 | at least 150 |
 | model cycles-to-done against transistors (%) | 0.0 | 0.0 | 0.0 | at most 15 |
 
-The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Four targets a side (22, 26, 30 and 34 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +32 mV (a trip point 31.5 mV above the untrimmed one, in 52 cycles) and failed at +33 mV, and reached -27 mV (26.9 mV, in 183 cycles) and failed at -28 mV. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from `signoff sim signoff/zcd.toml trim_range --corner slow` on commit fc06364's search, with the channel of commit 572f38a.
+The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Four targets a side (22, 26, 30 and 34 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +32 mV (a trip point 31.5 mV above the untrimmed one, in 52 cycles) and failed at +33 mV, and reached -27 mV (26.9 mV, in 183 cycles) and failed at -28 mV. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from the trim range bench of the same sign-off run.
 
 ![Calibration from power-up](calibration.png)
 
@@ -52,12 +52,12 @@ The trim range is searched by calibrating the whole channel from Ch = 0 V agains
 | detect errors, 41 decisions of +-2 to +-100 mV, OUT sampled in both clock phases | 0 | 0 | 0 | 0 |
 | clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.10, 1.22 | 1.89, 2.08 | 0.81, 0.91 | at most 3 |
 | sequencer outputs at the pump, from CLK rising, as simulated (ns) | 1.20 | 2.10 | 0.95 | |
-| routed sequencer's delay from the CLK pin to UP, DN, UPF, DNF or SHORT (ns) | 0.88 | 1.77 | 0.61 | |
+| routed sequencer's delay from the CLK pin to UP, DN, UPF, DNF or SHORT (ns) | 0.90 | 1.81 | 0.62 | |
 | dump switch closes, from CLK rising (ns) | 2.59 | 3.82 | 1.98 | |
 | dump gate opens after its steering input arrives (ns) | 1.39 | 1.72 | 1.03 | at least 0.3 |
 | dump switch opens, from CLK rising (ns) | 3.38 | 5.02 | 2.57 | before CLK falls (10 ns) |
 
-The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.1, 1.2 and 0.95 ns). It meets them with 0.218 ns of setup slack and 0.217 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn.
+The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.1, 1.2 and 0.95 ns). It meets them with 0.187 ns of setup slack and 0.175 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn.
 
 ## Hold
 
@@ -86,7 +86,7 @@ A refresh window re-trims the held offset while the converter runs. The controll
 
 The decisions read at E2 to E5 are those of the evaluations after E1 to E4. OUT is valid again 7 cycles plus the clock-to-output delay after REFRESH rose, 142 ns at slow. The rule of four agreeing decisions was chosen on the loop model (doc/refresh.md): at fast, with windows every 2500 cycles and 330 uV of noise, it holds the residual at 0.48 mV (99.9th percentile over a simulated second), where a majority of four holds 0.62 mV.
 
-The refresh bench calibrates the whole channel with the preamplifier, latch and pump extracted and the seeded noise in the loop, then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from `signoff sim signoff/zcd.toml refresh --corner CORNER` on the bench and sequencer of commit 1620800.
+The refresh bench calibrates the whole channel with the preamplifier, latch and pump extracted and the seeded noise in the loop, then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from the refresh bench of the same sign-off run.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
