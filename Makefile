@@ -53,7 +53,7 @@ layout: $(LAYOUTS)
 # The analog part and the routed sequencer side by side, with the macro's LEF. LVS of the
 # macro takes the sequencer's netlist from the routed database, with escaped bus names
 # renamed, since netgen would merge them.
-$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: rtl/zcd_sequencer.sv $(wildcard flow/*)
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: rtl/zcd_sequencer.sv spice/zcd_sequencer_timing.spice $(wildcard flow/*)
 	bash flow/run_flow.sh
 
 $(BUILD)/macro/zcd_sequencer.spice: $(FLOW_RESULTS)/6_final.odb flow/write_cdl.tcl
@@ -102,10 +102,14 @@ sim: cosim venv layout
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim venv layout macro
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# The channel's configuration runs the flow as one of its benches, and the macro is built
+# from that run, so the flow runs once.
+signoff: cosim venv layout
+	signoff run $(CONFIG)
+	$(MAKE) macro
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do signoff run $$config || exit 1; done
 
-test: cosim layout macro pytest signoff
+test: cosim layout pytest signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,9 @@
 """Loads on the sequencer's outputs in the macro, against the loads that the flow times them at.
 
 Runs as a command bench on zcd_macro. Each load is the extracted wiring of its net in the
-macro, ground and coupling capacitors together, plus the input charge of the analog part's
-pin over a full swing, from a transient run of the analog part alone. The wiring includes
+macro, ground and coupling capacitors together, plus the gates that the net drives. The
+gates are the input charge of the extracted analog part's pin over a full swing, less the
+wiring that the analog part's own extraction puts on that pin. The macro's wiring includes
 the sequencer's own short lead to each pin, which the flow also counts, so the load errs high.
 """
 
@@ -41,11 +42,11 @@ def subcircuit(text, name):
     return match.group(0)
 
 
-def wiring(netlist_text, cell="zcd_macro"):
-    """Capacitance (F) on each of NETS in the extracted cell, ground and coupling together."""
+def wiring(netlist_text, cell="zcd_macro", nets=NETS):
+    """Capacitance (F) on each of the nets in the extracted cell, ground and coupling together."""
     body = subcircuit(netlist_text, cell)
-    totals = {net: 0.0 for net in NETS}
-    seen = {net: 0 for net in NETS}
+    totals = {net: 0.0 for net in nets}
+    seen = {net: 0 for net in nets}
     for line in body.splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("c") or len(fields) < 4:
@@ -55,7 +56,7 @@ def wiring(netlist_text, cell="zcd_macro"):
             if node in totals:
                 totals[node] += value
                 seen[node] += 1
-    missing = [net for net in NETS if not seen[net]]
+    missing = [net for net in nets if not seen[net]]
     if missing:
         raise MeasurementError(f"no extracted capacitance on {', '.join(missing)} in {cell}")
     return totals
@@ -118,6 +119,15 @@ def input_charge(data, vdd):
     return result
 
 
+def gate_loads(charges, inner):
+    """Gate capacitance (F) of each pin: its input charge less the analog part's own wiring on it."""
+    gates = {net: charges[net] - inner[net] for net in NETS}
+    for net in NETS:
+        if gates[net] <= 0:
+            raise MeasurementError(f"the charge on {net} is no more than its wiring in zcd_analog")
+    return gates
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -135,7 +145,10 @@ def main():
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         if result.returncode != 0:
             raise MeasurementError("ngspice failed on charge.sp, see charge.log")
-        gates = input_charge(read_raw(os.path.join(folder, "charge.raw")), vdd)
+        charges = input_charge(read_raw(os.path.join(folder, "charge.raw")), vdd)
+        with open(netlist) as handle:
+            inner = wiring(handle.read(), "zcd_analog")
+        gates = gate_loads(charges, inner)
     except (MeasurementError, RawFileError, OSError) as error:
         print(f"route_load: {error}", file=sys.stderr)
         return 1

@@ -75,3 +75,12 @@ def test_input_charge_gives_each_pin_its_capacitance():
     result = route_load.input_charge(synthetic_charge(capacitance), 1.8)
     for net, value in capacitance.items():
         assert result[net] == pytest.approx(value, rel=0.03)
+
+
+def test_gates_are_the_charge_less_the_inner_wiring():
+    charges = {net: 3e-15 for net in route_load.NETS}
+    inner = {net: 1e-15 for net in route_load.NETS}
+    assert route_load.gate_loads(charges, inner) == pytest.approx({net: 2e-15 for net in route_load.NETS})
+    inner["short"] = 3e-15
+    with pytest.raises(MeasurementError, match="short"):
+        route_load.gate_loads(charges, inner)

@@ -75,7 +75,7 @@ A cycle is 20 ns. While CLK is high the latch resets and the pump delivers its p
 
 | time from CLK rising | event |
 |---|---|
-| 0 | latch resets; the sequencer samples the held decision and sets one of UP, DN, UPF and DNF (at the pins within 2.1, 1.2 and 0.95 ns of the CLK pin at slow, tt and fast) |
+| 0 | latch resets; the sequencer samples the held decision and sets one of UP, DN, UPF and DNF (at the pins within 2.3, 1.2 and 0.95 ns of the CLK pin at slow, tt and fast) |
 | 1.7 ns (tt) | charge switches of Cu, Cl, Cuf and Clf open, every cycle |
 | 2.6 to 3.4 ns (tt) | the dump switch of the capacitor that the sequencer selects closes |
 | 3.8 ns (tt) | charge switches close and recharge Cu and Cuf to VU, Cl and Clf to VL |
@@ -126,14 +126,16 @@ OUT is valid again 7 cycles plus the clock-to-output delay after the controller 
 | zcd_latch | spice/zcd_latch.spice | PMOS-input StrongARM (16/0.15 inputs), NOR hold latch, output and clock buffers |
 | zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator, res_high_po vmid divider |
 | zcd_bias | spice/zcd_bias.spice | PMOS diode for IREF and an NMOS reference for the pulse generator |
-| zcd_channel | spice/zcd_channel.spice | the five blocks and the sequencer in d_cosim with its bridges |
+| zcd_analog | spice/zcd_analog.spice | the five blocks, with SHORT, UP, DN, UPF and DNF as pins |
+| zcd_channel | spice/zcd_channel.spice | the analog part and the sequencer in d_cosim with its bridges |
+| zcd_macro | spice/zcd_macro.spice | the analog part and the routed sequencer, as drawn in one macro |
 | zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer and refresh windows; rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
 
 The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers compared on the model), doc/refresh.md (the refresh window chosen on the model) and doc/datasheet.md.
 
 ## Layout
 
-Each drawn block is one Magic Tcl script in layout/ that places the kit's device generators and paints the wires; `make layout` builds build/layout/BLOCK.gds, and `make layout-plots` redraws the pictures in doc/.
+Each drawn block is one Magic Tcl script in layout/ that places the kit's device generators and paints the wires; `make layout` builds build/layout/BLOCK.gds. layout/zcd_analog.tcl places the five blocks and paints the routes between them, and layout/zcd_macro.tcl places the analog part beside the flow's routed sequencer and writes the macro's GDS and LEF (`make macro`). `make layout-plots` redraws the pictures in doc/.
 
 | block | size (um) | floorplan |
 |---|---|---|
@@ -142,10 +144,10 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's device
 | zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row and divider outside the array |
 | zcd_inswitch | 6.5 x 7.9 | isolation and shorting switches on the INP side mirrored by the always-on and off dummies on the INN side, inp_int, vcal and inn_int out on metal 3 at the top, SHORT inverters under the INP side between the VSS and VDD rails |
 | zcd_bias | 12 x 10 | PMOS diode and half-unit output side by side between dummies in one well, NMOS diode between two dummies |
+| zcd_analog | 204 x 164 | preamplifier left of the pump with its trim inputs level with the holding array, latch above it turned by 180 degrees, input switches below it on its axis, bias above the pump's corner; supplies on two spines at the left edge |
+| zcd_macro | 291 x 172 | the analog part, and the routed sequencer right of the pump level with its steering inputs; CLK, OUT, IREF, VDD and VSS on the top edge, the analog inputs on the bottom edge, the controller's pins on the right edge |
 
 The bias mirror's diode and output are single fingers of the same sizes as the preamplifier's tail unit (W 4 L 1) and half unit (W 2 L 1). They are not split into common-centroid fingers, because sky130's models are binned by width: with the diode drawn as two W 2 fingers, a W 4 unit on pbias carried 8.73 uA instead of 9.88 uA at tt. The drawn mirror gives the same currents as its schematic, 5.42 to 5.73 uA into the NMOS diode over the corners, and signoff/zcd_bias.toml holds that current within 5.25 to 8.6 uA, the range in which the pump's dump ends early enough for the trim to settle and still opens after its steering inputs.
-
-With the bias mirror drawn and the latch's end dummies, the slow delay is 2.14 ns (2.08 ns before) from `signoff sim signoff/zcd.toml delay --corner slow`, and `signoff sim signoff/zcd.toml calibrate --corner tt --samples 0` gives no detect error, 86 cycles to DONE, a residual of 0.25 mV and 191 uW, both on commit d1b5fb0.
 
 ## Views
 

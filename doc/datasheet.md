@@ -137,16 +137,43 @@ The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A r
 
 The sequencer's own power is not included. The pump's delay line, resized for its drawn wiring, draws 33 uA at tt against 13 uA as first designed, which raises the power from 159 uW on the schematic. The total noise is the root sum of the preamplifier, the switches and the latch divided by the preamplifier gain (2.8, 3.8 and 2.2).
 
-## Layout
+## Layout and macro
 
-| block | size (um) | DRC errors, KLayout and Magic | LVS |
+The channel is delivered as one macro, zcd_macro, which holds the analog part (zcd_analog: the five drawn blocks and the routes between them) and the routed sequencer side by side. Its GDS and LEF are built by `make macro` into build/layout.
+
+| cell | size (um) | DRC errors, KLayout and Magic | LVS |
 |---|---|---|---|
+| zcd_inswitch | 6.5 x 7.9 | 0, 0 | match |
 | zcd_preamp | 28.2 x 97.0 | 0, 0 | match |
 | zcd_latch | 13.4 x 40.7 | 0, 0 | match |
 | zcd_pump | 162.2 x 89.4 | 0, 0 | match |
 | zcd_bias | 11.8 x 10.3 | 0, 0 | match |
+| zcd_analog | 204.3 x 164.2 | 0, 0 | match |
+| zcd_macro | 291.0 x 172.0 | 0, 0 | match, standard cells included |
 
-The bias mirror's line comes from `signoff run signoff/zcd_bias.toml` on commit d1b5fb0.
+The preamplifier stands left of the pump with its trim inputs level with the holding array. vh and vmid leave it side by side on metal 4, below the pump's logic row and with no CLK route within 30 um, and outp and outn climb to the latch above it as mirror images. The input switches sit below it on the same axis. IREF and nbias reach the pump from above its logic row and drop straight onto their straps. The sequencer stands right of the pump, level with the pump's steering inputs.
+
+| pin | edge | layer |
+|---|---|---|
+| INP, VCAL, INN | bottom | metal 4 |
+| VL, VU | bottom | metal 2 |
+| VDD, VSS, IREF, OUT, CLK | top | metal 5 (VDD), metal 4 |
+| RST_N, EN, REFRESH, DONE, FAIL, BUSY | right | metal 3 |
+
+The macro asks of the chip:
+
+- CLK at 50 MHz, 50 % duty, one pin feeding both parts
+- EN, REFRESH and RST_N (its release) within 2 ns after the rising CLK edge at the pin, and held to the next edge
+- at most 10 fF on DONE, FAIL and BUSY, which are valid 5 ns after the rising edge, and at most 20 fF on OUT
+- IREF sunk at 10 uA, VU and VL from references at 0.6 V and 0.2 V
+
+Inside the macro the sequencer's outputs to the pump are timed by the flow at the loads that the drawn routes put on them (UP, DN, UPF, DNF at most 20 fF, SHORT at most 35 fF), which row steering_load_margin and short_load_margin hold on the extracted macro.
+
+![Analog part](zcd_analog.png)
+
+![Macro](zcd_macro.png)
+
+![Input switches](zcd_inswitch.png)
 
 ![Preamplifier](zcd_preamp.png)
 
