@@ -7,7 +7,7 @@ COSIM  := $(BUILD)/cosim/zcd_sequencer_cosim.so
 RTL    := rtl/zcd_sequencer.sv rtl/zcd_sequencer_cosim.v
 CONFIG := signoff/zcd.toml
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(filter-out layout/zcd_macro.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(filter-out layout/zcd_macro.tcl layout/routing.tcl,$(wildcard layout/*.tcl)))
 FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/zcd_sequencer/base
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -45,7 +45,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # The analog part reads the five drawn blocks from build/layout.
 BLOCKS := zcd_inswitch zcd_preamp zcd_latch zcd_pump zcd_bias
-$(BUILD)/layout/zcd_analog.gds: $(patsubst %,$(BUILD)/layout/%.gds,$(BLOCKS))
+$(BUILD)/layout/zcd_analog.gds: layout/routing.tcl $(patsubst %,$(BUILD)/layout/%.gds,$(BLOCKS))
 
 layout: $(LAYOUTS)
 
@@ -62,7 +62,7 @@ $(BUILD)/macro/zcd_sequencer.spice: $(FLOW_RESULTS)/6_final.odb flow/write_cdl.t
 	  openroad -no_init -no_splash -exit flow/write_cdl.tcl > $(BUILD)/macro/write_cdl.log 2>&1
 	sed 's/\\\[/_/g; s/\\\]/_/g' $(BUILD)/macro/zcd_sequencer.cdl > $@
 
-$(BUILD)/layout/zcd_macro.gds: layout/zcd_macro.tcl $(BUILD)/layout/zcd_analog.gds $(FLOW_RESULTS)/6_final.gds
+$(BUILD)/layout/zcd_macro.gds: layout/zcd_macro.tcl layout/routing.tcl $(BUILD)/layout/zcd_analog.gds $(FLOW_RESULTS)/6_final.gds
 	mkdir -p $(BUILD)/layout
 	rm -f $@ $(BUILD)/layout/zcd_macro.lef
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > zcd_macro.log 2>&1

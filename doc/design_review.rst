@@ -291,9 +291,8 @@ Review of the plan for the drawn core
 Review of the plan beyond the specification
 -------------------------------------------
 
-Findings 1, 3 and 4 are covered below. Finding 2 (the steering path between the
-sequencer and the pump inside one macro) and finding 5 (no power goal below the static
-floor) belong to the macro, which is not drawn yet.
+Every finding is covered below. Findings 2 and 5 were covered once the channel was drawn
+as one macro.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +316,22 @@ floor) belong to the macro, which is not drawn yet.
        ``refresh_detect``), fault ``refresh_no_packet`` on row
        ``refresh_trip_error_typical``, ``tests/test_refresh.py``
        (``test_dead_refresh_fails``)
+   * - 2
+     - The dump opens at least 1.03 ns after the steering inputs arrive, and the
+       0.73 ns beyond the row's 0.3 ns must cover skew between two separately placed
+       blocks and any route beyond the flow's 10 fF output load.
+     - A late UPF gives a second, partial fine packet, a late UP loses one
+     - One macro with one CLK pin, the sequencer beside the pump. The loads that the
+       drawn routes put on UP, DN, UPF, DNF and SHORT are the flow's output loads
+       (20 and 35 fF, from up to 15.5 and 29.7 fF extracted with the gates they
+       drive). At those loads the routed sequencer needed 2.05 ns at slow, so the
+       slow budget that the channel and the pump bench simulate became 2.3 ns, and
+       the dump still opens 1.52 ns after the steering inputs at slow.
+     - Row ``pump_dump_lead`` at the budget delays, the ``flow`` bench at the
+       extracted loads (rows ``flow_setup_slack``, ``flow_hold_slack``), the
+       ``route_load`` bench of ``signoff/zcd_macro.toml`` (rows
+       ``steering_load_margin``, ``short_load_margin``) and its ``lef`` and ``lvs``
+       checks, ``tests/test_route_load.py``
    * - 3
      - REFRESH must be sampled high from E0 to E5, so OUT is valid 7 cycles plus the
        delay after the controller's edge, and windows placed only in a short on-time
@@ -339,3 +354,10 @@ floor) belong to the macro, which is not drawn yet.
      - ``trim_range`` at slow (rows ``trim_range_up`` and ``trim_range_down``,
        figures ``target_up_mv``, ``target_down_mv`` and their cycles),
        ``tests/test_trim_range.py``
+   * - 5
+     - The static bias is 126 uW of the 150 uW goal at tt, and each current sets
+       another row.
+     - Goal out of reach
+     - No goal below the static floor. The refresh logic and the macro's routes
+       must keep tt power within 200 uW.
+     - Row ``power`` at tt on the drawn analog part (191 uW)
