@@ -19,7 +19,7 @@ def held(rates):
     time = np.linspace(0.0, 1e-3, 1001)
     data = {"time": time}
     for index, (start, rate) in enumerate(rates, start=1):
-        data[f"v(vh{index})"] = start + rate * time
+        data[f"v(xhold{index}.vh)"] = start + rate * time
     return data
 
 
