@@ -326,7 +326,7 @@ as one macro.
        (20 and 35 fF, from up to 15.5 and 29.7 fF extracted with the gates they
        drive). At those loads the routed sequencer needed 2.05 ns at slow, so the
        slow budget that the channel and the pump bench simulate became 2.3 ns, and
-       the dump still opens 1.52 ns after the steering inputs at slow.
+       the dump still opens 1.53 ns after the steering inputs at slow.
      - Row ``pump_dump_lead`` at the budget delays, the ``flow`` bench at the
        extracted loads (rows ``flow_setup_slack``, ``flow_hold_slack``), the
        ``route_load`` bench of ``signoff/zcd_macro.toml`` (rows
@@ -349,8 +349,10 @@ as one macro.
      - Margin goal out of reach
      - The range is searched at both ends in parallel runs and printed. The case
        holds for the lower end, which failed at -28 mV, but not for the upper end,
-       which reached +32 mV in 52 cycles, because its balance lies with vh below
-       vmid, where the approach from 0 V is fast. Both ends meet the +-25 mV goal.
+       which reached +32 mV in 52 cycles on the core of commit 0669f83, because its
+       balance lies with vh below vmid, where the approach from 0 V is fast. On the
+       whole drawn channel of commit 381cb7b the ends are +33 mV (114 cycles)
+       and -28 mV (189 cycles). Both ends meet the +-25 mV goal.
      - ``trim_range`` at slow (rows ``trim_range_up`` and ``trim_range_down``,
        figures ``target_up_mv``, ``target_down_mv`` and their cycles),
        ``tests/test_trim_range.py``

@@ -26,48 +26,55 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-The figures below come from two runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, and the extracted figures from commit 0669f83, where the preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance. The input switches and the bias mirror stay schematic. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
+The figures below come from three runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, the core figures from commit 0669f83, where the preamplifier, latch and pump were simulated each extracted alone with estimated routes between them, and the whole-channel figures from commit 381cb7b, where the drawn analog part (all five blocks and the routes between them) is extracted whole, the input switches and bias mirror are drawn, and the sequencer's delays are those it meets at the macro's extracted loads. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
 
 | figure | limit | source | tt | slow | fast |
 |---|---|---|---|---|---|
 | residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | schematic | 0.15 | 0.30 | 0.25 |
-| | | extracted | 0.20 | 0.10 | 0.45 |
+| | | core | 0.20 | 0.10 | 0.45 |
+| | | whole channel | 0.25 | 0.15 | 0.15 |
 | residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | schematic | 0.50 | | |
-| | | extracted | 0.45 | | |
+| | | core | 0.45 | | |
+| | | whole channel | 0.70 | | |
 | clock-to-output delay at 2 mV overdrive (ns) | at most 3 | schematic | 0.86 | 1.33 | 0.66 |
-| | | extracted | 1.22 | 2.08 | 0.91 |
+| | | core | 1.22 | 2.08 | 0.91 |
+| | | whole channel | 1.32 | 2.20 | 0.99 |
 | held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | schematic | | | 0.021 / 0.21 |
-| | | extracted | | | 0.018 / 0.18 |
+| | | core | | | 0.018 / 0.18 |
+| | | whole channel | | | 0.019 / 0.19 |
 | packet ratio Ch / Cu | at least 55 (own row) | schematic | 60.5 | 60.7 | 60.2 |
-| | | extracted | 59.6 | 60.0 | 59.2 |
+| | | core, whole channel | 59.6 | 60.0 | 59.2 |
 | supply power at 50 MHz (uW) | at most 300, at tt | schematic | 159 | 137 | 190 |
-| | | extracted | 189 | 161 | 227 |
+| | | core | 189 | 161 | 227 |
+| | | whole channel | 191 | 162 | 230 |
 
-Every other row of the extracted run:
+Every other row of the whole-channel run:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | extracted |
 | residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 1.0 (own row) | 0.71 | 0.59 | 0.79 | model |
-| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 3.79 | | | extracted |
-| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 31.5 / 26.9 (52 and 183 cycles) | | extracted, search run |
-| cycles from EN to DONE | at most 200 | 88 | 88 | 87 | extracted |
-| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 0.0 | 0.0 | model |
+| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 4.25 | | | extracted |
+| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 32.3 / 27.7 (114 and 189 cycles) | | extracted, search run |
+| cycles from EN to DONE | at most 200 | 88 | 87 | 88 | extracted |
+| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 1.1 | 0.0 | model |
 | sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
-| routed sequencer setup / hold slack against the pin-timed budgets (ns), violations | at least 0, 0 | 0.187 / 0.175, 0 | | | flow |
+| routed sequencer setup / hold slack against the pin-timed budgets at the macro's loads (ns), violations | at least 0, 0 | 0.115 / 0.183, 0 | | | flow |
+| extracted load on UP, DN, UPF, DNF / SHORT against the flow's 20 / 35 fF (fF) | within (own rows) | 15.5 / 29.7 | | | macro |
+| wiring of outp against outn, inp_int against inn_int (fF) | within 1 (own row) | 0.40, 0.29 | | | analog part |
 
-The trim range line comes from the search that now replaces the single 22 mV target, in the same run. It reached +32 mV and failed at +33 mV, and reached -27 mV and failed at -28 mV.
+The trim range line comes from the search that replaced the single 22 mV target, in the whole-channel run. It reached +33 mV and -28 mV and failed one step further at each end.
 
 Background refresh, from the refresh bench of the same run (preamplifier, latch and pump extracted, seeded noise in the loop), and from the loop model with the parameters that the run's model bench fitted at each corner:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.01 | 0.16 | 0.16 | extracted |
+| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.16 | 0.16 | 0.16 | extracted |
 | detect errors, 204 evaluations with BUSY low judged relative to VCAL | 0 (own row) | 0 | 0 | 0 | extracted |
-| fine packets to follow the +2.5 mV / -5 mV move | | 11 / 22 | 11 / 22 | 14 / 22 | extracted |
+| fine packets to follow the +2.5 mV / -5 mV move | | 10 / 22 | 12 / 22 | 11 / 22 | extracted |
 | held residual with a window every 2500 cycles, 99.9th percentile over a second (mV) | at most 0.75 (own row) | 0.47 | 0.47 | 0.48 | model |
 
-The project's own rows in the same run also hold at every corner. The dump gate opens 1.03 to 1.72 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.02 ns after CLK rises. The fine packet ratio is 166 to 167. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml): zero DRC errors in KLayout's and Magic's decks, an LVS match, and its own row on the extracted block. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
+The project's own rows in the same run also hold at every corner. The dump gate opens 1.03 to 1.53 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.02 ns after CLK rises. The fine packet ratio is 166 to 167. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_inswitch.toml, signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml, signoff/zcd_bias.toml), as do the analog part (signoff/zcd_analog.toml) and the macro with the routed sequencer's standard cells (signoff/zcd_macro.toml, with its LEF): zero DRC errors in KLayout's and Magic's decks, an LVS match, and each its own rows on the extracted cell. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
 
 ## Operation
 
@@ -172,7 +179,7 @@ make test         # what CI runs: the build, pytest, then signoff run on every c
 make model-bench  # runs the channel's behavioural model through its testbench in build/views
 ```
 
-Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
+Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 amity-null is a clocked zero-current-detect comparator with a self-calibrated input offset. A start-up calibration steers charge packets onto a 64-unit holding capacitor, whose voltage drives a trim pair in the preamplifier, until the comparator dithers about its own trip point. Coarse packets approach the balance, and a fine pair of about a third of the step holds it from the first reversal on. The trim is then held with the clock running or stopped.
 
-Figures come from the sign-off run of `bash .ci/run` on commit 0669f83 in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The preamplifier, latch and pump are simulated from their Magic layouts with extracted capacitance, and the input switches and bias mirror as schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases.
+Figures come from the sign-off run of `bash .ci/run` on commit 381cb7b in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The channel is simulated from the drawn analog part, zcd_analog, extracted whole with the routes between its five blocks, and from the sequencer's d_cosim model at the delays that the routed sequencer meets at the macro's extracted loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases.
 
 ## Pins
 
@@ -41,13 +41,13 @@ Bench conditions: 50 MHz clock with 100 ps edges through 50 Ohm, IREF 10 uA, VU 
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| untrimmed trip point, no mismatch (mV) | -0.42 | -0.02 | -0.42 | extracted |
-| untrimmed offset sigma, 20 mismatch samples (mV) | 3.79 | | | extracted |
-| residual offset after calibration, no mismatch (mV) | 0.20 | 0.10 | 0.45 | extracted |
-| residual offset, 20 mismatch samples: worst, rms (mV) | 0.45, 0.20 | | | extracted |
-| residual offset, 10,000 offsets across +-20 mV: 99th, 99.9th percentile, worst (mV) | 0.54, 0.71, 0.82 | 0.47, 0.59, 0.67 | 0.62, 0.79, 0.99 | model |
+| untrimmed trip point, no mismatch (mV) | -0.14 | -0.14 | 0.10 | extracted |
+| untrimmed offset sigma, 20 mismatch samples (mV) | 4.25 | | | extracted |
+| residual offset after calibration, no mismatch (mV) | 0.25 | 0.15 | 0.15 | extracted |
+| residual offset, 20 mismatch samples: worst, rms (mV) | 0.70, 0.27 | | | extracted |
+| residual offset, 10,000 offsets across +-20 mV: 99th, 99.9th percentile, worst (mV) | 0.54, 0.71, 0.82 | 0.46, 0.59, 0.67 | 0.62, 0.79, 0.99 | model |
 
-The 10,000-sample line comes from the model bench of the same run, which fits the loop model from the extracted blocks at each corner and draws each calibration's noise from that corner's own estimate (231, 169 and 306 uV rms). It found no failed calibration and at most 138 cycles, which bounds the model's rate of calibrations beyond 1.5 mV below 3.0e-4 at 95 % confidence. doc/residual.md compares the fine pair with the other levers.
+The 10,000-sample line comes from the model bench of the same run, which fits the loop model from the extracted blocks at each corner and draws each calibration's noise from that corner's own estimate (230, 168 and 304 uV rms). It found no failed calibration and at most 138 cycles, which bounds the model's rate of calibrations beyond 1.5 mV below 3.0e-4 at 95 % confidence. doc/residual.md compares the fine pair with the other levers.
 
 ![Trip point before and after calibration](offset_trim.png)
 
@@ -55,16 +55,16 @@ The 10,000-sample line comes from the model bench of the same run, which fits th
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cycles from EN to DONE, no mismatch | 88 | 88 | 87 | at most 200 |
-| cycles from EN to DONE, 20 mismatch samples | 78 to 101 | | | at most 200 |
-| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | | 31.5, 26.9 | | at least 20, at slow |
-| cycles to calibrate it, above and below | | 52, 183 | | at most 200 |
+| cycles from EN to DONE, no mismatch | 88 | 87 | 88 | at most 200 |
+| cycles from EN to DONE, 20 mismatch samples | 77 to 105 | | | at most 200 |
+| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | | 32.3, 27.7 | | at least 20, at slow |
+| cycles to calibrate it, above and below | | 114, 189 | | at most 200 |
 | trim gain Gt at vh = vmid | 0.197 | 0.194 | 0.194 | |
 | packet ratio Ch / Cu, with parasitics | 59.6 | 60.0 | 59.2 | at least 55 |
 | fine packet ratio Ch / Cuf, with parasitics | 167.4 | 166.0 | 167.3 | at least 150 |
-| model cycles-to-done against transistors (%) | 0.0 | 0.0 | 0.0 | at most 15 |
+| model cycles-to-done against transistors (%) | 0.0 | 1.1 | 0.0 | at most 15 |
 
-The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Three targets a side (23, 27 and 31 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +32 mV (a trip point 31.5 mV above the untrimmed one, in 52 cycles) and failed at +33 mV, and reached -27 mV (26.9 mV, in 183 cycles) and failed at -28 mV. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from the trim range bench of the same sign-off run.
+The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Three targets a side (23, 27 and 31 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +33 mV (a trip point 32.3 mV above the untrimmed one, in 114 cycles) and failed one step further, and reached -28 mV (27.7 mV, in 189 cycles) and failed one step further. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from the trim range bench of the same sign-off run.
 
 ![Calibration from power-up](calibration.png)
 
@@ -73,22 +73,22 @@ The trim range is searched by calibrating the whole channel from Ch = 0 V agains
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | detect errors, 41 decisions of +-2 to +-100 mV, OUT sampled in both clock phases | 0 | 0 | 0 | 0 |
-| clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.10, 1.22 | 1.89, 2.08 | 0.81, 0.91 | at most 3 |
-| sequencer outputs at the pump, from CLK rising, as simulated (ns) | 1.20 | 2.10 | 0.95 | |
-| routed sequencer's delay from the CLK pin to UP, DN, UPF, DNF or SHORT (ns) | 0.90 | 1.81 | 0.62 | |
+| clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.21, 1.32 | 2.04, 2.20 | 0.90, 0.99 | at most 3 |
+| sequencer outputs at the pump, from CLK rising, as simulated (ns) | 1.20 | 2.30 | 0.95 | |
+| routed sequencer's delay from the CLK pin to UP, DN, UPF, DNF or SHORT, at the macro's loads (ns) | 0.99 | 2.05 | 0.67 | |
 | dump switch closes, from CLK rising (ns) | 2.59 | 3.82 | 1.98 | |
-| dump gate opens after its steering input arrives (ns) | 1.39 | 1.72 | 1.03 | at least 0.3 |
+| dump gate opens after its steering input arrives (ns) | 1.39 | 1.53 | 1.03 | at least 0.3 |
 | dump switch opens, from CLK rising (ns) | 3.38 | 5.02 | 2.57 | before CLK falls (10 ns) |
 
-The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.1, 1.2 and 0.95 ns). It meets them with 0.187 ns of setup slack and 0.175 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn.
+The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.3, 1.2 and 0.95 ns), with the loads that the macro's drawn routes and the gates they drive put on its outputs (20 fF on UP, DN, UPF and DNF and 35 fF on SHORT, against 15.5 and 29.7 fF extracted). It meets them with 0.115 ns of setup slack and 0.183 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The clock-to-output delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn and the drawn OUT route across the analog part.
 
 ## Hold
 
 | figure | tt | fast | limit |
 |---|---|---|---|
 | hold node leakage, pump idle, clock stopped (pA) | 0.0049 | 1.15 | |
-| input-referred drift over 100 us (mV) | | 0.018 | at most 1, at fast |
-| input-referred drift over 1 ms (mV) | | 0.18 | stretch, at most 1 |
+| input-referred drift over 100 us (mV) | | 0.019 | at most 1, at fast |
+| input-referred drift over 1 ms (mV) | | 0.19 | stretch, at most 1 |
 
 ## Background refresh
 
@@ -109,15 +109,15 @@ A refresh window re-trims the held offset while the converter runs. The controll
 
 The decisions read at E2 to E5 are those of the evaluations after E1 to E4. OUT is valid again 7 cycles plus the clock-to-output delay after REFRESH rose, 142 ns at slow. The rule of four agreeing decisions was chosen on the loop model (doc/refresh.md): at fast, with windows every 2500 cycles and 330 uV of noise, it holds the residual at 0.48 mV (99.9th percentile over a simulated second), where a majority of four holds 0.62 mV.
 
-The refresh bench calibrates the whole channel with the preamplifier, latch and pump extracted and the seeded noise in the loop, then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from the refresh bench of the same sign-off run.
+The refresh bench calibrates the whole channel with the analog part extracted and the seeded noise in the loop, then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from the refresh bench of the same sign-off run.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | trip point less VCAL after the +2.5 mV step (mV) | -0.01 | -0.01 | -0.01 | within 0.75 (own row) |
-| trip point less VCAL after the step to -2.5 mV (mV) | -0.01 | -0.16 | -0.16 | within 0.75 (own row) |
-| fine packets applied after the +2.5 mV step, down and up | 11, 0 | 11, 0 | 14, 0 | |
+| trip point less VCAL after the step to -2.5 mV (mV) | -0.16 | -0.16 | -0.16 | within 0.75 (own row) |
+| fine packets applied after the +2.5 mV step, down and up | 10, 0 | 12, 0 | 11, 0 | |
 | fine packets applied after the step to -2.5 mV, down and up | 0, 22 | 0, 22 | 0, 22 | |
-| windows until the first without a correcting packet, after each step | 11, 22 | 11, 22 | 15, 20 | |
+| windows until the first without a correcting packet, after each step | 9, 21 | 11, 21 | 11, 22 | |
 | detect errors, 204 evaluations with BUSY low | 0 | 0 | 0 | 0 (own row) |
 
 The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet leaves the trip point 2.4 mV from VCAL after the first step, and the planted fault refresh_no_packet shows that the row catches it.
@@ -128,12 +128,12 @@ The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A r
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| supply power at 50 MHz, detecting (uW) | 189 | 161 | 227 | at most 300, at tt |
+| supply power at 50 MHz, detecting (uW) | 191 | 162 | 230 | at most 300, at tt |
 | preamplifier input-referred noise, estimate (uV rms) | 202 | 149 | 258 | |
 | input switches' share (uV rms) | 86 | 70 | 101 | |
 | load resistors' share of the preamplifier noise power (%) | 27 | 21 | 32 | |
-| latch input-referred noise at its own input, estimate (uV rms) | 209 | 141 | 292 | |
-| total at the channel input, estimate (uV rms) | 231 | 169 | 306 | |
+| latch input-referred noise at its own input, estimate (uV rms) | 202 | 137 | 281 | |
+| total at the channel input, estimate (uV rms) | 230 | 168 | 305 | |
 
 The sequencer's own power is not included. The pump's delay line, resized for its drawn wiring, draws 33 uA at tt against 13 uA as first designed, which raises the power from 159 uW on the schematic. The total noise is the root sum of the preamplifier, the switches and the latch divided by the preamplifier gain (2.8, 3.8 and 2.2).
 

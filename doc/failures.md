@@ -64,4 +64,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **A planted fault stopped applying.** The NAND hold-latch patch was cut against the latch before its size notes were added, so `patch` rejected its hunk and the faults check failed. The patch was cut again from the current file. A change to a faulted block needs its patch regenerated.
 - **Refresh evaluations with no level.** The first refresh schedule left the input at 0 mV relative to VCAL for the two evaluations between each VCAL step and its first window. BUSY was low there, so they had to be judged, and the measurement stopped on a zero source level. The schedule now holds +20 and -20 mV there and marks both as evaluations to judge.
 - **Phase marker read through a transition.** The refresh bench's phase marker steps from 4 to 0 at its end, and one time point inside that 1 ps step read 1, so the first phase seemed to last to the end of the run. The measurement now takes the longest stretch at each phase value.
-- **Pattern started from DONE stalled ngspice.** To end the calibrate and trim runs soon after DONE, their pattern, phase marker and noise switch became B sources with pwl of the time since DONE. The run stopped with "timestep too small" within the first 400 ns. A B source's pwl extrapolates its end segments, so the noise switch's 1 ps step, read 0.9 us before its first point, multiplied the noise by about 1e6. Every such pwl now has a flat point at +-1000 us.
+- **Pattern started from DONE, withdrawn.** To end the calibrate and trim runs soon after DONE, their pattern, phase marker and noise switch were made B sources with pwl of the time since DONE. The first runs stopped with "timestep too small" within 400 ns, because a B source's pwl extrapolates its end segments, and the noise switch's 1 ps step, read 0.9 us before its first point, multiplied the noise by about 1e6. Flat points at +-1000 us cured that, and tt passed, but at slow the pattern's first step then landed 7 ns before an evaluation, 2.3 ns of sequencer delay after the edge, and the calibrate measurement refused it. The benches keep their fixed pattern, which starts after the 200-cycle window.
