@@ -65,7 +65,7 @@ Every other row of the whole-channel run:
 
 The trim range line comes from the search that replaced the single 22 mV target, in the whole-channel run. It reached +33 mV and -28 mV and failed one step further at each end.
 
-Background refresh, from the refresh bench of the same run (preamplifier, latch and pump extracted, seeded noise in the loop), and from the loop model with the parameters that the run's model bench fitted at each corner:
+Background refresh, from the refresh bench of the whole-channel run (analog part extracted, seeded noise in the loop), and from the loop model with the parameters that the run's model bench fitted at each corner:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
