@@ -154,7 +154,7 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's device
 | zcd_analog | 204 x 164 | preamplifier left of the pump with its trim inputs level with the holding array, latch above it turned by 180 degrees, input switches below it on its axis, bias above the pump's corner; supplies on two spines at the left edge |
 | zcd_macro | 291 x 172 | the analog part, and the routed sequencer right of the pump level with its steering inputs; CLK, OUT, IREF, VDD and VSS on the top edge, the analog inputs on the bottom edge, the controller's pins on the right edge |
 
-The bias mirror's diode and output are single fingers of the same sizes as the preamplifier's tail unit (W 4 L 1) and half unit (W 2 L 1). They are not split into common-centroid fingers, because sky130's models are binned by width: with the diode drawn as two W 2 fingers, a W 4 unit on pbias carried 8.73 uA instead of 9.88 uA at tt. The drawn mirror gives the same currents as its schematic, 5.42 to 5.73 uA into the NMOS diode over the corners, and signoff/zcd_bias.toml holds that current within 5.25 to 8.6 uA, the range in which the pump's dump ends early enough for the trim to settle and still opens after its steering inputs.
+The bias mirror's diode and output are single fingers of the same sizes as the preamplifier's tail unit (W 4 L 1) and half unit (W 2 L 1). They are not split into common-centroid fingers, because sky130's models are binned by width: in a trial drawing with the diode as two W 2 fingers, a W 4 unit on pbias carried 8.73 uA instead of 9.88 uA at tt (benches/bias.sp, extracted). The drawn mirror gives 5.42 to 5.73 uA into the NMOS diode over the corners in the whole-channel run, and signoff/zcd_bias.toml holds that current within 5.25 to 7.9 uA, the range in which the pump's dump ends early enough for the trim to settle and still opens 0.3 ns after its steering inputs arrive at the 2.3 ns slow budget.
 
 ## Views
 

@@ -37,6 +37,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **IREF against the macro's supply track.** The bias's metal5 ran up to the analog part's top edge, 0.4 um from the macro's VDD track on the same layer. IREF now turns to metal4 below that edge and passes under both supply tracks.
 - **Magic's licon.8a in the routed sequencer.** Magic's full rules found ten licon.8a errors in the macro, all inside clkdlybuf4s15_1 cells that the flow's hold repair had placed, while the KLayout deck found none. The cell placed alone in Magic, in each of four orientations, showed no licon.8a error, so the errors arise only where the flow placed it. The flow now leaves out the clkdlybuf4s cells, and hold repair uses the dlygate cells.
 
+- **Steering load above its first budget.** The flow was first timed at 15 fF on UP, DN, UPF and DNF, and the extracted macro then gave up to 17.6 fF. Each pump input runs beside its own inverter's output (3.4 fF between up and upb), which swings the other way and counts twice in the charge the driver supplies. The budget is now 20 fF.
+- **Slow output budget missed at the macro's loads.** At 20 and 35 fF the routed sequencer needed 2.08 ns at slow against the 2.1 ns budget, a setup slack of -0.078 ns after the clock uncertainty. The slow budget that the channel and the pump bench simulate is now 2.3 ns, which leaves the dump opening 1.53 ns after its steering inputs and tightens the bias row's upper bound from 8.6 to 7.9 uA.
+
 ## Views
 
 - **Symbol pins netlisted as net1 to net16.** xschem takes net names from label symbols, not from a lab attribute on a wire, and it did not find a symbol given by a path relative to the schematic. The test schematic now puts a lab_pin from xschem's devices library on each pin and finds both symbols through XSCHEM_LIBRARY_PATH.
@@ -64,4 +67,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **A planted fault stopped applying.** The NAND hold-latch patch was cut against the latch before its size notes were added, so `patch` rejected its hunk and the faults check failed. The patch was cut again from the current file. A change to a faulted block needs its patch regenerated.
 - **Refresh evaluations with no level.** The first refresh schedule left the input at 0 mV relative to VCAL for the two evaluations between each VCAL step and its first window. BUSY was low there, so they had to be judged, and the measurement stopped on a zero source level. The schedule now holds +20 and -20 mV there and marks both as evaluations to judge.
 - **Phase marker read through a transition.** The refresh bench's phase marker steps from 4 to 0 at its end, and one time point inside that 1 ps step read 1, so the first phase seemed to last to the end of the run. The measurement now takes the longest stretch at each phase value.
+- **Hold tests left on the old probe names.** The hold bench now reads vh inside each analog part, but the known-answer tests still built their data under v(vh1) to v(vh3), so pytest failed in a clean-clone CI run. The tests use the new names.
 - **Pattern started from DONE, withdrawn.** To end the calibrate and trim runs soon after DONE, their pattern, phase marker and noise switch were made B sources with pwl of the time since DONE. The first runs stopped with "timestep too small" within 400 ns, because a B source's pwl extrapolates its end segments, and the noise switch's 1 ps step, read 0.9 us before its first point, multiplied the noise by about 1e6. Flat points at +-1000 us cured that, and tt passed, but at slow the pattern's first step then landed 7 ns before an evaluation, 2.3 ns of sequencer delay after the edge, and the calibrate measurement refused it. The benches keep their fixed pattern, which starts after the 200-cycle window.
