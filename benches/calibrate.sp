@@ -4,6 +4,8 @@ Calibrate and detect: whole channel with the sequencer from Ch = 0 V
 * is an estimate from .noise (benches/noise.sp, preamplifier and latch together, the
 * largest of the three corners), drawn once a cycle from the run's seed.
 .param noise_rms = 0.33m
+* The model bench sets stop_after_done = 1: it compares only the cycles to DONE.
+.param stop_after_done = 0
 .include "$ROOT/spice/zcd_sequencer_timing.spice"
 .model zcd_sequencer_model d_cosim simulation="$ROOT/build/cosim/zcd_sequencer_cosim.so" delay={sequencer_delay}
 .include "$ROOT/spice/zcd_channel.spice"
@@ -28,15 +30,31 @@ vrefresh refresh_src 0 0
 rrefresh refresh_src refresh 1k
 
 * INPUT PATTERN
-* Steps land 1 ns after a rising clock edge, so each is 9 ns old at the next evaluation.
-* Calibration runs first, then the pattern (phase 1), then a ramp with the noise off (phase 2).
-vpattern pattern 0 pwl(0 0 4206n 0
-+ 4207n 2m 4266n 2m 4267n -2m 4326n -2m 4327n 5m 4386n 5m 4387n -5m 4446n -5m
-+ 4447n 10m 4506n 10m 4507n -10m 4566n -10m 4567n 20m 4626n 20m 4627n -20m 4686n -20m
-+ 4687n 50m 4746n 50m 4747n -50m 4806n -50m 4807n 100m 4866n 100m 4867n -100m 4926n -100m
-+ 4927n 2m 4986n 2m 4987n -2m 5046n -2m 5047n -2.5m 5086n -2.5m 7086n 2.5m 7100n 2.5m)
-vphase phase 0 pwl(0 0 4200n 0 4200.001n 1 5046n 1 5046.001n 0 5086n 0 5086.001n 2 7086n 2 7086.001n 0)
-vnoise_on noise_on 0 pwl(0 1 5046n 1 5046.001n 0)
+* The pattern (phase 1) and then a ramp with the noise off (phase 2) start at the third
+* rising clock edge after DONE (or FAIL), so the run ends soon after a short calibration.
+* The time of that edge is held on chold in microseconds: the switch follows the time
+* until DONE or FAIL rises, a sequencer delay after an edge, and the floor finds that edge
+* (rising edges at 5 ns + 20 ns k). Steps land 1 ns after a rising clock edge, so each is
+* 9 ns old at the next evaluation. Every pwl has a point at +-1000 us, because a B source
+* extrapolates its end segments. The ramp runs 0.1 mV a cycle over +-2.5 mV, so the trip
+* point is found to 0.1 mV.
+bnow now 0 v = time * 1e6
+bhold hold 0 v = 1 - max(v(done), v(fail)) / max(v(vdd), 0.5)
+shold now done_time hold 0 zcd_hold
+.model zcd_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+chold done_time 0 1p
+bstart start 0 v = 0.005 + 0.02 * (floor((v(done_time) - 0.005) / 0.02) + 3)
+bpattern pattern 0 v = pwl(v(now) - v(start), -1000, 0,
++ 0, 0, 0.001, 0, 0.002, 2m, 0.061, 2m, 0.062, -2m, 0.121, -2m, 0.122, 5m, 0.181, 5m,
++ 0.182, -5m, 0.241, -5m, 0.242, 10m, 0.301, 10m, 0.302, -10m, 0.361, -10m, 0.362, 20m,
++ 0.421, 20m, 0.422, -20m, 0.481, -20m, 0.482, 50m, 0.541, 50m, 0.542, -50m, 0.601, -50m,
++ 0.602, 100m, 0.661, 100m, 0.662, -100m, 0.721, -100m, 0.722, 2m, 0.781, 2m, 0.782, -2m,
++ 0.841, -2m, 0.842, -2.5m, 0.881, -2.5m, 1.881, 2.5m, 1000, 2.5m)
+bphase phase 0 v = pwl(v(now) - v(start), -1000, 0, -0.005, 0, -0.004999, 1, 0.841, 1,
++ 0.841001, 0, 0.881, 0, 0.881001, 2, 1.881, 2, 1.881001, 0, 1000, 0)
+bnoise_on noise_on 0 v = pwl(v(now) - v(start), -1000, 1, 0.841, 1, 0.841001, 0, 1000, 0)
+bfinish finish 0 v = pwl(v(now) - v(start), -1000, 0, 1.885, 0, 1.886, 1, 1000, 1)
+bstop stop 0 v = {stop_after_done} > 0.5 ? v(phase) : v(finish)
 * The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
 * steps never coincide with the pattern's corners (ngspice stalls where they do).
 * The same draw is in series with INP and with VCAL, so it reaches the preamplifier
@@ -63,10 +81,13 @@ cbusy busy 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
+save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random) v(stop)
 * A 100 ps largest step keeps the packet steps within 3 % of the pump bench's 5 ps ones,
-* and the evaluation steps hold the latch's integration.
-tran 20p 7100n 0 100p
+* and the evaluation steps hold the latch's integration. The run stops once the ramp
+* ends (or, with stop_after_done, once the pattern starts); a calibration that reaches FAIL
+* at 200 cycles still ends before 6300 ns.
+stop when v(stop) > 0.5
+tran 20p 6300n 0 100p
 write calibrate.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) i(vdd) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
 .endc
 .end

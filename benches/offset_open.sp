@@ -1,4 +1,7 @@
-Open-loop offset: comparator with the trim held at vmid, ramp input
+Open-loop offset: comparator with the trim held at vmid, coarse and then fine ramp input
+
+.param mode = 0
+.param center = 0
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -13,9 +16,12 @@ vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clk_src clk 50
 
 * INPUT
-* Phase 2 is the ramp, 0.4 mV a cycle over +-30 mV.
-vpattern pattern 0 pwl(0 -30m 206n -30m 3206n 30m 3300n 30m)
-vphase phase 0 pwl(0 0 206n 0 206.001n 2 3206n 2 3206.001n 0)
+* mode 0: coarse ramp, 2 mV a cycle over +-30 mV, finds the trip point within one step
+* mode 1: fine ramp (phase 2), 0.1 mV a cycle over the coarse trip point +-2 mV
+vcoarse coarse 0 pwl(0 -30m 206n -30m 806n 30m 900n 30m)
+vfine fine 0 pwl(0 {center - 2m} 206n {center - 2m} 1006n {center + 2m} 1100n {center + 2m})
+bpattern pattern 0 v = {mode} < 0.5 ? v(coarse) : v(fine)
+vphase phase 0 pwl(0 0 206n 0 206.001n 2 1006n 2 1006.001n 0)
 rinp pattern inp 200
 vinn inn_src 0 0
 rinn inn_src inn 200
@@ -34,7 +40,22 @@ cout out 0 20f
 .control
 set num_threads=1
 save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(phase)
-tran 100p 3300n 0 100p
+
+* COARSE SEARCH
+* OUT rises after the first evaluation above the trip point; the trip point is taken
+* half a step below that evaluation's input.
+tran 100p 900n 0 100p
+meas tran tflip when v(out)=0.9 rise=1 from=200n
+let eval = 15n + 20n * floor((tflip - 15n) / 20n)
+let slope = 60m / 600n
+let coarse_trip = -30m + slope * (eval - 206n) - 1m
+alterparam center = $&coarse_trip
+alterparam mode = 1
+reset
+
+* FINE SEARCH
+* A mismatch sample keeps its mismatch across alterparam and reset.
+tran 100p 1100n 0 100p
 write offset_open.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(phase)
 .endc
 .end

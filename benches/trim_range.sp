@@ -30,10 +30,23 @@ rrefresh refresh_src refresh 1k
 * CALIBRATION REFERENCE AND RAMP
 * The ramp (phase 2) runs 0.1 mV a cycle over +-1.5 mV around the target, with the noise
 * off. A calibration whose residual exceeds the specification's 1.5 mV finds no trip point
-* on it, and that target counts as missed.
-vpattern pattern 0 pwl(0 {ramp_center - 1.5m} 4246n {ramp_center - 1.5m} 4846n {ramp_center + 1.5m} 4900n {ramp_center + 1.5m})
-vphase phase 0 pwl(0 0 4246n 0 4246.001n 2 4846n 2 4846.001n 0)
-vnoise_on noise_on 0 pwl(0 1 4206n 1 4206.001n 0)
+* on it, and that target counts as missed. As in the calibrate bench, the noise stops and
+* the ramp starts from the third rising clock edge after DONE (or FAIL), held on chold in
+* microseconds, and the run stops after the ramp. Every pwl has a point at +-1000 us,
+* because a B source extrapolates its end segments.
+bnow now 0 v = time * 1e6
+bhold hold 0 v = 1 - max(v(done), v(fail)) / max(v(vdd), 0.5)
+shold now done_time hold 0 zcd_hold
+.model zcd_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+chold done_time 0 1p
+bstart start 0 v = 0.005 + 0.02 * (floor((v(done_time) - 0.005) / 0.02) + 3)
+bpattern pattern 0 v = pwl(v(now) - v(start), -1000, {ramp_center - 1.5m}, 0.041, {ramp_center - 1.5m},
++ 0.641, {ramp_center + 1.5m}, 1000, {ramp_center + 1.5m})
+bphase phase 0 v = pwl(v(now) - v(start), -1000, 0, 0.041, 0, 0.041001, 2, 0.641, 2, 0.641001, 0, 1000, 0)
+bnoise_on noise_on 0 v = pwl(v(now) - v(start), -1000, 1, 0.001, 1, 0.001001, 0, 1000, 0)
+bfinish finish 0 v = pwl(v(now) - v(start), -1000, 0, 0.645, 0, 0.646, 1, 1000, 1)
+* A calibration that ends in FAIL has missed its target, so the run stops there.
+bstop stop 0 v = max(v(finish), v(fail) / max(v(vdd), 0.5))
 * The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
 * steps never coincide with the pattern's corners (ngspice stalls where they do).
 * The same draw is in series with INP and with VCAL, so it reaches the preamplifier
@@ -59,8 +72,9 @@ cbusy busy 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
-tran 100p 4900n 0 100p
+save time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random) v(stop)
+stop when v(stop) > 0.5
+tran 100p 5000n 0 100p
 write trim_range.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(en) v(done) v(fail) v(phase) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int) v(noise_rms) v(random)
 .endc
 .end

@@ -5,10 +5,12 @@ import re
 import sys
 from dataclasses import replace
 
+import numpy as np
+
 from measure import calibrate, offset
 from measure.rawfile import RawFileError, read_raw
 from measure.trim_range import deck_text, run
-from measure.waveform import MeasurementError, figure
+from measure.waveform import MeasurementError, figure, vector
 from model import distribution, refresh, zcd_model
 
 BLOCK_BENCHES = (
@@ -60,12 +62,21 @@ def block_figures(root, folder, header, netlist):
 
 
 def transistor_cycles(root, folder, header, netlist, noise):
-    """Cycles to DONE of the calibrate bench, its seeded noise set to the model's own."""
-    run(folder, "calibrate", deck_text(root, "benches/calibrate.sp", header, netlist, {"noise_rms": noise}))
-    figures, missing = calibrate.analyse(read_raw(os.path.join(folder, "calibrate.raw")))
-    cycles = dict(figures).get("cycles_to_done")
-    if cycles is None:
-        raise MeasurementError("; ".join(missing) or "the transistor calibration gave no cycles_to_done")
+    """Cycles to DONE of the calibrate bench, its seeded noise set to the model's own.
+
+    The run stops once the pattern starts, three cycles after DONE, since only the
+    calibration is compared.
+    """
+    run(folder, "calibrate", deck_text(root, "benches/calibrate.sp", header, netlist,
+                                       {"noise_rms": noise, "stop_after_done": 1}))
+    data = read_raw(os.path.join(folder, "calibrate.raw"))
+    time = vector(data, "time")
+    half = 0.5 * float(np.median(vector(data, "v(vdd)")[time > time[-1] / 2]))
+    rising, _, _ = calibrate.clock_edges(time, vector(data, "v(clk)"), half)
+    cycles, failed = calibrate.calibration(time, vector(data, "v(en)"), vector(data, "v(done)"),
+                                           vector(data, "v(fail)"), rising, half)
+    if failed:
+        raise MeasurementError("the transistor calibration ended in FAIL or never raised DONE")
     return cycles
 
 

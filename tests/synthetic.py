@@ -57,33 +57,48 @@ def kick(time, height, before=4e-9, after=1e-9):
     return np.where(near, height, 0.0)
 
 
+def done_time(cycles, t_en=200.1e-9):
+    """DONE (or FAIL) 1.3 ns after the rising clock edge that ends the given cycles after EN."""
+    first_edge = 5e-9 + PERIOD * np.ceil((t_en - 5e-9) / PERIOD)
+    return first_edge + (cycles - 1) * PERIOD + 1.3e-9
+
+
+def pattern_start(t_done):
+    """The third rising clock edge after DONE (or FAIL), where the calibrate and trim benches'
+    pattern starts."""
+    return 5e-9 + PERIOD * (np.floor((t_done - 5e-9) / PERIOD) + 3)
+
+
 def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=False,
                   noise=0.3e-3, noise_rms=0.33e-3, kickback=0.0, seed=7, ramp_noise=False, reach=1.0):
-    """A calibrate run: EN at 200 ns, DONE after the given cycles, the pattern, then the ramp.
+    """A calibrate run: EN at 200 ns, DONE after the given cycles, the pattern from the third
+    rising edge after DONE, then the ramp, and the run's end 1886 ns after the pattern starts.
 
     The preamplifier's inputs differ by a seeded draw of exactly noise rms at the evaluations
     of the calibration, and both carry the INN pin's kickback.
     """
-    time = np.arange(0.0, 7100e-9, 0.05e-9)
-    pattern_points = [(0, 0), (4206e-9, 0)]
-    level_time = 4206e-9
+    t_en = 200.1e-9
+    t_done = done_time(cycles, t_en)
+    start = pattern_start(t_done)
+    time = np.arange(0.0, start + 1886e-9, 0.05e-9)
+    pattern_points = [(0, 0), (start + 1e-9, 0)]
+    level_time = start
     for level in (2e-3, -2e-3, 5e-3, -5e-3, 10e-3, -10e-3, 20e-3, -20e-3,
                   50e-3, -50e-3, 100e-3, -100e-3, 2e-3, -2e-3):
-        pattern_points += [(level_time + 1e-9, level), (level_time + 60e-9, level)]
+        pattern_points += [(level_time + 2e-9, level), (level_time + 61e-9, level)]
         level_time += 60e-9
-    pattern_points += [(5047e-9, -2.5e-3), (5086e-9, -2.5e-3), (7086e-9, 2.5e-3), (7100e-9, 2.5e-3)]
+    pattern_points += [(start + 842e-9, -2.5e-3), (start + 881e-9, -2.5e-3), (start + 1881e-9, 2.5e-3),
+                       (time[-1], 2.5e-3)]
     pattern_x, pattern_y = zip(*pattern_points)
     pattern = np.interp(time, pattern_x, pattern_y)
     phase = np.zeros_like(time)
-    phase[(time >= 4200e-9) & (time < 5046e-9)] = 1.0
-    phase[(time >= 5086e-9) & (time < 7086e-9)] = 2.0
-    t_en = 200.1e-9
-    first_edge = 5e-9 + PERIOD * np.ceil((t_en - 5e-9) / PERIOD)
-    t_done = first_edge + (cycles - 1) * PERIOD + 1.3e-9
+    phase[(time >= start - 5e-9) & (time < start + 841e-9)] = 1.0
+    phase[(time >= start + 881e-9) & (time < start + 1881e-9)] = 2.0
+    first_edge = done_time(1, t_en) - 1.3e-9
 
     # NOISE AND KICKBACK
     calibration_evaluations = np.arange(first_edge + PERIOD / 2, t_done, PERIOD)
-    draw = held_draw(time, noise, seed, calibration_evaluations) * ((time < 5046e-9) | ramp_noise)
+    draw = held_draw(time, noise, seed, calibration_evaluations) * ((time < start + 841e-9) | ramp_noise)
     inn = kick(time, kickback)
 
     # SUPPLY CURRENT
@@ -111,27 +126,36 @@ def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=Fa
     return data
 
 
-def open_run(offset):
-    """An offset_open run: a ramp of 0.4 mV a cycle over +-30 mV (phase 2), the trim at vmid."""
-    time = np.arange(0.0, 3300e-9, 0.05e-9)
-    pattern = np.interp(time, [0, 206e-9, 3206e-9, 3300e-9], [-30e-3, -30e-3, 30e-3, 30e-3])
-    phase = np.where((time >= 206e-9) & (time < 3206e-9), 2.0, 0.0)
+def open_run(offset, center=None):
+    """An offset_open run as written after its coarse search: the fine ramp of 0.1 mV a cycle
+    over center +-2 mV (phase 2), the trim at vmid. center defaults to the trip point, -offset,
+    less 0.7 mV, as a coarse search of 2 mV steps may leave it."""
+    if center is None:
+        center = -offset - 0.7e-3
+    time = np.arange(0.0, 1100e-9, 0.05e-9)
+    pattern = np.interp(time, [0, 206e-9, 1006e-9, 1100e-9],
+                        [center - 2e-3, center - 2e-3, center + 2e-3, center + 2e-3])
+    phase = np.where((time >= 206e-9) & (time < 1006e-9), 2.0, 0.0)
     return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(clk)": clock(time),
             "v(pattern)": pattern, "v(inn_src)": np.zeros_like(time), "v(inn)": np.zeros_like(time),
             "v(out)": comparator(time, pattern, offset), "v(phase)": phase}
 
 
 def trim_range_run(trip, cycles=120, failed=False):
-    """A trim_range run: calibration against VCAL, then a ramp of 0.1 mV a cycle over trip +-1.5 mV.
+    """A trim_range run: calibration against VCAL, then from the third rising edge after DONE
+    the noise off and a ramp of 0.1 mV a cycle over trip +-1.5 mV. A run that ends in FAIL
+    stops 1 ns after it.
 
     The comparator trips at trip, as a calibration against a VCAL of trip leaves it.
     """
-    time = np.arange(0.0, 4900e-9, 0.05e-9)
-    pattern = np.interp(time, [0, 4246e-9, 4846e-9, 4900e-9],
-                        [trip - 1.5e-3, trip - 1.5e-3, trip + 1.5e-3, trip + 1.5e-3])
-    phase = np.where((time >= 4246e-9) & (time < 4846e-9), 2.0, 0.0)
     t_en = 200.1e-9
-    t_done = 205e-9 + (cycles - 1) * PERIOD + 1.3e-9
+    t_done = done_time(cycles, t_en)
+    start = pattern_start(t_done)
+    end = t_done + 1e-9 if failed else start + 646e-9
+    time = np.arange(0.0, end, 0.05e-9)
+    pattern = np.interp(time, [0, start + 41e-9, start + 641e-9, time[-1]],
+                        [trip - 1.5e-3, trip - 1.5e-3, trip + 1.5e-3, trip + 1.5e-3])
+    phase = np.where((time >= start + 41e-9) & (time < start + 641e-9), 2.0, 0.0)
     return {
         "time": time,
         "v(vdd)": np.full_like(time, VDD),
@@ -242,7 +266,7 @@ def refresh_run(packets=(9, 20), errors=(0.4e-3, -0.3e-3), residual=0.1e-3, dead
     for fall, decision in zip(falls, decisions):
         out[(time >= fall + 1.5e-9) & (time < fall + PERIOD + 1.5e-9)] = VDD if decision else 0.0
 
-    t_done = 205e-9 + 87 * PERIOD + 1.3e-9
+    t_done = done_time(23)
     return {
         "time": time,
         "v(vdd)": np.full_like(time, VDD),

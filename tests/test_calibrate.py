@@ -8,7 +8,15 @@ import synthetic
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
-DECISIONS = 41   # evaluations 4215 ns to 5015 ns, the last level loses its third to the window's end
+DECISIONS = 41   # evaluations 10 ns to 810 ns after the pattern starts, the last level loses its third to the window's end
+
+# The default run's DONE ends 97 cycles, and its pattern starts at the third rising edge after it.
+START = synthetic.pattern_start(synthetic.done_time(97))
+
+
+def evaluation(after_start_ns):
+    """Index of the evaluation (falling clock edge) the given time after the pattern starts."""
+    return int(round((START + after_start_ns * 1e-9 - 15e-9) / synthetic.PERIOD))
 
 
 def figures_of(data):
@@ -18,9 +26,9 @@ def figures_of(data):
 
 # TRIP POINT
 
-@pytest.mark.parametrize("offset, trip_mv", [(0.7e-3, -0.7025), (-0.9e-3, 0.8975), (1.6e-3, -1.6025)])
+@pytest.mark.parametrize("offset, trip_mv", [(0.7e-3, -0.705), (-0.9e-3, 0.895), (1.6e-3, -1.605)])
 def test_trip_point_of_known_offset(offset, trip_mv):
-    # The ramp is sampled at -2.4775 mV + 0.05 mV a cycle, and the trip point is the midpoint
+    # The ramp is sampled at -2.455 mV + 0.1 mV a cycle, and the trip point is the midpoint
     # of the two samples around -offset.
     figures, missing = figures_of(synthetic.calibrate_run(offset=offset))
     assert figures["trip_point_mv"] == pytest.approx(trip_mv, abs=0.005)
@@ -38,7 +46,7 @@ def test_ramp_direction_does_not_matter():
     data = synthetic.calibrate_run(offset=0.5e-3)
     time = data["time"]
     rising, falling, period = clock_edges(time, data["v(clk)"], 0.9)
-    window = (5086e-9, 7086e-9)
+    window = (START + 881e-9, START + 1881e-9)
     falling_ramp = -data["v(pattern)"]
     out = synthetic.comparator(time, falling_ramp, 0.5e-3)
     trip = trip_point(time, falling_ramp, out, falling, period, window, 0.9)
@@ -66,14 +74,14 @@ def test_failed_calibration_gives_no_cycles():
 # DETECTION
 
 def test_wrong_decisions_are_counted():
-    # decisions 212 and 220 fall in the pattern (evaluations at 4235 ns and 4395 ns)
-    figures, _ = figures_of(synthetic.calibrate_run(wrong=(211, 219)))
+    # two decisions in the pattern, 30 ns and 190 ns after it starts
+    figures, _ = figures_of(synthetic.calibrate_run(wrong=(evaluation(30), evaluation(190))))
     assert figures["detect_errors"] == 2
 
 
 def test_one_wrong_small_negative_decision():
-    # evaluation 249 (4995 ns) sees the last -2 mV level
-    figures, _ = figures_of(synthetic.calibrate_run(wrong=(249,)))
+    # the evaluation 790 ns after the pattern starts sees the last -2 mV level
+    figures, _ = figures_of(synthetic.calibrate_run(wrong=(evaluation(790),)))
     assert figures["detect_errors"] == 1
     assert figures["decisions_judged"] == DECISIONS
 
@@ -95,16 +103,16 @@ def test_output_lost_in_reset_phase_is_an_error():
 def test_zero_level_in_the_pattern_fails():
     data = synthetic.calibrate_run()
     time = data["time"]
-    data["v(pattern)"][(time > 4327e-9) & (time < 4386e-9)] = 0.0
+    data["v(pattern)"][(time > START + 122e-9) & (time < START + 181e-9)] = 0.0
     with pytest.raises(MeasurementError, match="zero"):
         analyse(data)
 
 
 def test_step_inside_the_stable_interval_fails():
-    # the -10 mV step lands 4 ns before the evaluation at 4515 ns
+    # the -10 mV step lands 4 ns before the evaluation 310 ns after the pattern starts
     data = synthetic.calibrate_run()
     time = data["time"]
-    data["v(pattern)"][(time >= 4507e-9) & (time < 4511e-9)] = 10e-3
+    data["v(pattern)"][(time >= START + 302e-9) & (time < START + 306e-9)] = 10e-3
     with pytest.raises(MeasurementError, match="moves"):
         analyse(data)
 

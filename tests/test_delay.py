@@ -119,5 +119,11 @@ def test_flat_pattern_fails():
 
 @pytest.mark.parametrize("offset", [3.1e-3, -12.0e-3])
 def test_open_offset_sign(offset):
-    # The trip point is the input that cancels the offset. The ramp moves 0.4 mV a cycle.
-    assert offset_analyse(synthetic.open_run(offset)) == pytest.approx(-offset * 1e3, abs=0.25)
+    # The trip point is the input that cancels the offset. The fine ramp moves 0.1 mV a cycle.
+    assert offset_analyse(synthetic.open_run(offset)) == pytest.approx(-offset * 1e3, abs=0.06)
+
+
+def test_fine_ramp_that_misses_the_trip_point_fails():
+    # A coarse search 3 mV out leaves the trip point off the fine ramp's +-2 mV.
+    with pytest.raises(MeasurementError, match="never changes"):
+        offset_analyse(synthetic.open_run(3.1e-3, center=-3.1e-3 + 3e-3))

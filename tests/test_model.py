@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import replace
@@ -9,9 +10,11 @@ import numpy as np
 import pytest
 
 from measure.waveform import MeasurementError
+from model import bench as model_bench
 from model import distribution, zcd_model
 from model.bench import parse_figures
 from model.zcd_model import LoopParameters, Sequencer, calibrate, packet, packets_to_reach, step_at_input
+import synthetic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IDEAL = LoopParameters(packet_ratio=64.0, injection=0.0, gt=0.2, vos=0.0, noise=0.0)
@@ -285,3 +288,36 @@ def test_failure_bound_of_a_clean_run():
     assert distribution.failure_bound(0, 10000) == pytest.approx(1 - 0.05 ** (1 / 10000), rel=1e-6)
     assert distribution.failure_bound(0, 10000) < distribution.failure_bound(3, 10000)
     assert distribution.failure_bound(5, 5) == 1.0
+
+
+# TRANSISTOR CYCLES
+
+def stopped_calibration(cycles, failed=False):
+    """A calibrate run cut where the model bench's run stops: when the pattern starts."""
+    data = synthetic.calibrate_run(cycles=cycles, failed=failed)
+    keep = data["v(phase)"] < 0.5
+    keep &= np.cumsum(~keep) == 0
+    return {name: values[keep] for name, values in data.items()}
+
+
+def fake_calibrate(cycles, failed, decks):
+    def run(folder, name, text):
+        decks.append(text)
+        synthetic.write_raw(os.path.join(folder, "calibrate.raw"), stopped_calibration(cycles, failed))
+    return run
+
+
+def test_transistor_cycles_stop_after_done(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(model_bench, "run", fake_calibrate(93, False, decks))
+    monkeypatch.chdir(ROOT)
+    cycles = model_bench.transistor_cycles(ROOT, str(tmp_path), "header.spice", "netlist.spice", 0.25e-3)
+    assert cycles == 93
+    assert re.search(r"^\.param stop_after_done = 1$", decks[0], flags=re.M)
+    assert re.search(r"^\.param noise_rms = 0\.00025$", decks[0], flags=re.M)
+
+
+def test_transistor_calibration_that_fails_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "run", fake_calibrate(196, True, []))
+    with pytest.raises(MeasurementError, match="FAIL"):
+        model_bench.transistor_cycles(ROOT, str(tmp_path), "header.spice", "netlist.spice", 0.25e-3)

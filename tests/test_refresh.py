@@ -55,7 +55,7 @@ def test_every_scheduled_evaluation_is_judged(working):
     assert figures["decisions_expected"] == 4 * (18 + 32) + 2 * 2
     assert figures["decisions_judged"] == figures["decisions_expected"]
     assert figures["detect_errors"] == 0
-    assert figures["cycles_to_done"] == 88
+    assert figures["cycles_to_done"] == 23
 
 
 def test_dead_refresh_fails():

@@ -68,4 +68,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Refresh evaluations with no level.** The first refresh schedule left the input at 0 mV relative to VCAL for the two evaluations between each VCAL step and its first window. BUSY was low there, so they had to be judged, and the measurement stopped on a zero source level. The schedule now holds +20 and -20 mV there and marks both as evaluations to judge.
 - **Phase marker read through a transition.** The refresh bench's phase marker steps from 4 to 0 at its end, and one time point inside that 1 ps step read 1, so the first phase seemed to last to the end of the run. The measurement now takes the longest stretch at each phase value.
 - **Hold tests left on the old probe names.** The hold bench now reads vh inside each analog part, but the known-answer tests still built their data under v(vh1) to v(vh3), so pytest failed in a clean-clone CI run. The tests use the new names.
-- **Pattern started from DONE, withdrawn.** To end the calibrate and trim runs soon after DONE, their pattern, phase marker and noise switch were made B sources with pwl of the time since DONE. The first runs stopped with "timestep too small" within 400 ns, because a B source's pwl extrapolates its end segments, and the noise switch's 1 ps step, read 0.9 us before its first point, multiplied the noise by about 1e6. Flat points at +-1000 us cured that, and tt passed, but at slow the pattern's first step then landed 7 ns before an evaluation, 2.3 ns of sequencer delay after the edge, and the calibrate measurement refused it. The benches keep their fixed pattern, which starts after the 200-cycle window.
+- **Pattern started from DONE, first try.** To end the calibrate and trim runs soon after DONE, their pattern, phase marker and noise switch were made B sources with pwl of the time since DONE. The first runs stopped with "timestep too small" within 400 ns, because a B source's pwl extrapolates its end segments, and the noise switch's 1 ps step, read 0.9 us before its first point, multiplied the noise by about 1e6. Flat points at +-1000 us cured that, and tt passed, but at slow the pattern started 59 ns after DONE, so with the 2.3 ns sequencer delay its first step landed 7 ns before an evaluation, and the calibrate measurement refused it. The pattern now starts at the third rising clock edge after DONE (or FAIL), found with a floor of the held time, so every step lands 1 ns after an edge as in the fixed pattern. `signoff sim signoff/zcd.toml calibrate --samples 0` at tt, slow and fast then gave the fixed pattern's cycles, detect errors, noise reach and power, and trip points within the ramp's step.
