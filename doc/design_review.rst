@@ -212,7 +212,8 @@ returns.
        step cannot resolve the latch's 185 ps integration at 1.98 V. The benches
        that read decisions place breakpoints every 20 ps after each falling
        edge (``benches/evaluation_steps.inc``).
-     - ``offset_open`` at fast (-0.02 mV), recorded in ``doc/failures.md``
+     - ``offset_open`` at fast (0.10 mV in the model bench of the run of commit
+       87d5c02), recorded in ``doc/failures.md``
    * - 9
      - The logic bench passed a sequencer that counts the window from the first
        packet, ``done_rule_small_step`` printed the same margin with and without
@@ -351,8 +352,10 @@ as one macro.
        holds for the lower end, which failed at -28 mV, but not for the upper end,
        which reached +32 mV in 52 cycles on the core of commit 0669f83, because its
        balance lies with vh below vmid, where the approach from 0 V is fast. On the
-       whole drawn channel of commit 381cb7b the ends are +33 mV (114 cycles)
-       and -28 mV (189 cycles). Both ends meet the +-25 mV goal.
+       whole drawn channel of commit 381cb7b the ends were +33 mV (114 cycles)
+       and -28 mV (189 cycles), and in the run of commit 87d5c02, whose untrimmed
+       trip point is found to 0.1 mV, +33 mV (114 cycles) and -27 mV (188
+       cycles). Both ends meet the +-25 mV goal.
      - ``trim_range`` at slow (rows ``trim_range_up`` and ``trim_range_down``,
        figures ``target_up_mv``, ``target_down_mv`` and their cycles),
        ``tests/test_trim_range.py``

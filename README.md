@@ -26,19 +26,19 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-The figures below come from three runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, the core figures from commit 0669f83, where the preamplifier, latch and pump were simulated each extracted alone with estimated routes between them, and the whole-channel figures from commit 381cb7b, where the drawn analog part (all five blocks and the routes between them) is extracted whole, the input switches and bias mirror are drawn, and the sequencer's delays are those it meets at the macro's extracted loads. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases.
+The figures below come from three runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, the core figures from commit 0669f83, where the preamplifier, latch and pump were simulated each extracted alone with estimated routes between them, and the whole-channel figures from commit 87d5c02, where the drawn analog part (all five blocks and the routes between them) is extracted whole, the input switches and bias mirror are drawn, and the sequencer's delays are those it meets at the macro's extracted loads. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases. The whole-channel run's calibrate bench finds the trip point on a ramp of 0.1 mV a cycle (0.05 mV in the earlier runs), so its residuals are resolved to 0.05 mV.
 
 | figure | limit | source | tt | slow | fast |
 |---|---|---|---|---|---|
 | residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | schematic | 0.15 | 0.30 | 0.25 |
 | | | core | 0.20 | 0.10 | 0.45 |
-| | | whole channel | 0.25 | 0.15 | 0.15 |
+| | | whole channel | 0.30 | 0.20 | 0.20 |
 | residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | schematic | 0.50 | | |
 | | | core | 0.45 | | |
 | | | whole channel | 0.70 | | |
 | clock-to-output delay at 2 mV overdrive (ns) | at most 3 | schematic | 0.86 | 1.33 | 0.66 |
 | | | core | 1.22 | 2.08 | 0.91 |
-| | | whole channel | 1.32 | 2.20 | 0.99 |
+| | | whole channel | 1.32 | 2.21 | 0.99 |
 | held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | schematic | | | 0.021 / 0.21 |
 | | | core | | | 0.018 / 0.18 |
 | | | whole channel | | | 0.019 / 0.19 |
@@ -54,24 +54,24 @@ Every other row of the whole-channel run:
 |---|---|---|---|---|---|
 | detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | extracted |
 | residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 1.0 (own row) | 0.71 | 0.59 | 0.79 | model |
-| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 4.25 | | | extracted |
-| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 32.3 / 27.7 (114 and 189 cycles) | | extracted, search run |
+| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 4.23 | | | extracted |
+| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 32.4 / 26.9 (114 and 188 cycles) | | extracted, search run |
 | cycles from EN to DONE | at most 200 | 88 | 87 | 88 | extracted |
-| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 1.1 | 0.0 | model |
+| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 2.3 | 0.0 | model |
 | sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
 | routed sequencer setup / hold slack against the pin-timed budgets at the macro's loads (ns), violations | at least 0, 0 | 0.115 / 0.183, 0 | | | flow |
 | extracted load on UP, DN, UPF, DNF / SHORT against the flow's 20 / 35 fF (fF) | within (own rows) | 15.5 / 29.7 | | | macro |
 | wiring of outp against outn, inp_int against inn_int (fF) | within 1 (own row) | 0.40, 0.29 | | | analog part |
 
-The trim range line comes from the search that replaced the single 22 mV target, in the whole-channel run. It reached +33 mV and -28 mV and failed one step further at each end.
+The trim range line comes from the search that replaced the single 22 mV target, in the whole-channel run. It reached +33 mV and -27 mV and failed one step further at each end. The targets are set from the untrimmed trip point, which the offset bench now finds to 0.1 mV (-0.10 mV) rather than to 0.4 mV (-0.02 mV), so the lower end's 28 mV target lay 0.09 mV further out than in the run of commit 381cb7b, where it took 189 cycles, and now needed more than 200.
 
-Background refresh, from the refresh bench of the whole-channel run (analog part extracted, seeded noise in the loop), and from the loop model with the parameters that the run's model bench fitted at each corner:
+Background refresh, from the refresh bench of the whole-channel run (analog part extracted, seeded noise in the loop, Ch preset at vmid so that the calibration before the steps takes 23 cycles), and from the loop model with the parameters that the run's model bench fitted at each corner:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.16 | 0.16 | 0.16 | extracted |
+| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.16 | 0.16 | 0.14 | extracted |
 | detect errors, 204 evaluations with BUSY low judged relative to VCAL | 0 (own row) | 0 | 0 | 0 | extracted |
-| fine packets to follow the +2.5 mV / -5 mV move | | 10 / 22 | 12 / 22 | 11 / 22 | extracted |
+| fine packets to follow the +2.5 mV / -5 mV move | | 12 / 22 | 12 / 22 | 12 / 21 | extracted |
 | held residual with a window every 2500 cycles, 99.9th percentile over a second (mV) | at most 0.75 (own row) | 0.47 | 0.47 | 0.48 | model |
 
 The project's own rows in the same run also hold at every corner. The dump gate opens 1.03 to 1.53 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.02 ns after CLK rises. The fine packet ratio is 166 to 167. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_inswitch.toml, signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml, signoff/zcd_bias.toml), as do the analog part (signoff/zcd_analog.toml) and the macro with the routed sequencer's standard cells (signoff/zcd_macro.toml, with its LEF): zero DRC errors in KLayout's and Magic's decks, an LVS match, and each its own rows on the extracted cell. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
@@ -180,6 +180,8 @@ make model-bench  # runs the channel's behavioural model through its testbench i
 ```
 
 Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
+
+The whole of `bash .ci/run` on commit 87d5c02 in a clean clone (the README's `make sim` and `make test`, with the build) took 38 minutes and 182 CPU-minutes on 8 cores (measured with /usr/bin/time); most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the trim search and the planted refresh fault.
 
 ## Tools
 

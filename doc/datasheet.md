@@ -2,7 +2,7 @@
 
 amity-null is a clocked zero-current-detect comparator with a self-calibrated input offset. A start-up calibration steers charge packets onto a 64-unit holding capacitor, whose voltage drives a trim pair in the preamplifier, until the comparator dithers about its own trip point. Coarse packets approach the balance, and a fine pair of about a third of the step holds it from the first reversal on. The trim is then held with the clock running or stopped.
 
-Figures come from the sign-off run of `bash .ci/run` on commit 381cb7b in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The channel is simulated from the drawn analog part, zcd_analog, extracted whole with the routes between its five blocks, and from the sequencer's d_cosim model at the delays that the routed sequencer meets at the macro's extracted loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases.
+Figures come from the sign-off run of `bash .ci/run` on commit 87d5c02 in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The channel is simulated from the drawn analog part, zcd_analog, extracted whole with the routes between its five blocks, and from the sequencer's d_cosim model at the delays that the routed sequencer meets at the macro's extracted loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases. The calibrate bench finds the trip point after calibration on a ramp of 0.1 mV a cycle with the noise off, so residuals are resolved to 0.05 mV; the offset bench finds the untrimmed trip point on a ramp of 2 mV a cycle and then on one of 0.1 mV a cycle around it.
 
 ## Pins
 
@@ -41,9 +41,9 @@ Bench conditions: 50 MHz clock with 100 ps edges through 50 Ohm, IREF 10 uA, VU 
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| untrimmed trip point, no mismatch (mV) | -0.14 | -0.14 | 0.10 | extracted |
-| untrimmed offset sigma, 20 mismatch samples (mV) | 4.25 | | | extracted |
-| residual offset after calibration, no mismatch (mV) | 0.25 | 0.15 | 0.15 | extracted |
+| untrimmed trip point, no mismatch (mV) | -0.18 | -0.10 | 0.06 | extracted |
+| untrimmed offset sigma, 20 mismatch samples (mV) | 4.23 | | | extracted |
+| residual offset after calibration, no mismatch (mV) | 0.30 | 0.20 | 0.20 | extracted |
 | residual offset, 20 mismatch samples: worst, rms (mV) | 0.70, 0.27 | | | extracted |
 | residual offset, 10,000 offsets across +-20 mV: 99th, 99.9th percentile, worst (mV) | 0.54, 0.71, 0.82 | 0.46, 0.59, 0.67 | 0.62, 0.79, 0.99 | model |
 
@@ -57,14 +57,14 @@ The 10,000-sample line comes from the model bench of the same run, which fits th
 |---|---|---|---|---|
 | cycles from EN to DONE, no mismatch | 88 | 87 | 88 | at most 200 |
 | cycles from EN to DONE, 20 mismatch samples | 77 to 105 | | | at most 200 |
-| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | | 32.3, 27.7 | | at least 20, at slow |
-| cycles to calibrate it, above and below | | 114, 189 | | at most 200 |
+| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | | 32.4, 26.9 | | at least 20, at slow |
+| cycles to calibrate it, above and below | | 114, 188 | | at most 200 |
 | trim gain Gt at vh = vmid | 0.197 | 0.194 | 0.194 | |
 | packet ratio Ch / Cu, with parasitics | 59.6 | 60.0 | 59.2 | at least 55 |
 | fine packet ratio Ch / Cuf, with parasitics | 167.4 | 166.0 | 167.3 | at least 150 |
-| model cycles-to-done against transistors (%) | 0.0 | 1.1 | 0.0 | at most 15 |
+| model cycles-to-done against transistors (%) | 0.0 | 2.3 | 0.0 | at most 15 |
 
-The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Three targets a side (23, 27 and 31 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +33 mV (a trip point 32.3 mV above the untrimmed one, in 114 cycles) and failed one step further, and reached -28 mV (27.7 mV, in 189 cycles) and failed one step further. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from the trim range bench of the same sign-off run.
+The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Three targets a side (23, 27 and 31 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +33 mV (a trip point 32.4 mV above the untrimmed one, in 114 cycles) and failed one step further, and reached -27 mV (26.9 mV, in 188 cycles) and failed one step further. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from the trim range bench of the same sign-off run.
 
 ![Calibration from power-up](calibration.png)
 
@@ -73,7 +73,7 @@ The trim range is searched by calibrating the whole channel from Ch = 0 V agains
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | detect errors, 41 decisions of +-2 to +-100 mV, OUT sampled in both clock phases | 0 | 0 | 0 | 0 |
-| clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.21, 1.32 | 2.04, 2.20 | 0.90, 0.99 | at most 3 |
+| clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.21, 1.32 | 2.04, 2.21 | 0.90, 0.99 | at most 3 |
 | sequencer outputs at the pump, from CLK rising, as simulated (ns) | 1.20 | 2.30 | 0.95 | |
 | routed sequencer's delay from the CLK pin to UP, DN, UPF, DNF or SHORT, at the macro's loads (ns) | 0.99 | 2.05 | 0.67 | |
 | dump switch closes, from CLK rising (ns) | 2.59 | 3.82 | 1.98 | |
@@ -109,18 +109,18 @@ A refresh window re-trims the held offset while the converter runs. The controll
 
 The decisions read at E2 to E5 are those of the evaluations after E1 to E4. OUT is valid again 7 cycles plus the clock-to-output delay after REFRESH rose, 142 ns at slow. The rule of four agreeing decisions was chosen on the loop model (doc/refresh.md): at fast, with windows every 2500 cycles and 330 uV of noise, it holds the residual at 0.48 mV (99.9th percentile over a simulated second), where a majority of four holds 0.62 mV.
 
-The refresh bench calibrates the whole channel with the analog part extracted and the seeded noise in the loop, then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from the refresh bench of the same sign-off run.
+The refresh bench calibrates the whole channel with the analog part extracted and the seeded noise in the loop, from Ch preset at vmid so that the calibration takes 23 cycles (the calibrate bench covers the start from 0 V), then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from the refresh bench of the same sign-off run.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trip point less VCAL after the +2.5 mV step (mV) | -0.01 | -0.01 | -0.01 | within 0.75 (own row) |
-| trip point less VCAL after the step to -2.5 mV (mV) | -0.16 | -0.16 | -0.16 | within 0.75 (own row) |
-| fine packets applied after the +2.5 mV step, down and up | 10, 0 | 12, 0 | 11, 0 | |
-| fine packets applied after the step to -2.5 mV, down and up | 0, 22 | 0, 22 | 0, 22 | |
-| windows until the first without a correcting packet, after each step | 9, 21 | 11, 21 | 11, 22 | |
+| trip point less VCAL after the +2.5 mV step (mV) | -0.16 | -0.16 | -0.01 | within 0.75 (own row) |
+| trip point less VCAL after the step to -2.5 mV (mV) | -0.01 | -0.01 | 0.14 | within 0.75 (own row) |
+| fine packets applied after the +2.5 mV step, down and up | 12, 0 | 12, 0 | 12, 0 | |
+| fine packets applied after the step to -2.5 mV, down and up | 1, 22 | 1, 22 | 0, 21 | |
+| windows until the first without a correcting packet, after each step | 12, 20 | 12, 20 | 12, 20 | |
 | detect errors, 204 evaluations with BUSY low | 0 | 0 | 0 | 0 (own row) |
 
-The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet leaves the trip point 2.4 mV from VCAL after the first step, and the planted fault refresh_no_packet shows that the row catches it.
+The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet leaves the trip point 2.9 mV from VCAL after the first step (the planted fault refresh_no_packet in the same sign-off run), so the row catches it.
 
 ![Refresh after VCAL steps](refresh.png)
 

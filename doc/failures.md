@@ -69,3 +69,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Phase marker read through a transition.** The refresh bench's phase marker steps from 4 to 0 at its end, and one time point inside that 1 ps step read 1, so the first phase seemed to last to the end of the run. The measurement now takes the longest stretch at each phase value.
 - **Hold tests left on the old probe names.** The hold bench now reads vh inside each analog part, but the known-answer tests still built their data under v(vh1) to v(vh3), so pytest failed in a clean-clone CI run. The tests use the new names.
 - **Pattern started from DONE, first try.** To end the calibrate and trim runs soon after DONE, their pattern, phase marker and noise switch were made B sources with pwl of the time since DONE. The first runs stopped with "timestep too small" within 400 ns, because a B source's pwl extrapolates its end segments, and the noise switch's 1 ps step, read 0.9 us before its first point, multiplied the noise by about 1e6. Flat points at +-1000 us cured that, and tt passed, but at slow the pattern started 59 ns after DONE, so with the 2.3 ns sequencer delay its first step landed 7 ns before an evaluation, and the calibrate measurement refused it. The pattern now starts at the third rising clock edge after DONE (or FAIL), found with a floor of the held time, so every step lands 1 ns after an edge as in the fixed pattern. `signoff sim signoff/zcd.toml calibrate --samples 0` at tt, slow and fast then gave the fixed pattern's cycles, detect errors, noise reach and power, and trip points within the ramp's step.
+- **CI over its time.** `bash .ci/run` on commit 381cb7b took 58 minutes and 286 CPU-minutes on 8 cores, 12 of those minutes beside another job on 6 cores (commit f654a0d, on a quiet machine, 48 minutes and 243 CPU-minutes), against an aim of 45 minutes and about 200. Every calibrate and trim run simulated the whole 200-cycle window although a calibration ends after about 90 cycles, the offset and delay benches found their trip points on one slow ramp over +-30 mV, the model bench ran a whole calibrate bench for its cycles to DONE, the refresh bench calibrated from 0 V before a step fixed at edge 140, and signoff started the refresh bench, the longest run, last of all. Now the calibrate and trim patterns start at the third clock edge after DONE and each run stops after its ramp (the calibrate ramp moves 0.1 mV a cycle instead of 0.05), the offset and delay benches search at 2 mV a cycle and then finely around the result, the model bench stops its calibration when the pattern starts, the refresh bench presets Ch at vmid and steps at edge 60, and its rows come first among the project's own. `bash .ci/run` on commit 87d5c02 in a clean clone took 38 minutes and 182 CPU-minutes, with SIGNOFF PASS on every configuration.
