@@ -24,6 +24,19 @@ def clock_edges(time, clock, half):
     return rising, falling, period
 
 
+def run_edges(data):
+    """(time, half the supply over the run's second half, rising and falling clock edges, period)."""
+    time = vector(data, "time")
+    half = 0.5 * float(np.median(vector(data, "v(vdd)")[time > time[-1] / 2]))
+    rising, falling, period = clock_edges(time, vector(data, "v(clk)"), half)
+    return time, half, rising, falling, period
+
+
+def run_calibration(data, time, rising, half):
+    """calibration() of a run, from its EN, DONE and FAIL."""
+    return calibration(time, vector(data, "v(en)"), vector(data, "v(done)"), vector(data, "v(fail)"), rising, half)
+
+
 def phase_window(time, phase, value):
     """First and last time of the longest stretch in which the bench's phase marker equals value.
 
@@ -124,10 +137,8 @@ def supply_power(time, supply, current, falling, window):
 
 def analyse(data):
     """Figures of one calibrate run as (name, value) pairs, and the reasons for any that are missing."""
-    time = vector(data, "time")
+    time, half, rising, falling, period = run_edges(data)
     supply = vector(data, "v(vdd)")
-    half = 0.5 * float(np.median(supply[time > time[-1] / 2]))
-    rising, falling, period = clock_edges(time, vector(data, "v(clk)"), half)
     pattern = vector(data, "v(pattern)")
     source_input = pattern - vector(data, "v(inn_src)")
     preamp_input = vector(data, "v(xdut.xanalog.inp_int)") - vector(data, "v(xdut.xanalog.inn_int)")
@@ -143,7 +154,7 @@ def analyse(data):
     missing = []
 
     # CALIBRATION AND DETECTION
-    cycles, failed = calibration(time, en, done, vector(data, "v(fail)"), rising, half)
+    cycles, failed = run_calibration(data, time, rising, half)
     detect_window = phase_window(time, phase, 1.0)
     errors, judged = detection_errors(time, source_input, out, falling, period, detect_window, half)
     figures.append(("detect_errors", errors + (1 if failed else 0)))

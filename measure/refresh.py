@@ -78,9 +78,7 @@ def judged_evaluations(time, vin, out, busy, judge, falling, period, span, half)
 
 def analyse(data):
     """Figures of one refresh run as (name, value) pairs, and the reasons for any that are missing."""
-    time = vector(data, "time")
-    half = 0.5 * float(np.median(vector(data, "v(vdd)")[time > time[-1] / 2]))
-    rising, falling, period = calibrate.clock_edges(time, vector(data, "v(clk)"), half)
+    time, half, rising, falling, period = calibrate.run_edges(data)
     vin = vector(data, "v(pattern)")
     vcal = vector(data, "v(vcal_offset)")
     phase = vector(data, "v(phase)")
@@ -93,8 +91,7 @@ def analyse(data):
 
     # CALIBRATION
     # A calibration that fails, or ends after the first window, counts as one error.
-    cycles, failed = calibrate.calibration(time, vector(data, "v(en)"), vector(data, "v(done)"),
-                                           vector(data, "v(fail)"), rising, half)
+    cycles, failed = calibrate.run_calibration(data, time, rising, half)
     first_window = calibrate.phase_window(time, phase, STEPS[0][1])[0]
     t_done = calibrate.first(crossings(time, vector(data, "v(done)"), half, +1))
     late = not failed and t_done > first_window

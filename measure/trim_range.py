@@ -10,8 +10,6 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 from measure import calibrate, offset
 from measure.rawfile import RawFileError, read_raw
 from measure.waveform import MeasurementError, figure, vector
@@ -49,11 +47,8 @@ def run(folder, name, text):
 
 def calibrated_trip(data):
     """(trip point in mV, cycles) after a calibration, or (None, reason) when it did not converge."""
-    time = vector(data, "time")
-    half = 0.5 * float(np.median(vector(data, "v(vdd)")[time > time[-1] / 2]))
-    rising, falling, period = calibrate.clock_edges(time, vector(data, "v(clk)"), half)
-    cycles, failed = calibrate.calibration(time, vector(data, "v(en)"), vector(data, "v(done)"),
-                                           vector(data, "v(fail)"), rising, half)
+    time, half, rising, falling, period = calibrate.run_edges(data)
+    cycles, failed = calibrate.run_calibration(data, time, rising, half)
     if failed:
         return None, "the calibration ended in FAIL or never raised DONE"
     if cycles > CYCLE_LIMIT:

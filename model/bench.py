@@ -5,12 +5,10 @@ import re
 import sys
 from dataclasses import replace
 
-import numpy as np
-
 from measure import calibrate, offset
 from measure.rawfile import RawFileError, read_raw
 from measure.trim_range import deck_text, run
-from measure.waveform import MeasurementError, figure, vector
+from measure.waveform import MeasurementError, figure
 from model import distribution, refresh, zcd_model
 
 BLOCK_BENCHES = (
@@ -70,11 +68,8 @@ def transistor_cycles(root, folder, header, netlist, noise):
     run(folder, "calibrate", deck_text(root, "benches/calibrate.sp", header, netlist,
                                        {"noise_rms": noise, "stop_after_done": 1}))
     data = read_raw(os.path.join(folder, "calibrate.raw"))
-    time = vector(data, "time")
-    half = 0.5 * float(np.median(vector(data, "v(vdd)")[time > time[-1] / 2]))
-    rising, _, _ = calibrate.clock_edges(time, vector(data, "v(clk)"), half)
-    cycles, failed = calibrate.calibration(time, vector(data, "v(en)"), vector(data, "v(done)"),
-                                           vector(data, "v(fail)"), rising, half)
+    time, half, rising, _, _ = calibrate.run_edges(data)
+    cycles, failed = calibrate.run_calibration(data, time, rising, half)
     if failed:
         raise MeasurementError("the transistor calibration ended in FAIL or never raised DONE")
     return cycles
