@@ -31,19 +31,11 @@ rrefresh refresh_src refresh 1k
 
 * INPUT PATTERN
 * The pattern (phase 1) and then a ramp with the noise off (phase 2) start at the third
-* rising clock edge after DONE (or FAIL), so the run ends soon after a short calibration.
-* The time of that edge is held on chold in microseconds: the switch follows the time
-* until DONE or FAIL rises, a sequencer delay after an edge, and the floor finds that edge
-* (rising edges at 5 ns + 20 ns k). Steps land 1 ns after a rising clock edge, so each is
-* 9 ns old at the next evaluation. Every pwl has a point at +-1000 us, because a B source
-* extrapolates its end segments. The ramp runs 0.1 mV a cycle over +-2.5 mV, so the trip
-* point is found to 0.1 mV.
-bnow now 0 v = time * 1e6
-bhold hold 0 v = 1 - max(v(done), v(fail)) / max(v(vdd), 0.5)
-shold now done_time hold 0 zcd_hold
-.model zcd_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
-chold done_time 0 1p
-bstart start 0 v = 0.005 + 0.02 * (floor((v(done_time) - 0.005) / 0.02) + 3)
+* rising clock edge after DONE (or FAIL) (benches/pattern_start.inc), so the run ends soon
+* after a short calibration. Steps land 1 ns after a rising clock edge, so each is 9 ns old
+* at the next evaluation. The ramp runs 0.1 mV a cycle over +-2.5 mV, so the trip point is
+* found to 0.1 mV.
+.include "$ROOT/benches/pattern_start.inc"
 bpattern pattern 0 v = pwl(v(now) - v(start), -1000, 0,
 + 0, 0, 0.001, 0, 0.002, 2m, 0.061, 2m, 0.062, -2m, 0.121, -2m, 0.122, 5m, 0.181, 5m,
 + 0.182, -5m, 0.241, -5m, 0.242, 10m, 0.301, 10m, 0.302, -10m, 0.361, -10m, 0.362, 20m,

@@ -31,15 +31,9 @@ rrefresh refresh_src refresh 1k
 * The ramp (phase 2) runs 0.1 mV a cycle over +-1.5 mV around the target, with the noise
 * off. A calibration whose residual exceeds the specification's 1.5 mV finds no trip point
 * on it, and that target counts as missed. As in the calibrate bench, the noise stops and
-* the ramp starts from the third rising clock edge after DONE (or FAIL), held on chold in
-* microseconds, and the run stops after the ramp. Every pwl has a point at +-1000 us,
-* because a B source extrapolates its end segments.
-bnow now 0 v = time * 1e6
-bhold hold 0 v = 1 - max(v(done), v(fail)) / max(v(vdd), 0.5)
-shold now done_time hold 0 zcd_hold
-.model zcd_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
-chold done_time 0 1p
-bstart start 0 v = 0.005 + 0.02 * (floor((v(done_time) - 0.005) / 0.02) + 3)
+* the ramp starts from the third rising clock edge after DONE (or FAIL)
+* (benches/pattern_start.inc), and the run stops after the ramp.
+.include "$ROOT/benches/pattern_start.inc"
 bpattern pattern 0 v = pwl(v(now) - v(start), -1000, {ramp_center - 1.5m}, 0.041, {ramp_center - 1.5m},
 + 0.641, {ramp_center + 1.5m}, 1000, {ramp_center + 1.5m})
 bphase phase 0 v = pwl(v(now) - v(start), -1000, 0, 0.041, 0, 0.041001, 2, 0.641, 2, 0.641001, 0, 1000, 0)
