@@ -12,7 +12,8 @@ from measure.waveform import MeasurementError, figure
 from model import distribution, refresh, zcd_model
 
 BLOCK_BENCHES = (
-    ("pump", "benches/pump.sp", ("packet_ratio", "injection_mv", "fine_ratio", "fine_injection_mv", "vmid_v")),
+    ("pump", "benches/pump.sp", ("packet_ratio", "injection_mv", "fine_ratio", "fine_injection_mv", "vmid_v",
+                                  "preset_landing_v")),
     ("preamp_dc", "benches/preamp_dc.sp", ("gt",)),
     ("noise", "benches/noise.sp", ("preamp_noise_uv", "inswitch_noise_uv", "noise_gain")),
     ("latch", "benches/latch.sp", ("latch_noise_uv",)),
@@ -63,7 +64,7 @@ def transistor_cycles(root, folder, header, netlist, noise):
     """Cycles to DONE of the calibrate bench, its seeded noise set to the model's own.
 
     The run stops once the pattern starts, three cycles after DONE, since only the
-    calibration is compared.
+    calibration is compared. Both start from the preset.
     """
     run(folder, "calibrate", deck_text(root, "benches/calibrate.sp", header, netlist,
                                        {"noise_rms": noise, "stop_after_done": 1}))
@@ -90,6 +91,7 @@ def main():
         print(figure("injection_mv", params.injection * 1e3))
         print(figure("fine_ratio", params.fine_ratio))
         print(figure("gt", params.gt))
+        print(figure("preset_mv", (params.preset - params.vmid) * 1e3))
         print(figure("offset_mv", figures["offset_open.offset_mv"]))
         print(figure("noise_uv", params.noise * 1e6))
         print(figure("leak_pa", params.leak * 1e12))

@@ -22,11 +22,11 @@ def failure_bound(failures, samples, confidence=0.95):
     return float(stats.beta.ppf(confidence, failures + 1, samples - failures))
 
 
-def distribution(params, samples=SAMPLES, seed=SEED, span=TRIM_SPAN):
+def distribution(params, samples=SAMPLES, seed=SEED, span=TRIM_SPAN, vote_windows=zcd_model.VOTE_WINDOWS):
     """Calibrations of samples whose offsets lie uniformly across +-span, each with its own noise."""
     rng = np.random.default_rng(seed)
     vos = rng.uniform(-span, span, samples)
-    cycles, residual, vh = zcd_model.run(params, vos=vos, samples=samples, rng=rng)
+    cycles, residual, vh = zcd_model.run(params, vos=vos, samples=samples, rng=rng, vote_windows=vote_windows)
     return vos, cycles, residual, vh
 
 

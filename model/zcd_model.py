@@ -11,8 +11,10 @@ PERIOD = 20e-9
 SETTLE_CYCLES = 4
 DITHER_CYCLES = 16
 MAX_STEPS = 192
+VOTE_WINDOWS = 6      # K, vote windows before DONE (sequencer VoteWindows)
+VOTE_DECISIONS = 4    # decisions a vote window counts, all of which must agree (RefreshDecisions)
 
-IDLE, SETTLE, STEER, FINISHED = range(4)
+IDLE, SETTLE, STEER, VOTE, FINISHED = range(5)
 
 
 @dataclass(frozen=True)
@@ -29,6 +31,7 @@ class LoopParameters:
     vu: float = VU
     vl: float = VL
     vmid: float = VMID
+    preset: float = VMID              # V, vh where the preset pulse leaves it
     period: float = PERIOD
 
     def to_dict(self):
@@ -86,17 +89,31 @@ class Sequencer:
     """Registers and next-state rules of rtl/zcd_sequencer.sv with EN high, one lane per sample."""
 
     def __init__(self, lanes=1, settle_cycles=SETTLE_CYCLES, dither_cycles=DITHER_CYCLES,
-                 max_steps=MAX_STEPS):
+                 max_steps=MAX_STEPS, vote_windows=VOTE_WINDOWS, vote_decisions=VOTE_DECISIONS):
+        if vote_windows < 0:
+            raise ValueError(f"vote_windows must not be negative, not {vote_windows}")
         self.settle_cycles = settle_cycles
         self.dither_cycles = dither_cycles
-        self.max_steps = max_steps
+        self.vote_windows = vote_windows
+        self.vote_decisions = vote_decisions
+        # The votes come out of the step limit, so DONE or FAIL still comes within
+        # settle_cycles + max_steps edges.
+        self.steer_limit = max_steps - vote_windows * vote_decisions
+        if self.steer_limit <= dither_cycles:
+            raise ValueError(f"{vote_windows} vote windows leave {self.steer_limit} packets, "
+                             f"not more than the {dither_cycles} of the dither window")
         self.state = np.full(lanes, IDLE)
         self.count = np.zeros(lanes, dtype=int)
         self.last_down = np.zeros(lanes, dtype=bool)
         self.dithering = np.zeros(lanes, dtype=bool)
         self.window = np.zeros(lanes, dtype=int)
         self.balance = np.zeros(lanes, dtype=int)
+        self.sampled = np.zeros(lanes, dtype=int)
+        self.down_votes = np.zeros(lanes, dtype=int)
+        self.windows_done = np.zeros(lanes, dtype=int)
         self.short_in = np.zeros(lanes, dtype=bool)
+        self.preset = np.zeros(lanes, dtype=bool)
+        self.pump_en = np.zeros(lanes, dtype=bool)
         self.up = np.zeros(lanes, dtype=bool)
         self.dn = np.zeros(lanes, dtype=bool)
         self.upf = np.zeros(lanes, dtype=bool)
@@ -118,7 +135,12 @@ class Sequencer:
         dithering = self.dithering.copy()
         window = self.window.copy()
         balance = self.balance.copy()
+        sampled = self.sampled.copy()
+        down_votes = self.down_votes.copy()
+        windows_done = self.windows_done.copy()
         short_in = self.short_in.copy()
+        preset = np.zeros_like(self.preset)
+        pump_en = self.pump_en.copy()
         up = self.up.copy()
         dn = self.dn.copy()
         upf = self.upf.copy()
@@ -131,9 +153,12 @@ class Sequencer:
         state[idle] = SETTLE
         count[idle] = 1
         short_in[idle] = True
+        pump_en[idle] = True
 
         # SETTLE
+        # PRESET is high for the second shorted cycle alone.
         settle = self.state == SETTLE
+        preset[settle & (self.count == 1)] = True
         settled = settle & (self.count == self.settle_cycles - 1)
         state[settled] = STEER
         count[settled] = 0
@@ -142,14 +167,16 @@ class Sequencer:
         # STEER
         steer = self.state == STEER
         finish = steer & self.dithering & window_full & reversal & ends_majority
-        give_up = steer & ~finish & (self.count == self.max_steps)
-        stop = finish | give_up
-        state[stop] = FINISHED
-        short_in[stop] = False
-        done[stop] = True
-        fail[give_up] = True
+        give_up = steer & ~finish & (self.count == self.steer_limit)
+        vote = finish & (self.vote_windows > 0)
+        stop = (finish & ~vote) | give_up
+        state[vote] = VOTE
+        sampled[vote] = 0
+        down_votes[vote] = 0
+        windows_done[vote] = 0
+        up[vote] = dn[vote] = upf[vote] = dnf[vote] = False
 
-        move = steer & ~stop
+        move = steer & ~finish & ~give_up
         up[move] = ~fine[move] & ~want_down[move]
         dn[move] = ~fine[move] & want_down[move]
         upf[move] = fine[move] & ~want_down[move]
@@ -161,32 +188,58 @@ class Sequencer:
         window[counted] += 1
         balance[counted] += np.where(want_down[counted], -1, 1)
 
+        # VOTE
+        # A window's packet comes at the edge that reads its last decision, and only when
+        # every decision agrees. The last window's packet edge raises DONE.
+        voting = self.state == VOTE
+        votes = self.down_votes + want_down
+        last = voting & (self.sampled == self.vote_decisions - 1)
+        counting = voting & ~last
+        sampled[counting] += 1
+        down_votes[counting] = votes[counting]
+        upf[counting] = dnf[counting] = False
+        upf[last] = votes[last] == 0
+        dnf[last] = votes[last] == self.vote_decisions
+        sampled[last] = 0
+        down_votes[last] = 0
+        windows_done[last] += 1
+        stop |= last & (windows_done == self.vote_windows)
+
+        state[stop] = FINISHED
+        short_in[stop] = False
+        done[stop] = True
+        fail[give_up] = True
+
         # FINISHED
-        quiet = stop | (self.state == FINISHED)
-        up[quiet] = False
-        dn[quiet] = False
-        upf[quiet] = False
-        dnf[quiet] = False
+        # PUMP_EN stays high through the edge that raises DONE, which may apply a packet.
+        finished = self.state == FINISHED
+        up[stop | finished] = False
+        dn[stop | finished] = False
+        upf[finished | (stop & ~last)] = False
+        dnf[finished | (stop & ~last)] = False
+        pump_en[finished] = False
 
         self.state, self.count, self.last_down = state, count, last_down
         self.dithering, self.window, self.balance = dithering, window, balance
+        self.sampled, self.down_votes, self.windows_done = sampled, down_votes, windows_done
         self.short_in, self.up, self.dn, self.done, self.fail = short_in, up, dn, done, fail
-        self.upf, self.dnf = upf, dnf
+        self.upf, self.dnf, self.preset, self.pump_en = upf, dnf, preset, pump_en
 
 
 # LOOP
 
-def run(params, vos=None, samples=1, seed=0, start=0.0, rng=None):
+def run(params, vos=None, samples=1, seed=0, start=None, rng=None, vote_windows=VOTE_WINDOWS):
     """Calibrations of many samples at once.
 
-    vos may be an array with one offset a sample. Returns arrays of cycles (-1 on FAIL),
-    residual offset (V) and held vh (V).
+    vos may be an array with one offset a sample. vh starts where the preset leaves it,
+    unless start gives another level. Returns arrays of cycles (-1 on FAIL), residual
+    offset (V) and held vh (V).
     """
     if rng is None:
         rng = np.random.default_rng(seed)
     vos = np.broadcast_to(np.asarray(params.vos if vos is None else vos, dtype=float), (samples,))
-    sequencer = Sequencer(samples)
-    vh = np.full(samples, float(start))
+    sequencer = Sequencer(samples, vote_windows=vote_windows)
+    vh = np.full(samples, float(params.preset if start is None else start))
     cycles = np.zeros(samples, dtype=int)
     dec = np.zeros(samples, dtype=bool)
     drift = params.leak / params.hold_capacitance * params.period
@@ -216,16 +269,16 @@ def run(params, vos=None, samples=1, seed=0, start=0.0, rng=None):
     return cycles, offset(vh, params, vos), vh
 
 
-def calibrate(params, seed=0, start=0.0, rng=None):
-    """One calibration from vh = start."""
-    cycles, residual, vh = run(params, samples=1, seed=seed, start=start, rng=rng)
+def calibrate(params, seed=0, start=None, rng=None, vote_windows=VOTE_WINDOWS):
+    """One calibration from the preset, or from vh = start."""
+    cycles, residual, vh = run(params, samples=1, seed=seed, start=start, rng=rng, vote_windows=vote_windows)
     count = int(cycles[0])
     return Calibration(None if count < 0 else count, float(residual[0]), float(vh[0]))
 
 
-def median_cycles(params, samples=200, seed=1):
+def median_cycles(params, samples=200, seed=1, vos=None, vote_windows=VOTE_WINDOWS):
     """Median cycles to DONE over noise samples; None when most samples fail."""
-    cycles, _, _ = run(params, samples=samples, seed=seed)
+    cycles, _, _ = run(params, vos=vos, samples=samples, seed=seed, vote_windows=vote_windows)
     ranked = np.where(cycles < 0, np.iinfo(int).max, cycles)
     middle = float(np.median(ranked))
     return None if middle > SETTLE_CYCLES + MAX_STEPS + 1 else middle
@@ -259,4 +312,5 @@ def fit(figures):
         noise=input_noise(figures["noise.preamp_noise_uv"], figures["noise.inswitch_noise_uv"],
                           figures["latch.latch_noise_uv"], figures["noise.noise_gain"]),
         vmid=figures["pump.vmid_v"],
+        preset=figures["pump.preset_landing_v"],
     )

@@ -48,13 +48,41 @@ def test_injection_shifts_both_steps_the_same_way():
 # CALIBRATION
 
 def test_zero_offset_without_noise():
-    # 71 coarse up packets pass vmid, then 16 fine packets of DUDU from the first reversal,
-    # and the reversal after the last up packet (a tie) raises DONE: 4 + 71 + 16 + 1 edges
-    result = calibrate(IDEAL)
+    # From 0 V and with no vote window: 71 coarse up packets pass vmid, then 16 fine packets
+    # of DUDU from the first reversal, and the reversal after the last up packet (a tie)
+    # raises DONE: 4 + 71 + 16 + 1 edges
+    result = calibrate(IDEAL, start=0.0, vote_windows=0)
     held_step = step_at_input(result.vh, IDEAL, down=False, fine=True)
     assert result.cycles == 92
     assert 0.0 < result.residual <= held_step
     assert held_step == pytest.approx(0.2 * 0.2 / 257, rel=0.01)
+
+
+def test_preset_at_balance_takes_one_coarse_packet():
+    # From the preset at vmid: one coarse up packet, 16 fine ones and the ending reversal
+    result = calibrate(IDEAL, vote_windows=0)
+    assert result.cycles == 4 + 1 + 16 + 1
+    assert abs(result.residual) <= step_at_input(result.vh, IDEAL, down=True, fine=True)
+    # each vote window adds its four decisions
+    assert calibrate(IDEAL, vote_windows=3).cycles == 4 + 1 + 16 + 1 + 3 * 4
+
+
+def test_preset_landing_sets_the_approach():
+    # From 40 mV below vmid, (64/65)^n <= 0.2/0.24 first holds at n = 12 up packets, against
+    # one from vmid itself.
+    low = replace(IDEAL, preset=0.36)
+    assert packets_to_reach(0.4, low, start=0.36) == 12
+    assert calibrate(low, vote_windows=0).cycles == calibrate(IDEAL, vote_windows=0).cycles + 11
+
+
+def test_noiseless_votes_cross_balance_each_window():
+    # Without noise every window is unanimous, so each applies a fine packet across
+    # balance: an odd count of windows ends on the other side, an even one where it began.
+    before = calibrate(IDEAL, vote_windows=0)
+    odd = calibrate(IDEAL, vote_windows=1)
+    even = calibrate(IDEAL, vote_windows=2)
+    assert np.sign(odd.residual) == -np.sign(before.residual)
+    assert even.vh == pytest.approx(before.vh, abs=1e-5)
 
 
 @pytest.mark.parametrize("vos", [-0.05, 0.05])
@@ -63,15 +91,24 @@ def test_offset_beyond_range_fails(vos):
     assert result.cycles is None
 
 
-def test_fail_takes_the_whole_limit():
-    cycles, _, _ = zcd_model.run(replace(IDEAL, vos=-0.05))
+@pytest.mark.parametrize("windows", [0, zcd_model.VOTE_WINDOWS])
+def test_fail_takes_the_whole_limit(windows):
+    cycles, _, _ = zcd_model.run(replace(IDEAL, vos=-0.05), vote_windows=windows)
     assert cycles[0] == -1
-    sequencer = Sequencer()
-    for _ in range(4 + 192):
+    sequencer = Sequencer(vote_windows=windows)
+    assert sequencer.steer_limit == 192 - 4 * windows
+    for _ in range(4 + 192 - 4 * windows):
         sequencer.edge(False)
         assert not sequencer.done[0]
     sequencer.edge(False)
     assert sequencer.done[0] and sequencer.fail[0]
+
+
+def test_votes_too_many_for_the_limit_raise():
+    with pytest.raises(ValueError, match="vote windows"):
+        Sequencer(vote_windows=45)
+    with pytest.raises(ValueError, match="negative"):
+        Sequencer(vote_windows=-1)
 
 
 @pytest.mark.parametrize("above, small, large", [(True, "up", "down"), (False, "down", "up")])
@@ -80,7 +117,7 @@ def test_unequal_steps_hold_the_smaller(above, small, large):
     # is 0.2 mV, the other 0.109 mV
     balance = 0.4 + (0.06 if above else -0.06)
     params = replace(IDEAL, vos=-0.2 * (balance - 0.4))
-    result = calibrate(params)
+    result = calibrate(params, vote_windows=0)
     steps = {"up": step_at_input(balance, params, down=False, fine=True),
              "down": step_at_input(balance, params, down=True, fine=True)}
     assert steps[small] == pytest.approx(0.2 * 0.14 / 257, rel=0.01)
@@ -118,46 +155,67 @@ ENDING = [1, 1, 0]
 SEQUENCE = SETTLE + APPROACH + WINDOW + ENDING
 
 
-def python_trace(decisions):
-    sequencer = Sequencer()
+OUTPUTS = ("short_in", "preset", "pump_en", "up", "dn", "upf", "dnf", "done", "fail")
+# Three vote windows after the dither: unanimous down, split, unanimous up.
+VOTES = [1, 1, 1, 1] + [0, 1, 0, 0] + [0, 0, 0, 0]
+
+
+def python_trace(decisions, windows):
+    sequencer = Sequencer(vote_windows=windows)
     trace = []
     for dec in decisions:
         sequencer.edge(bool(dec))
-        trace.append(tuple(int(getattr(sequencer, name)[0])
-                           for name in ("short_in", "up", "dn", "upf", "dnf", "done", "fail")))
+        trace.append(tuple(int(getattr(sequencer, name)[0]) for name in OUTPUTS))
     return trace
 
 
-def test_sequencer_by_hand():
-    trace = python_trace(SEQUENCE + [0, 0])
+def packets(trace):
     letters = "UDud"
-    packets = ["".join(letter for letter, bit in zip(letters, row[1:5]) if bit) or "-" for row in trace]
-    assert "".join(packets[:4]) == "----"
+    return ["".join(letter for letter, bit in zip(letters, row[3:7]) if bit) or "-" for row in trace]
+
+
+def test_sequencer_by_hand():
+    trace = python_trace(SEQUENCE + [0, 0], windows=0)
+    # inputs shorted and the pulse line running from the first edge, PRESET in the second cycle
+    assert [row[:3] for row in trace[:5]] == [(1, 0, 1), (1, 1, 1), (1, 0, 1), (1, 0, 1), (1, 0, 1)]
     # coarse packets until the first reversal, fine ones from it on
-    assert "".join(packets[4:25]) == "UUU" + "dduddudduddudduu" + "dd"
-    done_at = [index for index, row in enumerate(trace) if row[5]][0]
+    assert "".join(packets(trace)[:4]) == "----"
+    assert "".join(packets(trace)[4:25]) == "UUU" + "dduddudduddudduu" + "dd"
+    done_at = [index for index, row in enumerate(trace) if row[7]][0]
     assert done_at == 25
-    assert trace[done_at] == (0, 0, 0, 0, 0, 1, 0)
-    assert all(row == (0, 0, 0, 0, 0, 1, 0) for row in trace[done_at:])
+    assert trace[done_at] == (0, 0, 1, 0, 0, 0, 0, 1, 0)
+    assert all(row == (0, 0, 0, 0, 0, 0, 0, 1, 0) for row in trace[done_at + 1:])
+
+
+def test_vote_windows_by_hand():
+    trace = python_trace(SEQUENCE + VOTES + [1, 1], windows=3)
+    # the edge that ended the dither applies no packet and keeps the inputs shorted
+    assert trace[25] == (1, 0, 1, 0, 0, 0, 0, 0, 0)
+    assert "".join(packets(trace)[26:38]) == "---d" + "----" + "---u"
+    assert not any(row[7] for row in trace[:37])
+    # DONE with the last window's packet, SHORT falls at the same edge
+    assert trace[37] == (0, 0, 1, 0, 0, 1, 0, 1, 0)
+    assert all(row == (0, 0, 0, 0, 0, 0, 0, 1, 0) for row in trace[38:])
 
 
 def test_sequencer_tie_ends_at_any_reversal():
-    trace = python_trace(SETTLE + APPROACH + [1, 0] * 8 + [1])
-    assert [row[5] for row in trace].index(1) == 4 + 3 + 16
+    trace = python_trace(SETTLE + APPROACH + [1, 0] * 8 + [1], windows=0)
+    assert [row[7] for row in trace].index(1) == 4 + 3 + 16
 
 
-def rtl_trace(decisions, folder):
+def rtl_trace(decisions, folder, windows):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed to run the sequencer RTL")
     steps = "\n".join(f"    dec = 1'b{dec}; @(posedge clk); #1 show();" for dec in decisions)
     bench = f"""`timescale 1ns / 1ps
 module trace_tb;
-  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, dec = 1'b0;
-  logic short_in, up, dn, upf, dnf, done, fail;
-  zcd_sequencer dut (.clk, .rst_n, .en, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail);
+  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, refresh = 1'b0, dec = 1'b0;
+  logic short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy;
+  zcd_sequencer #(.VoteWindows({windows})) dut (.clk, .rst_n, .en, .refresh, .dec, .short_in, .preset,
+    .pump_en, .up, .dn, .upf, .dnf, .done, .fail, .busy);
   always #10 clk = ~clk;
   task automatic show();
-    $display("%b%b%b%b%b%b%b", short_in, up, dn, upf, dnf, done, fail);
+    $display("%b%b%b%b%b%b%b%b%b", short_in, preset, pump_en, up, dn, upf, dnf, done, fail);
   endtask
   initial begin
     @(posedge clk); #1 rst_n = 1'b1;
@@ -173,25 +231,34 @@ endmodule
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "rtl", "zcd_sequencer.sv"),
                     str(source)], check=True, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
-    rows = [line for line in result.stdout.splitlines() if len(line) == 7 and set(line) <= {"0", "1"}]
+    rows = [line for line in result.stdout.splitlines() if len(line) == len(OUTPUTS) and set(line) <= {"0", "1"}]
     return [tuple(int(bit) for bit in row) for row in rows]
 
 
-def test_sequencer_matches_rtl(tmp_path):
-    decisions = SEQUENCE + [0, 0]
-    assert rtl_trace(decisions, tmp_path) == python_trace(decisions)
+@pytest.mark.parametrize("windows", [0, 3])
+def test_sequencer_matches_rtl(tmp_path, windows):
+    decisions = SEQUENCE + VOTES + [1, 1]
+    assert rtl_trace(decisions, tmp_path, windows) == python_trace(decisions, windows)
 
 
 def test_fail_matches_rtl(tmp_path):
+    windows = zcd_model.VOTE_WINDOWS
     decisions = [0] * (4 + 192 + 3)
-    assert rtl_trace(decisions, tmp_path) == python_trace(decisions)
+    assert rtl_trace(decisions, tmp_path, windows) == python_trace(decisions, windows)
+
+
+def test_default_vote_windows_match_rtl():
+    text = open(os.path.join(ROOT, "rtl", "zcd_sequencer.sv")).read()
+    match = re.search(r"parameter\s+int\s+VoteWindows\s*=\s*(\d+)", text)
+    assert match, "rtl/zcd_sequencer.sv declares no VoteWindows parameter"
+    assert int(match.group(1)) == zcd_model.VOTE_WINDOWS
 
 
 # FITTING AND PARSING
 
 LOGS = {
     "pump": "step_up_mv = 3.2662\npacket_ratio = 60.4305\ninjection_mv = 0.0113845\nfine_ratio = 191.723\n"
-            "fine_injection_mv = 0.0338597\nvmid_v = 0.400001\n",
+            "fine_injection_mv = 0.0338597\nvmid_v = 0.400001\npreset_landing_v = 0.396512\n",
     "preamp_dc": "gain                =  2.23e+00 at=  0.00e+00\ngt = 0.194411\n",
     "noise": "noise_gain = 2.82412\npreamp_noise_uv = 214.798\ninswitch_noise_uv = 91.3595\n",
     "latch": "latch_noise_uv = 223.846\n",
@@ -199,7 +266,7 @@ LOGS = {
                  "leak_vu_pa = -0.00250123\nleak_pa = 0.00250123\n",
 }
 WANTED = {
-    "pump": ("packet_ratio", "injection_mv", "fine_ratio", "fine_injection_mv", "vmid_v"),
+    "pump": ("packet_ratio", "injection_mv", "fine_ratio", "fine_injection_mv", "vmid_v", "preset_landing_v"),
     "preamp_dc": ("gt",),
     "noise": ("preamp_noise_uv", "inswitch_noise_uv", "noise_gain"),
     "latch": ("latch_noise_uv",),
@@ -227,6 +294,7 @@ def test_fit_from_logs():
     assert params.noise == pytest.approx(1e-6 * math.sqrt(214.798 ** 2 + 91.3595 ** 2 + (223.846 / 2.82412) ** 2))
     assert params.leak == pytest.approx(-2.50123e-15)
     assert params.hold_capacitance == pytest.approx(1.28078e-12)
+    assert params.preset == pytest.approx(0.396512)
 
 
 def test_fitted_offset_is_trimmed_to_its_balance():

@@ -42,3 +42,53 @@ residual on the schematic is at most 0.30 mV at the three corners and 0.50 mV ov
 tt, with the bench's 330 uV rms at every corner, in the same run. With the three blocks drawn and
 extracted (commit b00f2a9) it is at most 0.45 mV at the corners and 0.45 mV over the samples
 (README, Results).
+
+## Preset and vote windows
+
+A calibration from Ch = 0 V spends most of its cycles on the approach to VL and beyond, and
+the held state is the one that the dither leaves, so a noisy decision near balance still
+sets the residual. Every calibration now starts from a preset of vh near vmid, taken in the
+second shorted cycle from VU and VL through two resistor and switch paths, and the dither is
+followed by K vote windows with the inputs still shorted. A vote window is the refresh
+window's rule: four decisions are counted, and one fine packet is applied only if all four
+agree. The last window's packet edge raises DONE.
+
+The loop model (model/zcd_model.py) starts each calibration from the preset's landing point
+and runs the same sequencer rules, the vote windows and their share of the step limit
+included. We compared K on it before the sequencer was changed, with the command
+
+```
+python3 -m model.votes PARAMS_TT PARAMS_SLOW PARAMS_FAST
+python3 -m model.votes --own-noise PARAMS_TT PARAMS_SLOW PARAMS_FAST
+```
+
+where each PARAMS file is the model_params.json that `signoff sim signoff/zcd.toml model`
+fitted at that corner on commit 9884d25 (extracted blocks), with its preset set to the
+landing point that the pump bench printed for the drawn pump with its preset paths
+(`signoff run signoff/zcd_pump.toml`, extracted): -0.26, -1.16 and -2.33 mV from vmid at tt,
+slow and fast. The residual is the 99.9th percentile over 10,000 offsets across +-20 mV,
+and the cycles are the median and the largest of 200 noise draws at each offset.
+
+| K | p99.9 at tt / slow / fast, 330 uV (mV) | p99.9, own noise (mV) | cycles at balance | cycles at +-20 mV, largest |
+|---|---|---|---|---|
+| 0 | 0.879 / 0.860 / 0.882 | 0.688 / 0.610 / 0.852 | 23 / 28 | 75 |
+| 2 | 0.612 / 0.594 / 0.587 | 0.427 / 0.401 / 0.556 | 31 / 36 | 83 |
+| 4 | 0.477 / 0.498 / 0.501 | 0.407 / 0.381 / 0.501 | 39 / 44 | 91 |
+| 6 | 0.486 / 0.461 / 0.463 | 0.412 / 0.393 / 0.447 | 47 / 52 | 99 |
+| 8 | 0.476 / 0.443 / 0.479 | 0.414 / 0.381 / 0.470 | 55 / 60 | 107 |
+
+- The preset alone leaves the residual where the dither leaves it, and the approach to the
+  ends of the +-20 mV range takes about 45 coarse packets instead of about 165 from 0 V at the lower end.
+- Two windows remove most of the dither's noisy endings. Beyond four windows the 99.9th
+  percentile stays near 0.45 to 0.49 mV, because a window at balance still applies a wrong
+  packet now and then, and near the ends of the range the fine step towards the far rail is
+  up to 0.36 mV.
+- At fast, with its own noise of 304 uV, four windows hold 0.501 mV against the project's
+  0.5 mV row. Six hold 0.447 mV.
+- Eight windows take 55 cycles at balance (60 at worst), against the 60-cycle row.
+
+We chose K = 6. It meets the 0.5 mV row at every corner with both noise levels, and it leaves
+8 cycles at balance and about 20 at the ends of +-20 mV against the 60 and 120 cycle rows.
+The model is the model_params of one commit with the landing points of another, so `make
+votes` rewrites the same comparison into vote_windows.md from the model bench of every later
+`make signoff`.
