@@ -4,7 +4,8 @@ module zcd_sequencer #(
   parameter int DitherCycles = 16,  // packets counted after the first reversal
   parameter int MaxSteps     = 192, // packets before a calibration fails
   parameter int RefreshDecisions = 4,                 // decisions counted in a refresh window
-  parameter int RefreshAgree     = RefreshDecisions   // of them needed for a packet
+  parameter int RefreshAgree     = RefreshDecisions,  // of them needed for a packet
+  parameter int VoteWindows      = 4                  // refresh-rule windows before DONE
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -12,6 +13,8 @@ module zcd_sequencer #(
   input  logic refresh,   // refresh request, synchronous to clk
   input  logic dec,       // held comparator decision, 1 when the input looks positive
   output logic short_in,  // SHORT: input tied to VCAL
+  output logic preset,    // vh preset from VU and VL, second shorted cycle
+  output logic pump_en,   // pump pulse line enabled
   output logic up,        // coarse packet towards VU
   output logic dn,        // coarse packet towards VL
   output logic upf,       // fine packet towards VU
@@ -25,17 +28,26 @@ module zcd_sequencer #(
   localparam int WindowBits  = $clog2(DitherCycles + 1);
   localparam int BalanceBits = WindowBits + 1;
   localparam int VoteBits    = $clog2(RefreshDecisions + 1);
+  localparam int BallotBits  = (VoteWindows > 1) ? $clog2(VoteWindows) : 1;
+
+  // The vote windows take their packets out of the step limit, so that DONE still comes
+  // within SettleCycles + MaxSteps edges of the first edge that samples EN high.
+  localparam int SteerLimit  = MaxSteps - VoteWindows * RefreshDecisions;
 
   // PARAMETER CHECKS
-  // The settle count starts at 1 and the window must close before the step limit.
-  if (SettleCycles < 2) begin : gen_settle_check
-    $error("SettleCycles must be at least 2");
+  // The preset takes the second shorted cycle, and VU recovers in the third before the
+  // first packet. The dither window must close before the step limit.
+  if (SettleCycles < 3) begin : gen_settle_check
+    $error("SettleCycles must be at least 3");
   end
   if (DitherCycles < 2) begin : gen_window_check
     $error("DitherCycles must be at least 2");
   end
-  if (MaxSteps <= DitherCycles) begin : gen_limit_check
-    $error("MaxSteps must exceed DitherCycles");
+  if (VoteWindows < 0) begin : gen_votes_check
+    $error("VoteWindows must be at least 0");
+  end
+  if (SteerLimit <= DitherCycles) begin : gen_limit_check
+    $error("MaxSteps less the vote windows' decisions must exceed DitherCycles");
   end
 
   // Fewer than a majority could let both directions agree in one window.
@@ -50,6 +62,7 @@ module zcd_sequencer #(
     IDLE,
     SETTLE,
     STEER,
+    VOTE,     // calibration's vote windows, inputs shorted
     FINISHED,
     SAMPLE,   // refresh window, inputs shorted
     RELEASE   // refresh window, first evaluation with the inputs released
@@ -62,16 +75,19 @@ module zcd_sequencer #(
   logic [WindowBits-1:0]    window;     // packets counted since the first reversal
   logic signed [BalanceBits-1:0] balance;  // up packets minus down packets in the window
   logic [VoteBits-1:0]      sampled;    // edges since the window opened
+  logic [BallotBits-1:0]    ballot;     // vote windows of the calibration closed
   logic [VoteBits-1:0]      down_votes; // counted refresh decisions asking for a down packet
 
-  // REFRESH VOTE OF THIS EDGE
+  // VOTE OF THIS EDGE
   logic [VoteBits-1:0] votes;
   logic last_vote;
+  logic next_vote;
   logic agree_down;
   logic agree_up;
 
   assign votes      = down_votes + VoteBits'(dec);
   assign last_vote  = (sampled == VoteBits'(RefreshDecisions));
+  assign next_vote  = (sampled == VoteBits'(RefreshDecisions - 1));
   assign agree_down = (votes >= VoteBits'(RefreshAgree));
   assign agree_up   = (votes <= VoteBits'(RefreshDecisions - RefreshAgree));
 
@@ -97,8 +113,11 @@ module zcd_sequencer #(
       window     <= '0;
       balance    <= '0;
       sampled    <= '0;
+      ballot     <= '0;
       down_votes <= '0;
       short_in   <= 1'b0;
+      preset     <= 1'b0;
+      pump_en    <= 1'b0;
       up         <= 1'b0;
       dn         <= 1'b0;
       upf        <= 1'b0;
@@ -114,8 +133,11 @@ module zcd_sequencer #(
       window     <= '0;
       balance    <= '0;
       sampled    <= '0;
+      ballot     <= '0;
       down_votes <= '0;
       short_in   <= 1'b0;
+      preset     <= 1'b0;
+      pump_en    <= 1'b0;
       up         <= 1'b0;
       dn         <= 1'b0;
       upf        <= 1'b0;
@@ -124,14 +146,25 @@ module zcd_sequencer #(
       fail       <= 1'b0;
       busy       <= 1'b0;
     end else begin
+      // Packets and the preset last one edge unless this edge sets them again, so that
+      // each output flop needs no enable and drives its output buffer alone.
+      preset <= 1'b0;
+      up     <= 1'b0;
+      dn     <= 1'b0;
+      upf    <= 1'b0;
+      dnf    <= 1'b0;
+
       case (state)
         IDLE: begin
           state    <= SETTLE;
           count    <= CountBits'(1);
           short_in <= 1'b1;
+          pump_en  <= 1'b1;
         end
 
         SETTLE: begin
+          preset <= (count == CountBits'(1));
+
           // The edge of the first packet ends the last shorted cycle.
           if (count == CountBits'(SettleCycles - 1)) begin
             state <= STEER;
@@ -147,20 +180,19 @@ module zcd_sequencer #(
           // direction, which is the smaller step. From the first reversal on,
           // the packets are fine ones.
           if (dithering && window_full && reversal && ends_majority) begin
+            if (VoteWindows > 0) begin
+              state      <= VOTE;
+              sampled    <= VoteBits'(1);
+              ballot     <= '0;
+              down_votes <= '0;
+            end else begin
+              state    <= FINISHED;
+              short_in <= 1'b0;
+              done     <= 1'b1;
+            end
+          end else if (count == CountBits'(SteerLimit)) begin
             state    <= FINISHED;
             short_in <= 1'b0;
-            up       <= 1'b0;
-            dn       <= 1'b0;
-            upf      <= 1'b0;
-            dnf      <= 1'b0;
-            done     <= 1'b1;
-          end else if (count == CountBits'(MaxSteps)) begin
-            state    <= FINISHED;
-            short_in <= 1'b0;
-            up       <= 1'b0;
-            dn       <= 1'b0;
-            upf      <= 1'b0;
-            dnf      <= 1'b0;
             done     <= 1'b1;
             fail     <= 1'b1;
           end else begin
@@ -178,10 +210,29 @@ module zcd_sequencer #(
           end
         end
 
+        // Refresh windows without the discarded evaluation. The last one's packet
+        // comes with DONE.
+        VOTE: begin
+          if (last_vote) begin
+            upf        <= agree_up;
+            dnf        <= agree_down;
+            sampled    <= VoteBits'(1);
+            down_votes <= '0;
+            ballot     <= ballot + 1'b1;
+            if (ballot == BallotBits'(VoteWindows - 1)) begin
+              state    <= FINISHED;
+              short_in <= 1'b0;
+              done     <= 1'b1;
+            end
+          end else begin
+            sampled    <= sampled + 1'b1;
+            down_votes <= votes;
+          end
+        end
+
         // A request at the edge where busy falls opens the next window at once.
         FINISHED, RELEASE: begin
-          upf <= 1'b0;
-          dnf <= 1'b0;
+          pump_en <= 1'b0;
           if (refresh && !fail) begin
             state      <= SAMPLE;
             sampled    <= '0;
@@ -197,6 +248,7 @@ module zcd_sequencer #(
         // The decision sampled at the first edge after SHORT rises is not counted,
         // because the input switch and the preamplifier are still settling.
         SAMPLE: begin
+          pump_en <= refresh && (next_vote || last_vote);
           if (!refresh) begin
             state    <= RELEASE;
             short_in <= 1'b0;
@@ -212,10 +264,7 @@ module zcd_sequencer #(
         end
 
         default: begin
-          up  <= 1'b0;
-          dn  <= 1'b0;
-          upf <= 1'b0;
-          dnf <= 1'b0;
+          pump_en <= 1'b0;
         end
       endcase
     end

@@ -1,7 +1,7 @@
 // Single-vector wrapper of the sequencer for ngspice d_cosim, whose generator reorders named ports.
 module zcd_sequencer_cosim (
   input  wire [4:0] din,   // clk, rst_n, en, refresh, dec from the top bit down
-  output wire [7:0] dout   // short, up, dn, upf, dnf, done, fail, busy from the top bit down
+  output wire [9:0] dout   // short, preset, pump_en, up, dn, upf, dnf, done, fail, busy from the top bit down
 );
 
   // d_cosim maps the first node of an instance's port list to the top bit.
@@ -11,7 +11,9 @@ module zcd_sequencer_cosim (
     .en      (din[2]),
     .refresh (din[1]),
     .dec     (din[0]),
-    .short_in(dout[7]),
+    .short_in(dout[9]),
+    .preset  (dout[8]),
+    .pump_en (dout[7]),
     .up      (dout[6]),
     .dn      (dout[5]),
     .upf     (dout[4]),

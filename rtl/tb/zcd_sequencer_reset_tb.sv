@@ -7,20 +7,23 @@ module zcd_sequencer_reset_tb;
   logic en = 1'bx;
   logic dec = 1'bx;
   logic refresh = 1'bx;
-  logic short_in, up, dn, upf, dnf, done, fail, busy;
-  logic [7:0] outputs;
+  logic short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy;
+  logic [9:0] outputs;
   bit   watching = 1'b0;
   int   unknown = 0;
   int   samples = 0;
   bit   reached_done = 1'b0;
   bit   reached_fail = 1'b0;
   int   windows = 0;  // refresh windows seen, by rising BUSY
+  int   presets = 0;  // rising PRESET
+  int   vote_starts = 0;  // calibrations seen reaching their vote windows
 
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .refresh, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail, .busy
+    .clk, .rst_n, .en, .refresh, .dec, .short_in, .preset, .pump_en, .up, .dn, .upf, .dnf,
+    .done, .fail, .busy
   );
 
-  assign outputs = {short_in, up, dn, upf, dnf, done, fail, busy};
+  assign outputs = {short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy};
 
   always #10 clk = ~clk;
 
@@ -38,6 +41,7 @@ module zcd_sequencer_reset_tb;
   end
 
   always @(posedge busy) windows++;
+  always @(posedge preset) presets++;
 
   // DECISION
   // Alternating decisions balance the loop once it starts to dither. A decision
@@ -46,6 +50,21 @@ module zcd_sequencer_reset_tb;
   always @(negedge clk) begin
     if (dec !== 1'bx) dec <= balancing ? (up || upf ? 1'b1 : (dn || dnf ? 1'b0 : dec)) : 1'b0;
   end
+
+  // Waits up to 250 edges for the first edge of the vote windows, where SHORT stays high
+  // after the steering with no packet.
+  task automatic wait_for_votes();
+    bit steering = 1'b0;
+    repeat (250) begin
+      @(posedge clk);
+      #1;
+      if (steering && short_in && !(up || dn || upf || dnf)) begin
+        vote_starts++;
+        return;
+      end
+      if (up || dn || upf || dnf) steering = 1'b1;
+    end
+  endtask
 
   // One calibration from EN low, until DONE or 250 cycles.
   task automatic calibration(output bit ended, output bit failed);
@@ -123,6 +142,33 @@ module zcd_sequencer_reset_tb;
     repeat (8) @(posedge clk);
     refresh = 1'b0;
 
+    // RESET IN THE PRESET CYCLE
+    // EN stays high, so a new calibration starts once RST_N rises.
+    balancing = 1'b1;
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    en = 1'b1;
+    repeat (2) @(posedge clk);
+    #3 rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #2 rst_n = 1'b1;
+
+    // RESET AND EN LOW IN THE VOTE WINDOWS
+    // REFRESH is high in both, and no window may open.
+    if (dut.VoteWindows > 0) begin
+      wait_for_votes();
+      @(negedge clk) refresh = 1'b1;
+      repeat (2) @(posedge clk);
+      #3 rst_n = 1'b0;
+      repeat (2) @(posedge clk);
+      #2 rst_n = 1'b1;
+      wait_for_votes();
+      repeat (dut.RefreshDecisions - 1) @(posedge clk);
+      @(negedge clk) en = 1'b0;
+      repeat (2) @(posedge clk);
+      refresh = 1'b0;
+    end
+
     // RESET IN THE MIDDLE OF A CALIBRATION
     en = 1'b0;
     repeat (2) @(posedge clk);
@@ -142,6 +188,16 @@ module zcd_sequencer_reset_tb;
     if (windows != 8) begin
       unknown++;
       $display("%0d refresh windows seen, expected 8", windows);
+    end
+    if (dut.VoteWindows > 0 && vote_starts != 2) begin
+      unknown++;
+      $display("%0d calibrations reached their vote windows, expected 2", vote_starts);
+    end
+
+    // Every calibration started, each stopped by a reset included, had its preset cycle.
+    if (presets != (dut.VoteWindows > 0 ? 7 : 5)) begin
+      unknown++;
+      $display("%0d preset cycles seen", presets);
     end
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);

@@ -19,7 +19,7 @@ module zcd_sequencer_tb;
   logic en = 1'b0;
   logic dec = 1'b0;
   logic refresh = 1'b0;
-  logic short_in, up, dn, upf, dnf, done, fail, busy;
+  logic short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy;
   bit   scripted = 1'b0;   // dec comes from the script, not the loop model
   bit   detecting = 1'b0;  // decisions random unless the inputs were already shorted a cycle
   bit   noisy_requests = 1'b0;  // refresh toggles at random until DONE
@@ -36,10 +36,17 @@ module zcd_sequencer_tb;
 
   int refresh_decisions;  // read from the DUT at time 0
   int refresh_agree;
+  int vote_windows;
+  int settle_cycles;
+  int max_steps;
 
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .refresh, .dec, .short_in, .up, .dn, .upf, .dnf, .done, .fail, .busy
+    .clk, .rst_n, .en, .refresh, .dec, .short_in, .preset, .pump_en, .up, .dn, .upf, .dnf,
+    .done, .fail, .busy
   );
+
+  logic [9:0] outputs;
+  assign outputs = {short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy};
 
   always #10 clk = ~clk;
 
@@ -65,47 +72,107 @@ module zcd_sequencer_tb;
     end
   endtask
 
+  function automatic bit packet();
+    return up || dn || upf || dnf;
+  endfunction
+
   // OUTPUT RULES AT EVERY EDGE
+  // The pump's clock must pass the whole high phase of a packet's cycle, so PUMP_EN is
+  // registered high at the edge before the packet as well.
+  bit pump_before = 1'b0;
   always @(posedge clk) begin
     #1;
     check(int'(up) + int'(dn) + int'(upf) + int'(dnf) <= 1, $sformatf("two packets at %0t", $time));
     check(!(busy && (up || dn)), $sformatf("a coarse packet in a refresh window at %0t", $time));
     check(!busy || (done && !fail), $sformatf("BUSY without DONE or with FAIL at %0t", $time));
+    check(!packet() || (pump_en && pump_before), $sformatf("a packet without PUMP_EN at %0t", $time));
+    check(!preset || (short_in && !packet() && !done && !busy), $sformatf("PRESET out of the shorted cycles at %0t", $time));
+    check(!fail || done, $sformatf("FAIL without DONE at %0t", $time));
+    pump_before = pump_en;
   end
 
-  // One calibration from vh = 0 V; returns the cycles from EN to DONE.
+  // STATE AT THE FIRST VOTE
+  // Set by calibrate at X, the first edge after the packets began that applies none, where
+  // the dither rule ends the steering. vote_start is X counted as cycles are.
+  int  vote_start;
+  real vote_volts;
+  real vote_residual_mv;
+  bit  vote_last_down;
+
+  // One calibration from vh = start_volts; returns the cycles from EN to DONE, E_en being
+  // the first. PRESET, PUMP_EN, the vote windows and DONE are checked at every edge.
   task automatic calibrate(input real offset, input real trim_gain, input real start_volts,
                            output int cycles, output bit failed, output bit last_down);
+    bit steering = 1'b0;
+    bit window_end;
+    int limit = settle_cycles + max_steps + 1;
     vh = start_volts;
     offset_mv = offset;
     gt = trim_gain;
     cycles = 0;
     last_down = 1'b0;
+    vote_start = 0;
     @(posedge clk);
     en <= 1'b1;
     while (!done && cycles < CycleLimit + 10) begin
       @(posedge clk);
       #1;
       cycles++;
+      check(preset == (cycles == 2), $sformatf("PRESET %b at edge %0d of a calibration", preset, cycles));
+      check(pump_en, $sformatf("PUMP_EN low at edge %0d of a calibration", cycles));
+      check(short_in || done, $sformatf("SHORT low at edge %0d of a calibration", cycles));
+      check(!busy, "BUSY during a calibration");
+
+      // A packet without SHORT only comes with DONE, from the last vote window.
+      check(!packet() || short_in || (done && !fail && vote_windows > 0 && !up && !dn),
+            "a packet while the inputs are not shorted");
+
+      if (steering && vote_start == 0 && !packet() && !fail) begin
+        vote_start = cycles;
+        vote_volts = vh;
+        vote_residual_mv = residual_of(vh);
+        vote_last_down = last_down;
+      end
+
+      // Vote packets come only at the last edge of a window, in the direction that every
+      // decision of the deterministic loop asks for.
+      if (vote_start > 0 && cycles > vote_start) begin
+        window_end = ((cycles - vote_start) % refresh_decisions == 0);
+        check(!(up || dn), "a coarse packet in a vote window");
+        check(window_end || !packet(), $sformatf("a vote packet at X + %0d", cycles - vote_start));
+        if (window_end) begin
+          check(residual_of(vh) > 0.0 ? dnf : upf,
+                $sformatf("vote window at X + %0d applies no packet or the wrong one", cycles - vote_start));
+        end
+      end
+
+      if (up || dn || upf || dnf) steering = 1'b1;
       if (up || upf) last_down = 1'b0;
       if (dn || dnf) last_down = 1'b1;
-      check(int'(up) + int'(dn) + int'(upf) + int'(dnf) <= 1, "two packets in one cycle");
-      check(!((up || dn || upf || dnf) && !short_in), "a packet while the inputs are not shorted");
     end
     failed = fail;
     residual_mv = residual_of(vh);
+
+    check(cycles <= limit, $sformatf("DONE at edge %0d, beyond SettleCycles + MaxSteps", cycles));
+    if (done && !fail) begin
+      check(vote_start > 0, "DONE without an edge free of packets before it");
+      check(cycles == vote_start + vote_windows * refresh_decisions,
+            $sformatf("DONE at X + %0d, expected X + %0d", cycles - vote_start, vote_windows * refresh_decisions));
+      check(!short_in, "SHORT high at the edge that raises DONE");
+    end
   endtask
 
   task automatic finish_calibration();
     repeat (3) begin
       @(posedge clk);
       #1;
-      check(!up && !dn && !upf && !dnf && !short_in && done, "outputs move after DONE");
+      check(!packet() && !short_in && !preset && done, "outputs move after DONE");
+      check(!pump_en, "PUMP_EN high after DONE with no window");
     end
     en <= 1'b0;
     @(posedge clk);
     #1;
-    check(!done && !fail && !short_in, "EN low does not clear DONE, FAIL and SHORT");
+    check(outputs == '0, "EN low does not clear every output");
   endtask
 
   // The calibration ends on fine packets, so the held state is within a fine step.
@@ -113,7 +180,7 @@ module zcd_sequencer_tb;
     return 1000.0 * gt * (down ? (trim_volts - VoltsLow) : (VoltsUp - trim_volts)) * FineShare;
   endfunction
 
-  real margin_mv;  // held step less the residual of the last calibration
+  real margin_mv;  // held step less the residual where the dither ends
 
   task automatic converging(input real offset, input real trim_gain, input bit exact_small_step,
                             input real start_volts = 0.0);
@@ -123,56 +190,184 @@ module zcd_sequencer_tb;
     real up_step;
     real down_step;
     real bound;
+    real residual;
     calibrate(offset, trim_gain, start_volts, cycles, failed, last_down);
-    up_step = step_mv(vh, 1'b0);
-    down_step = step_mv(vh, 1'b1);
-    // The held state is left by the last packet, which crossed the balance point.
-    bound = last_down ? down_step : up_step;
-    if (exact_small_step) bound = (up_step < down_step) ? up_step : down_step;
-    $display("offset %7.2f mV  Gt %4.2f  cycles %3d  fail %0d  residual %6.3f mV  steps up %5.3f down %5.3f",
-             offset, trim_gain, cycles, failed, residual_mv, up_step, down_step);
+    up_step = step_mv(vote_volts, 1'b0);
+    down_step = step_mv(vote_volts, 1'b1);
+    $display("offset %7.2f mV  Gt %4.2f  cycles %3d  fail %0d  residual %6.3f mV  at votes %6.3f mV  steps up %5.3f down %5.3f",
+             offset, trim_gain, cycles, failed, residual_mv, vote_residual_mv, up_step, down_step);
     check(!failed, $sformatf("FAIL at offset %0.2f mV", offset));
     check(cycles <= CycleLimit, $sformatf("%0d cycles at offset %0.2f mV", cycles, offset));
-    check(residual_mv <= bound + 1e-6 && residual_mv >= -bound - 1e-6,
-          $sformatf("residual %0.3f mV beyond the held step %0.3f mV", residual_mv, bound));
-    margin_mv = bound - (residual_mv < 0.0 ? -residual_mv : residual_mv);
+
+    // The dither rule holds the state left by the last packet, which crossed the balance point.
+    bound = vote_last_down ? down_step : up_step;
+    if (exact_small_step) bound = (up_step < down_step) ? up_step : down_step;
+    residual = vote_residual_mv;
+    check(residual <= bound + 1e-6 && residual >= -bound - 1e-6,
+          $sformatf("residual %0.3f mV at the votes beyond the held step %0.3f mV", residual, bound));
+    margin_mv = bound - (residual < 0.0 ? -residual : residual);
     if (exact_small_step && margin_mv < held_margin_mv) held_margin_mv = margin_mv;
+
+    // The votes leave the state within a fine step of balance.
+    up_step = step_mv(vh, 1'b0);
+    down_step = step_mv(vh, 1'b1);
+    bound = (up_step > down_step) ? up_step : down_step;
+    check(residual_mv <= bound + 1e-6 && residual_mv >= -bound - 1e-6,
+          $sformatf("residual %0.3f mV after the votes beyond a fine step %0.3f mV", residual_mv, bound));
     finish_calibration();
   endtask
 
-  // Decisions from a script, with the packet and DONE expected at every edge. Three up
-  // packets, then a window of 10 down and 6 up fine packets that ends on an up run.
-  // The first reversal after the window ends the minority run, so its packet is
-  // applied, and the next one raises DONE.
-  // With requested set, REFRESH is high at every edge up to the one that raises DONE,
-  // and the trace of every output must not change.
-  task automatic scripted_case(input bit requested, output string outputs_seen);
-    bit    script[$] = '{1, 1, 1, 1, 0, 0, 0,
-                         1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 0,
-                         1, 1, 0, 0, 0};
-    string expected = "----UUUdduddudduddudduudd!!!";
-    string seen = "";
-    outputs_seen = "";
+  // SCRIPTED DECISIONS
+  // Three up packets, then a window of 10 down and 6 up fine packets that ends on an up
+  // run. The first reversal after the window ends the minority run, so its packet is
+  // applied, and the next one marks X, where the vote windows start. Each window takes
+  // its decisions from one letter of ballots: d all down, u all up, s split.
+  localparam string Steering = "0001101101101101100110";
+  localparam string SteeringPackets = "UUUdduddudduddudduudd";
+
+  function automatic string repeated(input string text, input int count);
+    string result = "";
+    repeat (count) result = {result, text};
+    return result;
+  endfunction
+
+  // The packet that counted decisions ask for: d, u or - for none.
+  function automatic string verdict(input string counted);
+    int downs = 0;
+    for (int index = 0; index < counted.len(); index++) begin
+      if (counted[index] == "1") downs++;
+    end
+    if (downs >= refresh_agree) return "d";
+    if (counted.len() - downs >= refresh_agree) return "u";
+    return "-";
+  endfunction
+
+  function automatic string ballot_decisions(input byte letter);
+    int    minority = refresh_decisions - refresh_agree + 1;
+    string split;
+    if (letter == "d") return repeated("1", refresh_decisions);
+    if (letter == "u") return repeated("0", refresh_decisions);
+    split = repeated("0", minority);
+    return {split, repeated("1", refresh_decisions - minority)};
+  endfunction
+
+  // K ballots that cycle through down, split and up and end on a down window
+  function automatic string ballot_plan(input bit last_split);
+    string plan = "";
+    for (int index = 0; index < vote_windows; index++) begin
+      if (index == vote_windows - 1) plan = {plan, last_split ? "s" : "d"};
+      else if (index % 3 == 0) plan = {plan, "d"};
+      else if (index % 3 == 1) plan = {plan, "s"};
+      else plan = {plan, "u"};
+    end
+    return plan;
+  endfunction
+
+  function automatic string level(input bit value);
+    return value ? "|" : ".";
+  endfunction
+
+  function automatic string packet_code();
+    return up ? "U" : dn ? "D" : upf ? "u" : dnf ? "d" : "-";
+  endfunction
+
+  // Every output at one edge, from short down to busy, as in the cosim vector
+  function automatic string record(input bit [9:0] value);
+    return $sformatf("%b ", value);
+  endfunction
+
+  // Edge of the first vote, counted from E_en = 0
+  function automatic int scripted_x();
+    return settle_cycles + Steering.len() - 1;
+  endfunction
+
+  // The script's records at every edge. With abort_at >= 0 every output is low from
+  // that edge on: EN is sampled low there, or RST_N falls in the cycle before it.
+  // With requested set, REFRESH is high at every edge up to the one that raises DONE.
+  task automatic scripted_case(input string name, input string ballots, input bit requested,
+                               input int abort_at, input bit by_reset, output string seen);
+    int    x = scripted_x();
+    int    ending = x + vote_windows * refresh_decisions;
+    string decisions = {repeated("1", settle_cycles), Steering};
+    string packets = {repeated("-", settle_cycles), SteeringPackets, "-"};
+    string expected = "";
+    string packets_seen = "";
+    string pump_seen = "";
+    check(ballots.len() == vote_windows, $sformatf("%s: %0d ballots for %0d windows", name, ballots.len(), vote_windows));
+
+    for (int index = 0; index < ballots.len(); index++) begin
+      string counted;
+      string packet;
+      counted = ballot_decisions(ballots[index]);
+      packet = verdict(counted);
+      decisions = {decisions, counted};
+      packets = {packets, repeated("-", refresh_decisions - 1), packet};
+    end
+    decisions = {decisions, "00"};
+    packets = {packets, "--"};
+
+    for (int index = 0; index < decisions.len(); index++) begin
+      bit [9:0] value = '0;
+      if (abort_at < 0 || index < abort_at) begin
+        value[9] = index < ending;
+        value[8] = index == 1;
+        value[7] = index <= ending;
+        value[6] = packets[index] == "U";
+        value[5] = packets[index] == "D";
+        value[4] = packets[index] == "u";
+        value[3] = packets[index] == "d";
+        value[2] = index >= ending;
+      end
+      expected = {expected, record(value)};
+    end
+
+    seen = "";
     scripted = 1'b1;
-    foreach (script[index]) begin
+    for (int index = 0; index < decisions.len(); index++) begin
       @(negedge clk);
-      dec = script[index];
-      en = 1'b1;
+      dec = (decisions[index] == "1");
+      en = abort_at < 0 || index < abort_at;
       refresh = requested && !done;
       @(posedge clk);
       #1;
-      seen = {seen, up ? "U" : dn ? "D" : upf ? "u" : dnf ? "d" : done ? "!" : "-"};
-      outputs_seen = {outputs_seen, $sformatf("%b ", {short_in, up, dn, upf, dnf, done, fail, busy})};
-      check(!busy, "BUSY during a calibration");
+      seen = {seen, record(outputs)};
+      packets_seen = {packets_seen, packet_code()};
+      pump_seen = {pump_seen, level(pump_en)};
+
+      // Reset falls mid-cycle and rises again after the edge it spans.
+      if (by_reset && index == abort_at - 1) begin
+        #2 rst_n = 1'b0;
+        #1 check(outputs == '0, $sformatf("%s: RST_N does not clear the outputs at once", name));
+      end
+      if (by_reset && index == abort_at) #3 rst_n = 1'b1;
     end
     refresh = 1'b0;
-    $display("scripted%s %s", requested ? ", refresh high" : "", seen);
-    check(seen == expected, $sformatf("scripted trace %s, expected %s", seen, expected));
-    check(!fail, "FAIL in the scripted case");
     scripted = 1'b0;
-    finish_calibration();
+    $display("%-28s %s", name, packets_seen);
+    $display("%-28s %s", "  PUMP_EN", pump_seen);
+    check(seen == expected, $sformatf("%s: records\n  %s\nexpected\n  %s", name, seen, expected));
+    if (abort_at < 0) begin
+      finish_calibration();
+    end else begin
+      en = 1'b0;
+      @(posedge clk);
+    end
   endtask
 
+  // EN low and RST_N at an edge of every state of the script
+  task automatic aborted_cases(input string ballots);
+    int x = scripted_x();
+    int ending = x + vote_windows * refresh_decisions;
+    int edges[$] = '{1, 2, 3, settle_cycles, settle_cycles + 10, x, x + 1, x + refresh_decisions - 1,
+                     x + refresh_decisions, x + refresh_decisions + 1, ending - 1, ending};
+    string seen;
+    foreach (edges[index]) begin
+      if (edges[index] >= 1 && edges[index] <= ending) begin
+        scripted_case($sformatf("EN low at edge %0d", edges[index]), ballots, 1'b1, edges[index], 1'b0, seen);
+        scripted_case($sformatf("RST_N before edge %0d", edges[index]), ballots, 1'b1, edges[index], 1'b1, seen);
+      end
+    end
+  endtask
 
   // REFRESH WINDOW TRACES
   // One character an edge, taken just after it:
@@ -182,42 +377,35 @@ module zcd_sequencer_tb;
   //   u  BUSY and UPF
   //   d  BUSY and DNF
   //   ?  anything else
+  // PUMP_EN has a trace of its own, | high and . low.
   function automatic string window_code();
-    case ({short_in, busy, upf, dnf, up, dn})
-      6'b000000: return "-";
-      6'b110000: return "S";
-      6'b010000: return "B";
-      6'b011000: return "u";
-      6'b010100: return "d";
-      default:   return "?";
+    case ({short_in, busy, upf, dnf, up, dn, preset})
+      7'b0000000: return "-";
+      7'b1100000: return "S";
+      7'b0100000: return "B";
+      7'b0110000: return "u";
+      7'b0101000: return "d";
+      default:    return "?";
     endcase
-  endfunction
-
-  function automatic string repeated(input string text, input int count);
-    string result = "";
-    repeat (count) result = {result, text};
-    return result;
   endfunction
 
   // The packet that counted decisions (E2 on) ask for, as a window code.
   function automatic string outcome(input string decisions);
-    int downs = 0;
-    for (int index = 2; index < refresh_decisions + 2; index++) begin
-      if (decisions[index] == "1") downs++;
-    end
-    if (downs >= refresh_agree) return "d";
-    if (refresh_decisions - downs >= refresh_agree) return "u";
-    return "B";
+    string packet = verdict(decisions.substr(2, refresh_decisions + 1));
+    if (packet == "-") return "B";
+    return packet;
   endfunction
 
   // Each character of requests, decisions and enables is the level that one edge samples.
   // DONE must stay high, and FAIL at failed, until EN is first sampled low.
   task automatic window_case(input string name, input string requests, input string decisions,
-                             input string enables, input string expected, input bit failed = 1'b0);
+                             input string enables, input string expected, input string pumped,
+                             input bit failed = 1'b0);
     string seen = "";
+    string pump_seen = "";
     bit    enabled = 1'b1;
-    check(decisions.len() == requests.len() && enables.len() == requests.len() && expected.len() == requests.len(),
-          $sformatf("%s: patterns of unequal length", name));
+    check(decisions.len() == requests.len() && enables.len() == requests.len() && expected.len() == requests.len()
+          && pumped.len() == requests.len(), $sformatf("%s: patterns of unequal length", name));
     scripted = 1'b1;
     for (int index = 0; index < requests.len(); index++) begin
       @(negedge clk);
@@ -228,6 +416,7 @@ module zcd_sequencer_tb;
       #1;
       enabled &= (enables[index] == "1");
       seen = {seen, window_code()};
+      pump_seen = {pump_seen, level(pump_en)};
       if (enabled) begin
         check(done && fail == failed, $sformatf("%s: DONE or FAIL moved at E%0d", name, index));
       end else begin
@@ -235,8 +424,9 @@ module zcd_sequencer_tb;
       end
     end
     refresh = 1'b0;
-    $display("%-28s %s", name, seen);
+    $display("%-28s %s  %s", name, seen, pump_seen);
     check(seen == expected, $sformatf("%s: trace %s, expected %s", name, seen, expected));
+    check(pump_seen == pumped, $sformatf("%s: PUMP_EN %s, expected %s", name, pump_seen, pumped));
   endtask
 
   // Window cases from a calibration that ended in DONE without FAIL, EN high.
@@ -246,32 +436,37 @@ module zcd_sequencer_tb;
     string held = repeated("1", edges);
     string whole = {repeated("1", refresh_decisions + 2), "00"};
     string shorted = repeated("S", refresh_decisions + 1);
+    string resting = repeated(".", edges);
+    string pumped = {repeated(".", refresh_decisions), "||", ".."};  // E(D) and the packet edge
     string decisions;
     string seen;
 
     // WHOLE WINDOWS
     // The discarded decision at E1 always asks for the other direction.
     decisions = {"11", repeated("0", refresh_decisions), "00"};
-    window_case("window, up", whole, decisions, held, {shorted, "u--"});
+    window_case("window, up", whole, decisions, held, {shorted, "u--"}, pumped);
     decisions = {"00", repeated("1", refresh_decisions), "11"};
-    window_case("window, down", whole, decisions, held, {shorted, "d--"});
+    window_case("window, down", whole, decisions, held, {shorted, "d--"}, pumped);
     decisions = {"00", repeated("0", minority), repeated("1", refresh_agree - 1), "11"};
-    window_case("window, split first", whole, decisions, held, {shorted, outcome(decisions), "--"});
+    window_case("window, split first", whole, decisions, held, {shorted, outcome(decisions), "--"}, pumped);
     decisions = {"11", repeated("1", refresh_agree - 1), repeated("0", minority), "00"};
-    window_case("window, split last", whole, decisions, held, {shorted, outcome(decisions), "--"});
+    window_case("window, split last", whole, decisions, held, {shorted, outcome(decisions), "--"}, pumped);
 
     // CUT SHORT
-    // REFRESH first sampled low at Ek, with decisions that would give a down packet.
+    // REFRESH first sampled low at Ek, with decisions that would give a down packet. Only
+    // a cut at the packet edge finds PUMP_EN high, from E(D), and takes it low there.
     decisions = {"00", repeated("1", edges - 2)};
     for (int cut = 1; cut <= refresh_decisions + 1; cut++) begin
+      string pump_cut = resting;
+      if (cut > refresh_decisions) pump_cut = {repeated(".", refresh_decisions), "|", repeated(".", edges - refresh_decisions - 1)};
       window_case($sformatf("cut at E%0d", cut), {repeated("1", cut), repeated("0", edges - cut)},
-                  decisions, held, {repeated("S", cut), "B", repeated("-", edges - cut - 1)});
+                  decisions, held, {repeated("S", cut), "B", repeated("-", edges - cut - 1)}, pump_cut);
     end
 
     // A request at the edge where BUSY falls after a cut opens the next window there.
     window_case("cut at E1, reopened at E2", {"101", repeated("1", refresh_decisions + 1), "00"},
                 {"0000", repeated("1", refresh_decisions), "00"}, repeated("1", edges + 2),
-                {"SB", shorted, "d--"});
+                {"SB", shorted, "d--"}, {"..", pumped});
 
     // PULSE BETWEEN EDGES
     // REFRESH rises after every edge and falls before the next, so no edge samples it high.
@@ -280,6 +475,7 @@ module zcd_sequencer_tb;
     repeat (edges) begin
       @(posedge clk);
       #1 seen = {seen, window_code()};
+      check(!pump_en, "PUMP_EN high with REFRESH only between edges");
       #2 refresh = 1'b1;
       #14 refresh = 1'b0;
     end
@@ -289,12 +485,14 @@ module zcd_sequencer_tb;
     // BACK TO BACK
     decisions = {"11", repeated("0", refresh_decisions), "00", repeated("1", refresh_decisions), "00"};
     window_case("back to back", {repeated("1", 2 * refresh_decisions + 4), "00"}, decisions,
-                repeated("1", 2 * refresh_decisions + 6), {shorted, "u", shorted, "d--"});
+                repeated("1", 2 * refresh_decisions + 6), {shorted, "u", shorted, "d--"},
+                {repeated(".", refresh_decisions), "||", pumped});
 
     // EN LOW IN A WINDOW
     // EN sampled low at E2 clears every output at that edge, DONE included.
     window_case("EN low at E2", whole, {"00", repeated("1", edges - 2)},
-                {"11", repeated("0", edges - 2)}, {"SS", repeated("-", edges - 2)});
+                {"11", repeated("0", edges - 2)}, {"SS", repeated("-", edges - 2)},
+                {".", level(refresh_decisions == 1), repeated(".", edges - 2)});
   endtask
 
   // A window opened from a loop-model calibration and stopped by RST_N at E2. REFRESH
@@ -311,10 +509,10 @@ module zcd_sequencer_tb;
     repeat (3) @(posedge clk);
     #1 check(short_in && busy, "no window open before the reset");
     #2 rst_n = 1'b0;
-    #1 check({short_in, up, dn, upf, dnf, done, fail, busy} == '0, "RST_N does not clear a window at once");
+    #1 check(outputs == '0, "RST_N does not clear a window at once");
     repeat (2) begin
       @(posedge clk);
-      #1 check({short_in, up, dn, upf, dnf, done, fail, busy} == '0, "outputs not low in reset with REFRESH high");
+      #1 check(outputs == '0, "outputs not low in reset with REFRESH high");
     end
     #5 rst_n = 1'b1;
 
@@ -393,16 +591,21 @@ module zcd_sequencer_tb;
     real   plain_residual;
     string plain_trace;
     string requested_trace;
+    string trace;
 
     refresh_decisions = dut.RefreshDecisions;
     refresh_agree = dut.RefreshAgree;
+    vote_windows = dut.VoteWindows;
+    settle_cycles = dut.SettleCycles;
+    max_steps = dut.MaxSteps;
     $display("refresh_decisions = %0d", refresh_decisions);
     $display("refresh_agree = %0d", refresh_agree);
+    $display("vote_windows = %0d", vote_windows);
 
     // RESET
     repeat (2) @(posedge clk);
     #1;
-    check(!short_in && !up && !dn && !done && !fail && !busy, "outputs not low in reset");
+    check(outputs == '0, "outputs not low in reset");
     rst_n <= 1'b1;
 
     // BALANCE ACROSS THE TRIM RANGE
@@ -427,9 +630,13 @@ module zcd_sequencer_tb;
     converging(-12.0, 0.2, 1'b1, VoltsMid + 12.0 / 200.0 + 0.001);
 
     // SCRIPTED DECISIONS
-    scripted_case(1'b0, plain_trace);
-    scripted_case(1'b1, requested_trace);
+    scripted_case("scripted", ballot_plan(1'b0), 1'b0, -1, 1'b0, plain_trace);
+    scripted_case("scripted, refresh high", ballot_plan(1'b0), 1'b1, -1, 1'b0, requested_trace);
     check(requested_trace == plain_trace, "REFRESH before DONE changes the calibration");
+    if (vote_windows > 0) scripted_case("scripted, last vote split", ballot_plan(1'b1), 1'b0, -1, 1'b0, trace);
+
+    // EN LOW AND RESET IN EVERY STATE
+    aborted_cases(ballot_plan(1'b0));
 
     // REFRESH AT RANDOM UNTIL DONE
     calibrate(-16.4, 0.2, 0.0, plain_cycles, failed, last_down);
@@ -454,15 +661,18 @@ module zcd_sequencer_tb;
     // NO BALANCE
     calibrate(60.0, 0.2, 0.0, cycles, failed, last_down);
     check(failed && done, "an offset beyond the range does not end in FAIL");
-    check(cycles == 4 + 192 + 1, $sformatf("FAIL after %0d cycles", cycles));
+    check(cycles == settle_cycles + max_steps - vote_windows * refresh_decisions + 1,
+          $sformatf("FAIL after %0d cycles", cycles));
     window_case("after FAIL", {repeated("1", refresh_decisions + 2), "00"}, repeated("1", refresh_decisions + 4),
-                repeated("1", refresh_decisions + 4), repeated("-", refresh_decisions + 4), 1'b1);
+                repeated("1", refresh_decisions + 4), repeated("-", refresh_decisions + 4),
+                repeated(".", refresh_decisions + 4), 1'b1);
     scripted = 1'b0;
     finish_calibration();
 
     // EN LOW
     window_case("EN low", repeated("1", refresh_decisions + 4), repeated("1", refresh_decisions + 4),
-                repeated("0", refresh_decisions + 4), repeated("-", refresh_decisions + 4));
+                repeated("0", refresh_decisions + 4), repeated("-", refresh_decisions + 4),
+                repeated(".", refresh_decisions + 4));
     scripted = 1'b0;
 
     // ABORT
@@ -473,14 +683,14 @@ module zcd_sequencer_tb;
     en <= 1'b0;
     @(posedge clk);
     #1;
-    check(!short_in && !up && !dn && !done && !fail, "EN low does not abort");
+    check(outputs == '0, "EN low does not abort");
 
     // ASYNCHRONOUS RESET
     en <= 1'b1;
     repeat (10) @(posedge clk);
     #3 rst_n <= 1'b0;
     #1;
-    check(!short_in && !up && !dn && !done && !fail, "reset does not clear the outputs at once");
+    check(outputs == '0, "reset does not clear the outputs at once");
     en <= 1'b0;
     rst_n <= 1'b1;
 
