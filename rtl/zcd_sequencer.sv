@@ -30,8 +30,8 @@ module zcd_sequencer #(
   localparam int VoteBits    = $clog2(RefreshDecisions + 1);
   localparam int BallotBits  = (VoteWindows > 1) ? $clog2(VoteWindows) : 1;
 
-  // The vote windows take their packets out of the step limit, so that DONE still comes
-  // within SettleCycles + MaxSteps edges of the first edge that samples EN high.
+  // The vote windows take their edges out of the steering's step limit, so that DONE still
+  // comes within SettleCycles + MaxSteps edges of the first edge that samples EN high.
   localparam int SteerLimit  = MaxSteps - VoteWindows * RefreshDecisions;
 
   // PARAMETER CHECKS
