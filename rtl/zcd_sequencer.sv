@@ -5,7 +5,7 @@ module zcd_sequencer #(
   parameter int MaxSteps     = 192, // packets before a calibration fails
   parameter int RefreshDecisions = 4,                 // decisions counted in a refresh window
   parameter int RefreshAgree     = RefreshDecisions,  // of them needed for a packet
-  parameter int VoteWindows      = 4                  // refresh-rule windows before DONE
+  parameter int VoteWindows      = 6                  // refresh-rule windows before DONE
 ) (
   input  logic clk,
   input  logic rst_n,
