@@ -1,4 +1,4 @@
-Calibrate and detect: whole channel with the sequencer from Ch = 0 V
+Calibrate and detect: whole channel with the sequencer, from power-up with Ch at 0 V
 
 * Noise stands in for the devices' own, which are silent in transient. Its rms value
 * is an estimate from .noise (benches/noise.sp, preamplifier and latch together, the

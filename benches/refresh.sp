@@ -25,9 +25,8 @@ ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 ren en_src en 1k
 
 * SCHEDULE
-* Calibration against VCAL = INN from Ch at vmid (.ic below), near the balance of the drawn
-* part at every corner, so it takes 23 cycles rather than the 88 from 0 V that the calibrate
-* bench covers. Then VCAL steps to +2.5 mV and later to -2.5 mV. After
+* Calibration against VCAL = INN from power-up, which the preset brings near the balance of
+* the drawn part. Then VCAL steps to +2.5 mV and later to -2.5 mV. After
 * each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations of the input
 * at levels relative to VCAL (judge high), and a ramp with the noise off (phases 2 and 4)
 * finds the trip point. Every source moves 1 ns after a rising clock edge.
@@ -57,14 +56,13 @@ rvcal vcal_src vcal 200
 xdut inp inn vcal clk iref vu vl rst_n en refresh out done fail busy vdd 0 zcd_channel
 cout out 0 20f
 cbusy busy 0 20f
-.ic v(xdut.xanalog.vh)=0.4
 
 .control
 set num_threads=1
 save time v(vdd) v(clk) v(pattern) v(vcal_offset) v(judge) v(phase) v(refresh) v(out) v(en) v(done) v(fail) v(busy) v(xdut.upf) v(xdut.dnf) v(xdut.xanalog.vh) v(noise_rms)
 * A 100 ps largest step, as in the calibrate bench. The run ends with the schedule
 * (refresh_stop in refresh_schedule.inc).
-tran 20p 13045n 0 100p
+tran 20p 13285n 0 100p
 write refresh.raw time v(vdd) v(clk) v(pattern) v(vcal_offset) v(judge) v(phase) v(refresh) v(out) v(en) v(done) v(fail) v(busy) v(xdut.upf) v(xdut.dnf) v(xdut.xanalog.vh) v(noise_rms)
 .endc
 .end

@@ -11,8 +11,9 @@ CHANGE_NS = 1.0            # every source moves this long after a rising clock e
 
 # SCHEDULE
 # Edges are counted from the first rising clock edge. EN rises before edge 10, and the
-# calibration from Ch at vmid takes 23 cycles at every corner, so DONE comes near edge 33.
-STEP_EDGE = (60, 286)      # VCAL steps to +2.5 mV, then to -2.5 mV
+# calibration from the preset with its vote windows takes about 47 cycles near balance,
+# so DONE comes near edge 57.
+STEP_EDGE = (72, 298)      # VCAL steps to +2.5 mV, then to -2.5 mV
 STEP_MV = (2.5, -2.5)
 SLOTS = (18, 32)           # windows after each step
 CLOSING_SLOTS = (4, 6)     # last slots of each step, with the small levels

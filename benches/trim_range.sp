@@ -1,4 +1,4 @@
-Trim range: whole channel with the sequencer from Ch = 0 V against an offset VCAL
+Trim range: whole channel with the sequencer, from power-up with Ch at 0 V, against an offset VCAL
 
 * measure/trim_range.py sets these two for every target of its search.
 .param vcal_offset = 22m

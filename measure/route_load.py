@@ -17,7 +17,7 @@ import numpy as np
 from measure.rawfile import RawFileError, read_raw
 from measure.waveform import MeasurementError, vector
 
-STEERING = ("up", "dn", "upf", "dnf")
+STEERING = ("up", "dn", "upf", "dnf", "preset", "pump_en")
 NETS = STEERING + ("short",)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
@@ -92,7 +92,7 @@ def charge_deck(header, netlist, vdd):
         "vclk clk 0 0",
         "vin in 0 0",
         *sources,
-        "xanalog in in in clk iref vu vl short up dn upf dnf out vdd 0 zcd_analog",
+        "xanalog in in in clk iref vu vl short preset pump_en up dn upf dnf out vdd 0 zcd_analog",
         ".control",
         "set num_threads=1",
         f"save time {saves}",

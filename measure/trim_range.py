@@ -17,9 +17,11 @@ from measure.waveform import MeasurementError, figure, vector
 # SEARCH
 # Offsets of VCAL from the open trip point (mV). The coarse targets run in parallel; the
 # fine ones then fill the step above the largest coarse target reached, so the range is
-# found to FINE_STEP_MV.
-COARSE_TARGETS_MV = (23.0, 27.0, 31.0)
-FINE_STEP_MV = 1.0
+# found to FINE_STEP_MV. The first coarse target is the specification's 20 mV, whose
+# cycles to DONE are printed as well.
+COARSE_TARGETS_MV = (20.0, 25.0, 30.0)
+FINE_STEP_MV = 2.5
+SPECIFIED_MV = 20.0
 CYCLE_LIMIT = 200
 SIDES = (("up", +1), ("down", -1))
 
@@ -75,7 +77,7 @@ def side_figures(data, label, sign, trip_open):
 
 
 def target_name(label, target_mv):
-    return f"trim_{label}_{target_mv:.0f}mv"
+    return f"trim_{label}_{target_mv:g}mv".replace(".", "p")
 
 
 def calibrate_at(root, folder, header, netlist, label, sign, trip_open, target_mv):
@@ -95,11 +97,11 @@ def fine_targets(results):
     results maps each coarse target (mV) to True where it was calibrated out.
     """
     reached = [target for target, passed in results.items() if passed]
+    steps = int(round((COARSE_TARGETS_MV[1] - COARSE_TARGETS_MV[0]) / FINE_STEP_MV))
     if reached:
         base = max(reached)
     else:
-        base = min(results) - 4 * FINE_STEP_MV
-    steps = int(round((COARSE_TARGETS_MV[1] - COARSE_TARGETS_MV[0]) / FINE_STEP_MV))
+        base = min(results) - steps * FINE_STEP_MV
     return [base + index * FINE_STEP_MV for index in range(1, steps)]
 
 
@@ -158,8 +160,13 @@ def main():
     for label, _ in SIDES:
         for target in sorted(outcomes[label]):
             figures, reason = outcomes[label][target]
-            print(f"trim_range: {label} {target:.0f} mV: " + (reason or ", ".join(
+            print(f"trim_range: {label} {target:g} mV: " + (reason or ", ".join(
                 f"{name} {value:.6g}" for name, value in figures)))
+        figures, reason = outcomes[label][SPECIFIED_MV]
+        if reason is None:
+            print(figure(f"cycles_{label}_{SPECIFIED_MV:.0f}mv", dict(figures)[f"cycles_{label}"]))
+        else:
+            missing.append(f"cycles_{label}_{SPECIFIED_MV:.0f}mv: {reason}")
         best = largest_reached(outcomes[label])
         if best[0] is None:
             missing.append(best[1])

@@ -15,8 +15,11 @@ C4 upf vss 2.25f
 C5 dnf 0 0.5f
 C6 short vss 20f
 C7 short out 1f
+C8 preset vss 3.5f
+C9 pump_en vss 6f
+C10 pump_en preset 0.5f
 Cfar other vss 9f
-x1 up dn upf dnf short vdd vss zcd_sequencer
+x1 up dn upf dnf preset pump_en short vdd vss zcd_sequencer
 .ends zcd_macro
 """
 
@@ -33,6 +36,8 @@ def test_wiring_sums_ground_and_coupling_on_each_net():
     assert wires["upf"] == pytest.approx(2.25e-15)
     assert wires["dnf"] == pytest.approx(0.5e-15)
     assert wires["short"] == pytest.approx(21e-15)
+    assert wires["preset"] == pytest.approx(4e-15)
+    assert wires["pump_en"] == pytest.approx(6.5e-15)
 
 
 def test_a_net_with_no_capacitor_fails():
@@ -61,7 +66,8 @@ def test_budgets_read_once(tmp_path):
 
 def synthetic_charge(capacitance, vdd=1.8):
     """Each source delivers C * vdd over a 100 ps edge, as ngspice signs it (negative)."""
-    time = np.arange(0, 105e-9, 2e-12)
+    stop = (route_load.EDGE_START_NS + len(route_load.NETS) * route_load.EDGE_SPACING_NS) * 1e-9
+    time = np.arange(0, stop, 2e-12)
     data = {"time": time}
     for index, net in enumerate(route_load.NETS):
         start = (route_load.EDGE_START_NS + index * route_load.EDGE_SPACING_NS) * 1e-9
@@ -71,7 +77,8 @@ def synthetic_charge(capacitance, vdd=1.8):
 
 
 def test_input_charge_gives_each_pin_its_capacitance():
-    capacitance = {"up": 1.6e-15, "dn": 2.0e-15, "upf": 1.0e-15, "dnf": 3.0e-15, "short": 5.0e-15}
+    capacitance = {"up": 1.6e-15, "dn": 2.0e-15, "upf": 1.0e-15, "dnf": 3.0e-15, "preset": 2.5e-15,
+                   "pump_en": 1.2e-15, "short": 5.0e-15}
     result = route_load.input_charge(synthetic_charge(capacitance), 1.8)
     for net, value in capacitance.items():
         assert result[net] == pytest.approx(value, rel=0.03)

@@ -79,9 +79,10 @@ def test_garbled_run_fails():
 # SEARCH
 
 @pytest.mark.parametrize("results, expected", [
-    ({23.0: True, 27.0: True, 31.0: False}, [28.0, 29.0, 30.0]),
-    ({23.0: True, 27.0: True, 31.0: True}, [32.0, 33.0, 34.0]),
-    ({23.0: False, 27.0: False, 31.0: False}, [20.0, 21.0, 22.0]),
+    ({20.0: True, 25.0: True, 30.0: False}, [27.5]),
+    ({20.0: True, 25.0: True, 30.0: True}, [32.5]),
+    ({20.0: True, 25.0: False, 30.0: False}, [22.5]),
+    ({20.0: False, 25.0: False, 30.0: False}, [17.5]),
 ])
 def test_fine_targets(results, expected):
     assert trim_range.fine_targets(results) == expected
@@ -110,10 +111,11 @@ def fake_ngspice(limits):
         if name == "open":
             synthetic.write_raw(os.path.join(folder, "offset_open.raw"), synthetic.open_run(-1.5e-3))
             return
-        label, target = re.fullmatch(r"trim_(up|down)_(\d+)mv", name).groups()
+        label, target = re.fullmatch(r"trim_(up|down)_(\d+(?:p\d+)?)mv", name).groups()
+        target = float(target.replace("p", "."))
         vcal = float(re.search(r"^\.param vcal_offset = (\S+)$", text, flags=re.M).group(1))
-        failed = float(target) > limits[label]
-        data = synthetic.trim_range_run(vcal, cycles=40 + 4 * int(target), failed=failed)
+        failed = target > limits[label]
+        data = synthetic.trim_range_run(vcal, cycles=int(40 + 4 * target), failed=failed)
         synthetic.write_raw(os.path.join(folder, "trim_range.raw"), data)
     return run
 
@@ -133,23 +135,28 @@ def test_search_finds_both_ends(tmp_path, monkeypatch, capsys):
     # The open trip point is at 1.5 mV; the ends lie at +31.5 and -27.3 mV from it.
     figures, _ = bench_figures({"up": 31.5, "down": 27.3}, tmp_path, monkeypatch, capsys)
     assert float(figures["trip_open_mv"]) == pytest.approx(1.5, abs=0.25)
-    assert float(figures["target_up_mv"]) == 31.0
-    assert float(figures["trim_up_mv"]) == pytest.approx(31.0, abs=0.05)
-    assert figures["cycles_up"] == str(40 + 4 * 31)
-    assert float(figures["target_down_mv"]) == 27.0
-    assert float(figures["trim_down_mv"]) == pytest.approx(27.0, abs=0.05)
-    assert figures["cycles_down"] == str(40 + 4 * 27)
+    assert float(figures["target_up_mv"]) == 30.0
+    assert float(figures["trim_up_mv"]) == pytest.approx(30.0, abs=0.05)
+    assert figures["cycles_up"] == str(40 + 4 * 30)
+    assert float(figures["target_down_mv"]) == 25.0
+    assert float(figures["trim_down_mv"]) == pytest.approx(25.0, abs=0.05)
+    assert figures["cycles_down"] == str(40 + 4 * 25)
+    # the specification's 20 mV at each end
+    assert figures["cycles_up_20mv"] == figures["cycles_down_20mv"] == str(40 + 4 * 20)
 
 
 def test_search_says_when_its_ceiling_is_reached(tmp_path, monkeypatch, capsys):
-    figures, lines = bench_figures({"up": 50.0, "down": 25.0}, tmp_path, monkeypatch, capsys)
-    assert float(figures["target_up_mv"]) == 34.0
-    assert float(figures["target_down_mv"]) == 25.0
+    figures, lines = bench_figures({"up": 50.0, "down": 28.0}, tmp_path, monkeypatch, capsys)
+    assert float(figures["target_up_mv"]) == 32.5
+    assert float(figures["target_down_mv"]) == 27.5
     assert any("up end reached every target searched" in line for line in lines)
+    assert not any("down end reached every target searched" in line for line in lines)
 
 
 def test_side_with_no_target_reached_is_not_measured(tmp_path, monkeypatch, capsys):
     figures, lines = bench_figures({"up": 33.0, "down": 10.0}, tmp_path, monkeypatch, capsys)
     assert "trim_down_mv" not in figures
-    assert float(figures["target_up_mv"]) == 33.0
+    assert "cycles_down_20mv" not in figures
+    assert float(figures["target_up_mv"]) == 32.5
     assert any(line.startswith("trim_range: not measured, trim_down_mv") for line in lines)
+    assert any(line.startswith("trim_range: not measured, cycles_down_20mv") for line in lines)
