@@ -206,7 +206,8 @@ foreach i {1 2 3 4 5} {
 set track_base [expr {$switch_y + 1.3}]
 set track_pitch 0.8
 
-# name type w l drain gate source
+# name type w l drain gate source. A gap entry widens the row by w, so that the slots
+# to its right, and the steering pads over them, keep their places.
 set devices {
     xp_nfu1 p 0.84 0.15 nfu upfi vdd
     xn_nfu1 n 1.68 0.15 nfu upfi fu1
@@ -228,13 +229,14 @@ set devices {
     xp_ndu1 p 0.84 0.15 ndu upi vdd
     xn_ndu1 n 1.68 0.15 ndu upi nu1
 
-    xn_clkb n 0.42 0.15 clkb clk vss
+    xn_clkb n 0.84 0.15 clkb clk nclk
     xp_clkb p 0.84 0.15 clkb clk vdd
+    xp_clken p 0.84 0.15 clkb pump_en vdd
+    xn_clken n 0.84 0.15 nclk pump_en vss
     xn_clki n 0.42 0.15 clki clkb vss
     xp_clki p 0.84 0.15 clki clkb vdd
 
-    xn_m1a n 1 1 m1 nbias vss
-    xn_m1b n 1 1 m1 nbias vss
+    xn_m1 n 2 1 m1 nbias vss
     xp_s1 p 0.42 0.15 s1 clki vdd
     xn_s1 n 0.42 0.15 s1 clki m1
     xn_t1 n 0.42 0.15 t1 s1 vss
@@ -280,8 +282,8 @@ set devices {
     xp_nfl3 p 1.68 0.15 nfl t3b vdd
     xn_nfl3 n 1.68 0.15 fl2 t3b vss
 
-    xn_m4a n 1 1 m4 nbias vss
-    xn_m4b n 1 1 m4 nbias vss
+    xn_m4 n 2 1 m4 nbias vss
+    gap - 1.7 - - - -
     xp_s4 p 0.42 0.15 s4 t3 vdd
     xn_s4 n 0.42 0.15 s4 t3 m4
     xn_t4 n 0.42 0.15 t4 s4 vss
@@ -331,6 +333,10 @@ proc pads {type w l} {
 set x -3.4
 set slots {}
 foreach {name type w l drain gate source} $devices {
+    if {$name eq "gap"} {
+        set x [expr {$x + $w}]
+        continue
+    }
     lassign [pads $type $w $l] pad_x pad_y pad_gate
     set reach [expr {$pad_x + 0.25}]
     set half [expr {$reach + 0.33}]
@@ -339,6 +345,23 @@ foreach {name type w l drain gate source} $devices {
     set x [expr {$x + $half}]
 }
 set row_end $x
+
+# PRESET STUBS
+# The preset gate, its switches and their resistors sit below the timing bus, right of
+# the ring (drawn further down). VU, VL, PRESET and t2 rise to their tracks on metal1 as
+# the packet switches' pins do: VU left of the preset gate's rails, the others right of
+# them, t2 under the drain pin of xp_t2 on its own track.
+set preset_vu_x 45.8
+set preset_pin_x 58.7
+set preset_vl_x 59.4
+set preset_t2_x [expr {[lindex [lsearch -inline -index 0 $slots xp_t2] 7] + 0.47}]
+set preset_lead_y 26.3
+set preset_track_y(preset) 32.0
+set preset_track_y(t2) 31.2
+lappend switch_stubs [list vu $preset_vu_x $preset_lead_y]
+lappend switch_stubs [list vl $preset_vl_x $preset_lead_y]
+lappend switch_stubs [list preset $preset_pin_x $preset_track_y(preset)]
+lappend switch_stubs [list t2 $preset_t2_x $preset_track_y(t2)]
 
 # Pins that reach the tracks: net, x, and whether they come from above (logic) or below
 set pins {}
@@ -375,6 +398,12 @@ lappend pins [list vl $rail_x(vl)]
 lappend pins [list pbias -6.5]
 lappend pins [list pbias -5.5]
 
+# PRESET and PUMP_EN run to the right edge, where the analog part takes them to the
+# sequencer
+set edge_x 137.6
+lappend pins [list preset $edge_x]
+lappend pins [list pump_en $edge_x]
+
 # TRACKS
 # The switch nets take the lowest tracks, so that no other logic stub runs past the
 # switches' metal2 pads. Their drivers sit right of the switches, except the gfu pair,
@@ -395,10 +424,18 @@ set track_ends [lrepeat [llength $fixed] 1e9]
 foreach net $fixed {
     set track($net) [lsearch $fixed $net]
 }
+# PRESET and PUMP_EN share the gdu and gfu tracks, right of those nets' ends
+set shared {preset 3 pump_en 4}
+dict for {net k} $shared {
+    set track($net) $k
+    lassign [dict get $spans $net] low high
+    lassign [dict get $spans [lindex $fixed $k]] other_low other_high
+    if {$low - $other_high < 1.4} { error "$net starts at $low, too near the end of [lindex $fixed $k]" }
+}
 set order [lsort -real -index 1 [lmap net [dict keys $spans] { list $net [lindex [dict get $spans $net] 0] }]]
 foreach item $order {
     set net [lindex $item 0]
-    if {$net in $fixed} { continue }
+    if {$net in $fixed || [dict exists $shared $net]} { continue }
     lassign [dict get $spans $net] low high
     set k [llength $fixed]
     while {$k < [llength $track_ends] && [lindex $track_ends $k] > $low - 1.4} { incr k }
@@ -543,6 +580,137 @@ foreach cap $placed_caps {
     via3 $plate_x $track_y($net)
 }
 
+# PRESET GATE AND SWITCHES
+# Below the timing bus, right of the ring. The six devices of the preset gate stand in a
+# short row turned over, VSS on top under the bus and VDD below, with their own tracks
+# under VDD. Under those the two switches share their vh drain between their resistors,
+# a substrate tap beside them. VDD comes down from the logic row's rail on metal4, VSS
+# goes up to the bus and down to the tap on metal2, and vh rises to metal5.
+set pg_start 46.4
+set pg_end 57.2
+set pg_vss_y 39.5
+set pg_nrow_y 37.6
+set pg_prow_y 35.0
+set pg_vdd_y 33.0
+set pg_track_y [dict create preset $preset_track_y(preset) t2 $preset_track_y(t2) npr 30.4 npr1 29.6 gpr 28.8]
+set pg_devices {
+    xp_npr1 p 0.84 0.15 npr preset vdd
+    xn_npr1 n 0.84 0.15 npr preset npr1
+    xn_npr2 n 0.84 0.15 npr1 t2 vss
+    xp_npr2 p 0.84 0.15 npr t2 vdd
+    xn_gpr n 0.84 0.15 gpr npr vss
+    xp_gpr p 1.68 0.15 gpr npr vdd
+}
+
+rect psd $pg_start [expr {$pg_vss_y - 0.3}] $pg_end [expr {$pg_vss_y + 0.3}]
+rect locali $pg_start [expr {$pg_vss_y - 0.2}] $pg_end [expr {$pg_vss_y + 0.2}]
+rect psc [expr {$pg_start + 0.1}] [expr {$pg_vss_y - 0.085}] [expr {$pg_end - 0.1}] [expr {$pg_vss_y + 0.085}]
+rect metal1 $pg_start [expr {$pg_vss_y - 0.25}] $pg_end [expr {$pg_vss_y + 0.25}]
+rect mcon [expr {$pg_start + 0.2}] [expr {$pg_vss_y - 0.085}] [expr {$pg_end - 0.2}] [expr {$pg_vss_y + 0.085}]
+rect nwell [expr {$pg_start - 0.4}] [expr {$pg_vdd_y - 0.7}] [expr {$pg_end + 0.4}] [expr {$pg_prow_y + 1.2}]
+rect nsd $pg_start [expr {$pg_vdd_y - 0.3}] $pg_end [expr {$pg_vdd_y + 0.3}]
+rect locali $pg_start [expr {$pg_vdd_y - 0.2}] $pg_end [expr {$pg_vdd_y + 0.2}]
+rect nsc [expr {$pg_start + 0.1}] [expr {$pg_vdd_y - 0.085}] [expr {$pg_end - 0.1}] [expr {$pg_vdd_y + 0.085}]
+rect metal1 $pg_start [expr {$pg_vdd_y - 0.25}] $pg_end [expr {$pg_vdd_y + 0.25}]
+rect mcon [expr {$pg_start + 0.2}] [expr {$pg_vdd_y - 0.085}] [expr {$pg_end - 0.2}] [expr {$pg_vdd_y + 0.085}]
+
+set x 47.0
+foreach {name type w l drain gate source} $pg_devices {
+    set x [expr {$x + 0.8}]
+    lassign [pads $type $w $l] pad_x pad_y pad_gate
+    set reach [expr {$pad_x + 0.25}]
+    if {$type eq "n"} { set y $pg_nrow_y } else { set y $pg_prow_y }
+    place sky130_fd_pr__${type}fet_01v8 $name $x $y 0 w $w l $l guard 0 topc 1 botc 0
+    set sd_y [expr {$y + $pad_y}]
+    set g_y [expr {$y + $pad_gate}]
+    set half_w [expr {max(0.13, $w / 2.0)}]
+    rect metal1 [expr {$x - $reach - 0.16}] [expr {$sd_y - $half_w}] [expr {$x - $pad_x + 0.115}] [expr {$sd_y + $half_w}]
+    rect metal1 [expr {$x + $pad_x - 0.115}] [expr {$sd_y - $half_w}] [expr {$x + $reach + 0.16}] [expr {$sd_y + $half_w}]
+    foreach {net pin_x pin_y} [list $source [expr {$x - $reach}] $sd_y $gate $x $g_y $drain [expr {$x + $reach}] $sd_y] {
+        if {$net eq "vss"} {
+            vwire metal1 $pin_x $pin_y $pg_vss_y 0.14
+        } elseif {$net eq "vdd"} {
+            vwire metal1 $pin_x $pg_vdd_y $pin_y 0.14
+        } else {
+            set ty [dict get $pg_track_y $net]
+            via1 $pin_x $pin_y
+            vwire metal2 $pin_x $ty $pin_y 0.14
+            via2 $pin_x $ty
+            lappend pg_pins($net) $pin_x
+        }
+    }
+    set x [expr {$x + 0.8}]
+}
+
+# Own tracks. PRESET and t2 leave on the right for the logic row's tracks, gpr drops on
+# metal1 to the switches' gates.
+set gate_x 51.6
+lappend pg_pins(preset) $preset_pin_x
+lappend pg_pins(t2) $preset_t2_x
+lappend pg_pins(gpr) $gate_x
+dict for {net y} $pg_track_y {
+    set xs $pg_pins($net)
+    hwire metal3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] 0.4
+}
+foreach net {preset t2} x [list $preset_pin_x $preset_t2_x] {
+    via2 $x [dict get $pg_track_y $net]
+    via1 $x [dict get $pg_track_y $net]
+}
+
+# VSS up to the timing bus at both ends of the row
+foreach x {47.9 57.0} {
+    via1 $x $pg_vss_y
+    via2 $x $pg_vss_y
+    rect metal3 [expr {$x - 0.25}] [expr {$pg_vss_y - 0.25}] [expr {$x + 0.25}] $bus_y
+}
+
+# VDD from the logic row's rail
+set pg_vdd_x 47.4
+foreach y [list $pg_vdd_y $vdd_rail_y] {
+    via1 $pg_vdd_x $y
+    via2 $pg_vdd_x $y
+    via3 $pg_vdd_x $y
+}
+vwire metal4 $pg_vdd_x $pg_vdd_y $vdd_rail_y 0.4
+
+# Switches and resistors. Each switch's outer diffusion takes its resistor's lower head,
+# each resistor's upper head its rail's lead. The vh plate joins the inner diffusions.
+set sw_y 23.8
+place sky130_fd_pr__res_high_po_1p41 xr_pru 48.0 $sw_y 0 w 1.41 l 2 guard 0
+place sky130_fd_pr__nfet_01v8 xn_pru 51.0 $sw_y 0 w 3.9 l 0.15 guard 0 topc 1 botc 0
+place sky130_fd_pr__nfet_01v8 xn_prl 52.2 $sw_y 0 w 3 l 0.15 guard 0 topc 1 botc 0
+place sky130_fd_pr__res_high_po_1p41 xr_prl 55.2 $sw_y 0 w 1.41 l 2 guard 0
+hwire metal1 [expr {$sw_y - 1.6}] 48.5 50.8 0.3
+hwire metal1 [expr {$sw_y - 1.3}] 52.4 54.7 0.3
+hwire metal1 $preset_lead_y [expr {$preset_vu_x - 0.07}] 47.5 0.3
+hwire metal1 $preset_lead_y 55.5 [expr {$preset_vl_x + 0.07}] 0.3
+
+# vh plate and stack, and metal5 up to the array's strap over the ring's top row
+rect metal1 51.1 [expr {$sw_y - 1.5}] 52.1 [expr {$sw_y + 1.1}]
+set pg_vh_y [expr {$sw_y - 0.2}]
+via1 $gate_x $pg_vh_y
+via2 $gate_x $pg_vh_y
+via3 $gate_x $pg_vh_y
+via4 $gate_x $pg_vh_y
+rect metal5 [expr {$gate_x - 0.8}] [expr {$pg_vh_y - 0.8}] [expr {$gate_x + 0.8}] [expr {$ring_top_y + 0.8}]
+rect metal5 -0.8 [expr {$ring_top_y - 0.8}] [expr {$gate_x + 0.8}] [expr {$ring_top_y + 0.8}]
+
+# Gate bar over both gate contacts, and gpr up to its track
+rect metal1 50.855 [expr {$sw_y + 1.955}] 52.345 [expr {$sw_y + 2.185}]
+rect metal1 52.055 [expr {$sw_y + 1.505}] 52.345 [expr {$sw_y + 2.185}]
+vwire metal1 $gate_x [expr {$sw_y + 2.07}] [dict get $pg_track_y gpr] 0.14
+via1 $gate_x [dict get $pg_track_y gpr]
+via2 $gate_x [dict get $pg_track_y gpr]
+
+# Substrate tap beside the switches, on VSS from the row's rail
+set tap_y 20.5
+square psd 57.0 $tap_y 0.3
+square locali 57.0 $tap_y 0.2
+square psc 57.0 $tap_y 0.085
+mcon 57.0 $tap_y
+via1 57.0 $tap_y
+vwire metal2 57.0 $tap_y $pg_vss_y 0.3
+
 # VMID DIVIDER
 # Eight segments in one generator array, turned so that vu, vmid and vl leave on the left
 set divider_x 38.0
@@ -598,6 +766,9 @@ port vmid metal1 -12.0 [expr {$vmid_y + 2.0}]
 foreach net {clk up dn upf dnf nbias pbias} {
     lassign [dict get $spans $net] low high
     port $net metal3 $low $track_y($net)
+}
+foreach net {preset pump_en} {
+    port $net metal3 $edge_x $track_y($net)
 }
 
 select clear

@@ -1,9 +1,16 @@
 * Charge-packet pump for the offset trim memory
-.subckt zcd_pump clk up dn upf dnf vu vl pbias nbias vh vmid vdd vss
+.subckt zcd_pump clk pump_en preset up dn upf dnf vu vl pbias nbias vh vmid vdd vss
+
+* CLOCK GATE
+* CLK passes to the delay line only while PUMP_EN is high. PUMP_EN changes at the
+* sequencer's delay after a rising CLK edge, so at worst it cuts a pulse short before t2
+* rises, and no dump opens. With the line at rest, the charge switches stay closed.
+xn_clkb clkb clk nclk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair at twice the minimum, the pull-down of a minimum inverter
+xn_clken nclk pump_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair at twice the minimum, the pull-down of a minimum inverter
+xp_clkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter it replaces, mid-rail trip with the series nfets
+xp_clken clkb pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as its clk twin
 
 * INPUT INVERTERS
-xn_clkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load
-xp_clkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the nfet for a mid-rail trip
 xn_clki clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xp_clki clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 
@@ -34,8 +41,7 @@ xp_dnfi dnfi dnfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * which keeps the switching kicks off the preamplifier's tail mirrors.
 xp_s1 s1 clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
 xn_s1 s1 clki m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
-xn_m1a m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xn_m1b m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xn_m1 m1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two nbias units in one device, 10 uA, a slot shorter than two
 xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ charge switches open near 1.7 ns with the drawn wiring
 xn_t1 t1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xp_t1 t1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ trip raised and drive doubled for the drawn tap wiring
@@ -58,8 +64,7 @@ xp_t3 t3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 
 xp_s4 s4 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset only, minimum
 xn_s4 s4 t3 m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch, minimum
-xn_m4a m4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
-xn_m4b m4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nbias unit, 5 uA
+xn_m4 m4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two nbias units in one device, 10 uA, a slot shorter than two
 xc_s4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45  $ charge switches close 0.4 ns later with the drawn wiring
 xn_t4 t4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xp_t4 t4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
@@ -99,6 +104,18 @@ xn_ndl3 nl2 t3b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 xn_gdl gdl ndl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds the dump gate at 0 V, doubled for the drawn gate wiring
 xp_gdl gdl ndl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mid-rail trip with the doubled nfet
 
+* PRESET GATE
+* The preset switches close while PRESET and t2 are both high: from when a dump would
+* open, so PRESET has settled as the steering inputs have, until the line resets after
+* CLK falls. PRESET drives the NAND directly, which is no larger a load on the pin than
+* a minimum inverter.
+xp_npr1 npr preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xp_npr2 npr t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip, a light load on t2
+xn_npr1 npr preset npr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair at twice the minimum
+xn_npr2 npr1 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair at twice the minimum, a light load on t2
+xn_gpr gpr npr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ a fast fall splits the switches' channel charge evenly
+xp_gpr gpr npr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ mid-rail trip with the doubled nfet, drives 7 um of switch gate
+
 * FINE DUMP GATES
 * Copies of the coarse gates, so the fine packets share the coarse timing
 xp_nfu1 nfu upfi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
@@ -128,6 +145,19 @@ xn_chuf vu gchg cuf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xn_dmuf cuf gfu vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
 xn_chlf vl gchg clf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection
 xn_dmlf clf gfl vh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least leakage on vh
+
+* PRESET SWITCHES
+* Both close together and land vh where the two paths divide VU to VL. Each path is a
+* poly resistor from its rail and a switch onto vh. The resistors carry most of the
+* drop and move with the corner together, so the switches' sources sit near 0.4 V
+* (VU side, at vh) and 0.3 V (VL side): the VU side is 1.3 times wider, and the
+* landing stays within a few mV of vmid at every corner, where two equal switches
+* straight from the rails land 67 mV below vmid at slow. The paths settle vh in
+* about 0.8 ns at slow, and draw about 0.15 mA from VU into VL while closed.
+xr_pru vu pu vss sky130_fd_pr__res_high_po w=1.41 l=2  $ about 0.7 kOhm, sets the preset current and the settling
+xr_prl vl pl vss sky130_fd_pr__res_high_po w=1.41 l=2  $ the VU side's twin
+xn_pru pu gpr vh vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ VU side, source at vh: 1.3 times the VL side for equal on-resistance with the resistors
+xn_prl pl gpr vh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ VL side, about 0.4 kOhm at slow, a third of its path
 
 * PACKET CAPACITORS
 xc_cu cu vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ the Ch unit, about 20 fF
