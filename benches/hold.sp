@@ -13,20 +13,25 @@ vvl vl_src 0 {0.2 + 0}
 rvl vl_src vl 100
 
 * STOPPED CLOCK AND IDLE PUMP
+* PUMP_EN and PRESET low, so the preset switches' leakage counts in the drift.
 vclk clk_src 0 0
 rclk clk_src clk 50
 vup up_src 0 0
 rup up_src up 50
 vdn dn_src 0 0
 rdn dn_src dn 50
+vpen pump_en_src 0 0
+rpen pump_en_src pump_en 50
+vpre preset_src 0 0
+rpre preset_src preset 50
 vin in 0 0
 
 * THREE HELD LEVELS
 * Each analog part holds its own Ch on its own trim pair, with the inputs shorted to VCAL.
 vshort short 0 0
-xhold1 in in in clk iref1 vu vl short up dn up dn out1 vdd 0 zcd_analog
-xhold2 in in in clk iref2 vu vl short up dn up dn out2 vdd 0 zcd_analog
-xhold3 in in in clk iref3 vu vl short up dn up dn out3 vdd 0 zcd_analog
+xhold1 in in in clk iref1 vu vl short preset pump_en up dn up dn out1 vdd 0 zcd_analog
+xhold2 in in in clk iref2 vu vl short preset pump_en up dn up dn out2 vdd 0 zcd_analog
+xhold3 in in in clk iref3 vu vl short preset pump_en up dn up dn out3 vdd 0 zcd_analog
 iiref1 iref1 0 10u
 iiref2 iref2 0 10u
 iiref3 iref3 0 10u

@@ -160,8 +160,8 @@ let gap_open_ns = (tdump_on_low - tcharge_off_low)*1e9
 let gap_close_ns = (tcharge_on_low - tdump_off_low)*1e9
 
 * STEPS
-* The idle step is the cycle in which PUMP_EN falls while DNF is still high, so it
-* also shows that the cut-short pulse applies no packet.
+* The idle step is the cycle in which PUMP_EN falls while DNF is still high. Its pulse
+* runs whole, and with DNF low by t2 no dump or preset gate opens (turnoff_gate_v).
 meas tran vh_a find v(vh) at=64.9n
 meas tran vh_b find v(vh) at=84.9n
 meas tran vh_c find v(vh) at=104.9n
@@ -173,7 +173,16 @@ let step_dn_mv = (vh_b - vh_c)*1e3
 let step_upf_mv = (vh_d - vh_c)*1e3
 let step_dnf_mv = (vh_d - vh_e)*1e3
 let idle_step_mv = (vh_f - vh_e)*1e3
-meas tran runt_t2_v max v(xpump.t2) from=145n to=165n
+meas tran off_gdu max v(xpump.gdu) from=145n to=165n
+meas tran off_gdl max v(xpump.gdl) from=145n to=165n
+meas tran off_gfu max v(xpump.gfu) from=145n to=165n
+meas tran off_gfl max v(xpump.gfl) from=145n to=165n
+meas tran off_gpr max v(xpump.gpr) from=145n to=165n
+let turnoff_gate_v = max(max(max(off_gdu, off_gdl), max(off_gfu, off_gfl)), off_gpr)
+
+* REST
+* With PUMP_EN low the line must not start: t2 stays low through the rest
+meas tran rest_t2_v max v(xpump.t2) from=165n to=365n
 
 * STEP LAW
 * Fits vh(n+1) = vh(n) + (rail - vh(n))/(ratio + 1) + injection to each pair of steps
@@ -236,7 +245,8 @@ echo "step_dn_mv = $&step_dn_mv"
 echo "step_upf_mv = $&step_upf_mv"
 echo "step_dnf_mv = $&step_dnf_mv"
 echo "idle_step_mv = $&idle_step_mv"
-echo "runt_t2_v = $&runt_t2_v"
+echo "turnoff_gate_v = $&turnoff_gate_v"
+echo "rest_t2_v = $&rest_t2_v"
 echo "packet_ratio = $&packet_ratio"
 echo "injection_mv = $&injection_mv"
 echo "fine_ratio = $&fine_ratio"

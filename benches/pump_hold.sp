@@ -13,22 +13,27 @@ rvu vusrc vu 100
 vvl vlsrc 0 {0.2 + 0}
 rvl vlsrc vl 100
 
-* CLOCK AND STEERING STOPPED LOW
+* CLOCK, STEERING, PUMP_EN AND PRESET STOPPED LOW
+* The preset switches' leakage counts with the packet switches'.
 vclk clksrc 0 0
 rclk clksrc clk 50
 vup upsrc 0 0
 rup upsrc up 50
 vdn dnsrc 0 0
 rdn dnsrc dn 50
+vpen pensrc 0 0
+rpen pensrc pump_en 50
+vpre presrc 0 0
+rpre presrc preset 50
 
 * DEVICES UNDER TEST
 * Three copies hold vh at VL, vmid and VU. The fourth sits at vmid with
 * 100 pA forced in, so its extra slope gives the real hold capacitance at
 * the corner.
-xlow clk up dn up dn vu vl pbias nbias vhl vmidl vdd 0 zcd_pump
-xmid clk up dn up dn vu vl pbias nbias vhm vmidm vdd 0 zcd_pump
-xhigh clk up dn up dn vu vl pbias nbias vhh vmidh vdd 0 zcd_pump
-xcal clk up dn up dn vu vl pbias nbias vhc vmidc vdd 0 zcd_pump
+xlow clk pump_en preset up dn up dn vu vl pbias nbias vhl vmidl vdd 0 zcd_pump
+xmid clk pump_en preset up dn up dn vu vl pbias nbias vhm vmidm vdd 0 zcd_pump
+xhigh clk pump_en preset up dn up dn vu vl pbias nbias vhh vmidh vdd 0 zcd_pump
+xcal clk pump_en preset up dn up dn vu vl pbias nbias vhc vmidc vdd 0 zcd_pump
 ctriml vhl 0 5f
 ctrimm vhm 0 5f
 ctrimh vhh 0 5f

@@ -78,8 +78,8 @@ hwire metal2 $latch_clock_y [expr {$axis + 2.9}] -32.5 0.32
 stack -32.5 $latch_clock_y 2 4
 vwire metal4 -32.5 $latch_clock_y $clock_y
 hwire metal4 $clock_y -32.5 $right_edge
-via3 23.8 61.6
-vwire metal4 23.8 61.6 $clock_y
+via3 23.8 62.4
+vwire metal4 23.8 62.4 $clock_y
 
 # LATCH OUTPUT
 # OUT climbs above the bias block before it turns towards the sequencer.
@@ -122,10 +122,10 @@ vwire metal5 -10.0 $pbias_y [expr {$top_edge - 1.5}] 1.6
 via4 -10.0 [expr {$top_edge - 1.5}]
 vwire metal4 -10.0 [expr {$top_edge - 1.5}] $top_edge
 stack [expr {$bias_x - 5.2}] $nbias_y 2 5
-hwire metal5 $nbias_y [expr {$bias_x - 5.2}] 31.0 1.6
-via4 31.0 $nbias_y
-vwire metal4 31.0 $nbias_y 62.4
-via3 31.0 62.4
+hwire metal5 $nbias_y [expr {$bias_x - 5.2}] 34.0 1.6
+via4 34.0 $nbias_y
+vwire metal4 34.0 $nbias_y 62.4
+via3 34.0 62.4
 
 # INPUTS AND SHORT
 # INP, INN and VCAL leave the switches on metal4 for the bottom edge. SHORT runs along the
@@ -146,6 +146,16 @@ via2 $short_x $short_y
 hwire metal3 $short_y $short_x -45.0
 vwire metal3 -45.0 $short_y $short_track
 hwire metal3 $short_track -45.0 $right_edge
+
+# PRESET AND PUMP_EN
+# Both leave the pump's tracks at its right end on metal3 for the right edge, level with
+# the sequencer's pins, above the steering routes that the macro drops from the pads.
+set preset_y 48.70
+set pump_en_y 51.42
+set pump_end 137.6
+hwire metal3 $preset_y $pump_end $right_edge
+vwire metal3 $pump_end 49.6 $pump_en_y
+hwire metal3 $pump_en_y $pump_end $right_edge
 
 # VU, VL to the bottom edge
 vwire metal2 -9.5 -14.3 $bottom_edge 0.37
@@ -199,6 +209,8 @@ foreach {name layer x y} [list \
     vu metal2 -9.5 $bottom_edge \
     vl metal2 -10.3 $bottom_edge \
     short metal3 $right_edge $short_track \
+    preset metal3 $right_edge $preset_y \
+    pump_en metal3 $right_edge $pump_en_y \
     up metal4 120.2 52.8 \
     dn metal4 126.6 52.0 \
     upf metal4 113.8 52.8 \

@@ -231,7 +231,6 @@ set devices {
 
     xn_clkb n 0.84 0.15 clkb clk nclk
     xp_clkb p 0.84 0.15 clkb clk vdd
-    xp_clken p 0.84 0.15 clkb pump_en vdd
     xn_clken n 0.84 0.15 nclk pump_en vss
     xn_clki n 0.42 0.15 clki clkb vss
     xp_clki p 0.84 0.15 clki clkb vdd
@@ -283,7 +282,7 @@ set devices {
     xn_nfl3 n 1.68 0.15 fl2 t3b vss
 
     xn_m4 n 2 1 m4 nbias vss
-    gap - 1.7 - - - -
+    gap - 3.3 - - - -
     xp_s4 p 0.42 0.15 s4 t3 vdd
     xn_s4 n 0.42 0.15 s4 t3 m4
     xn_t4 n 0.42 0.15 t4 s4 vss
@@ -350,11 +349,11 @@ set row_end $x
 # The preset gate, its switches and their resistors sit below the timing bus, right of
 # the ring (drawn further down). VU, VL, PRESET and t2 rise to their tracks on metal1 as
 # the packet switches' pins do: VU left of the preset gate's rails, the others right of
-# them, t2 under the drain pin of xp_t2 on its own track.
+# them, t2 under the gate pin of xn_nfu2 on its own track.
 set preset_vu_x 45.8
-set preset_pin_x 58.7
-set preset_vl_x 59.4
-set preset_t2_x [expr {[lindex [lsearch -inline -index 0 $slots xp_t2] 7] + 0.47}]
+set preset_pin_x 58.4
+set preset_vl_x 59.9
+set preset_t2_x [lindex [lsearch -inline -index 0 $slots xn_nfu2] 7]
 set preset_lead_y 26.3
 set preset_track_y(preset) 32.0
 set preset_track_y(t2) 31.2
@@ -399,10 +398,12 @@ lappend pins [list pbias -6.5]
 lappend pins [list pbias -5.5]
 
 # PRESET and PUMP_EN run to the right edge, where the analog part takes them to the
-# sequencer
+# sequencer. Each edge stub spans 0.6 um, enough metal3 on its own.
 set edge_x 137.6
-lappend pins [list preset $edge_x]
-lappend pins [list pump_en $edge_x]
+foreach net {preset pump_en} {
+    lappend pins [list $net [expr {$edge_x - 0.6}]]
+    lappend pins [list $net $edge_x]
+}
 
 # TRACKS
 # The switch nets take the lowest tracks, so that no other logic stub runs past the

@@ -2,13 +2,18 @@
 .subckt zcd_pump clk pump_en preset up dn upf dnf vu vl pbias nbias vh vmid vdd vss
 
 * CLOCK GATE
-* CLK passes to the delay line only while PUMP_EN is high. PUMP_EN changes at the
-* sequencer's delay after a rising CLK edge, so at worst it cuts a pulse short before t2
-* rises, and no dump opens. With the line at rest, the charge switches stay closed.
+* xp_clkb precharges clkb while CLK is low, and the series pair discharges it once CLK
+* and PUMP_EN are both high. Nothing pulls clkb up again until CLK falls, so a pulse once
+* started runs to the end of the high phase. PUMP_EN changes at the sequencer's delay
+* after a rising CLK edge: when it falls, that cycle's pulse runs whole with the steering
+* inputs already low at t2, as the line ran in every cycle before the gate, and when it
+* rises, the line starts late in a cycle with no steering. With the line at rest, the
+* charge switches stay closed. A static NAND here cut the pulse short when PUMP_EN fell,
+* but at slow the line resets more slowly than t1 leads t2, so t2 still rose in the cut
+* pulse.
 xn_clkb clkb clk nclk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair at twice the minimum, the pull-down of a minimum inverter
 xn_clken nclk pump_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pair at twice the minimum, the pull-down of a minimum inverter
-xp_clkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter it replaces, mid-rail trip with the series nfets
-xp_clken clkb pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as its clk twin
+xp_clkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharge, as the inverter it replaces, mid-rail trip with the series nfets
 
 * INPUT INVERTERS
 xn_clki clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
