@@ -122,10 +122,10 @@ vwire metal5 -10.0 $pbias_y [expr {$top_edge - 1.5}] 1.6
 via4 -10.0 [expr {$top_edge - 1.5}]
 vwire metal4 -10.0 [expr {$top_edge - 1.5}] $top_edge
 stack [expr {$bias_x - 5.2}] $nbias_y 2 5
-hwire metal5 $nbias_y [expr {$bias_x - 5.2}] 34.0 1.6
-via4 34.0 $nbias_y
-vwire metal4 34.0 $nbias_y 62.4
-via3 34.0 62.4
+hwire metal5 $nbias_y [expr {$bias_x - 5.2}] 32.6 1.6
+via4 32.6 $nbias_y
+vwire metal4 32.6 $nbias_y 62.4
+via3 32.6 62.4
 
 # INPUTS AND SHORT
 # INP, INN and VCAL leave the switches on metal4 for the bottom edge. SHORT runs along the
