@@ -20,13 +20,14 @@ foreach port [all_outputs] {
 # PORT ELECTRICALS
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-# SHORT and the pump's inputs carry the macro's extracted loads (ZCD_SHORT_LOAD and
-# ZCD_STEERING_LOAD, pF). PRESET and PUMP_EN run beside the steering routes and take their
-# load. DONE, FAIL and BUSY leave the macro.
-foreach name {ZCD_STEERING_LOAD ZCD_SHORT_LOAD} {
+# SHORT and the pump's inputs carry the macro's extracted loads (ZCD_STEERING_LOAD,
+# ZCD_CONTROL_LOAD and ZCD_SHORT_LOAD, pF). PRESET and PUMP_EN run the length of the pump's
+# logic row. DONE, FAIL and BUSY leave the macro.
+foreach name {ZCD_STEERING_LOAD ZCD_CONTROL_LOAD ZCD_SHORT_LOAD} {
   if {![info exists ::env($name)]} { error "constraint.sdc: $name (pF) is not set" }
 }
-set_load $::env(ZCD_STEERING_LOAD) [get_ports {up dn upf dnf preset pump_en}]
+set_load $::env(ZCD_STEERING_LOAD) [get_ports {up dn upf dnf}]
+set_load $::env(ZCD_CONTROL_LOAD) [get_ports {preset pump_en}]
 set_load $::env(ZCD_SHORT_LOAD) [get_ports short_in]
 set_load 0.01 $status_outputs
 

@@ -39,6 +39,12 @@ foreach {name x pin_y} {upf 113.8 7.14 up 120.2 9.86 dn 126.6 13.26 dnf 133.0 15
     hwire metal3 $y $x [expr {$sequencer_x + 0.4}]
 }
 
+# PRESET AND PUMP ENABLE
+# The analog part brings both out on its right edge, level with the sequencer's pins.
+foreach {name pin_y} {preset 18.70 pump_en 21.42} {
+    hwire metal3 [sequencer_pin $pin_y] $analog_right [expr {$sequencer_x + 0.4}]
+}
+
 # CLOCK
 # One CLK pin on the top edge feeds the analog part's clock track and the sequencer.
 set clock_y 97.0

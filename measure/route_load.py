@@ -17,8 +17,9 @@ import numpy as np
 from measure.rawfile import RawFileError, read_raw
 from measure.waveform import MeasurementError, vector
 
-STEERING = ("up", "dn", "upf", "dnf", "preset", "pump_en")
-NETS = STEERING + ("short",)
+STEERING = ("up", "dn", "upf", "dnf")
+CONTROL = ("preset", "pump_en")
+NETS = STEERING + CONTROL + ("short",)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 # INPUT CHARGE
@@ -66,7 +67,7 @@ def budgets(timing_path):
     with open(timing_path) as handle:
         text = handle.read()
     found = {}
-    for group in ("steering", "short"):
+    for group in ("steering", "control", "short"):
         lines = re.findall(rf"^\.param\s+sequencer_load_{group}\s*=\s*(\S+)\s*$", text, flags=re.M)
         if len(lines) != 1:
             raise MeasurementError(f"no single sequencer_load_{group} in {timing_path}")
@@ -159,9 +160,12 @@ def main():
         print(f"gate_{net}_ff = {gates[net] * 1e15:.3f}")
         print(f"load_{net}_ff = {loads[net] * 1e15:.3f}")
     steering = max(loads[net] for net in STEERING)
+    control = max(loads[net] for net in CONTROL)
     print(f"load_steering_ff = {steering * 1e15:.3f}")
+    print(f"load_control_ff = {control * 1e15:.3f}")
     print(f"load_short_ff = {loads['short'] * 1e15:.3f}")
     print(f"steering_margin_ff = {(limits['steering'] - steering) * 1e15:.3f}")
+    print(f"control_margin_ff = {(limits['control'] - control) * 1e15:.3f}")
     print(f"short_margin_ff = {(limits['short'] - loads['short']) * 1e15:.3f}")
     return 0
 

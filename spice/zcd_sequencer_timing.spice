@@ -12,3 +12,5 @@
 * loads within them.
 .param sequencer_load_steering = 20f
 .param sequencer_load_short = 35f
+* PRESET and PUMP_EN run along the pump's logic row to its gates.
+.param sequencer_load_control = 25f

@@ -26,6 +26,7 @@ x1 up dn upf dnf preset pump_en short vdd vss zcd_sequencer
 TIMING = """.param sequencer_delay_tt = 1.2n
 .param sequencer_load_steering = 15f
 .param sequencer_load_short = 35f
+.param sequencer_load_control = 30f
 """
 
 
@@ -58,7 +59,7 @@ def test_unreadable_value_fails():
 def test_budgets_read_once(tmp_path):
     path = tmp_path / "timing.spice"
     path.write_text(TIMING)
-    assert route_load.budgets(path) == pytest.approx({"steering": 15e-15, "short": 35e-15})
+    assert route_load.budgets(path) == pytest.approx({"steering": 15e-15, "control": 30e-15, "short": 35e-15})
     path.write_text(TIMING + ".param sequencer_load_short = 40f\n")
     with pytest.raises(MeasurementError, match="short"):
         route_load.budgets(path)
