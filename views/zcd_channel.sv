@@ -4,14 +4,15 @@ module zcd_channel #(
   parameter real ResidualMv       = 0.30,   // residual offset after calibration, no mismatch, tt
   parameter real DelayRiseNs      = 1.21,   // clock-to-output delay at 2 mV overdrive, rising OUT, tt
   parameter real DelayFallNs      = 1.32,   // clock-to-output delay at 2 mV overdrive, falling OUT, tt
-  parameter int  CyclesToDone     = 88,     // cycles from EN to DONE, no mismatch, tt
-  parameter real TrimAboveMv      = 32.4,   // largest offset calibrated out, above the trip point, slow
-  parameter real TrimBelowMv      = 26.9,   // largest offset calibrated out, below the trip point, slow
+  parameter int  CyclesToDone     = 47,     // cycles from EN to DONE, no mismatch, tt
+  parameter real TrimAboveMv      = 29.8,   // largest offset calibrated out, above the trip point, slow
+  parameter real TrimBelowMv      = 29.4,   // largest offset calibrated out, below the trip point, slow
   parameter real FineStepMv       = 0.21,   // 2.5 mV over the 12 fine packets after the +2.5 mV step, tt
   parameter real UntrimmedTripMv  = -0.18,  // untrimmed trip point, no mismatch, tt
   parameter real SequencerDelayNs = 1.20,   // sequencer outputs at the pump, from CLK rising, tt
   parameter int  SettleCycles     = 4,      // shorted cycles before the first packet
-  parameter int  MaxSteps         = 192,    // packets before a calibration fails
+  parameter int  MaxSteps         = 192,    // packets and vote decisions before a calibration fails
+  parameter int  VoteWindows      = 6,      // vote windows before DONE, their decisions out of MaxSteps
   parameter int  RefreshDecisions = 4       // decisions counted in a refresh window, all must agree
 ) (
   input  real  inp,
@@ -32,8 +33,9 @@ module zcd_channel #(
   input  logic vss
 );
 
-  // The edge after the last packet raises DONE and FAIL together.
-  localparam int FailCycles = SettleCycles + MaxSteps + 1;
+  // The edge after the last packet raises DONE and FAIL together. The vote windows' decisions
+  // come out of the step limit.
+  localparam int FailCycles = SettleCycles + MaxSteps - VoteWindows * RefreshDecisions + 1;
 
   // POWER
   // Supplies and references are plain logic, so that a digital netlist can tie them to its

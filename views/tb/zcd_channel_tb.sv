@@ -113,7 +113,7 @@ module zcd_channel_tb;
   endtask
 
   // SEQUENCE
-  localparam int CyclesToFail = 197;  // zcd_sequencer: 4 shorted cycles, 192 packets, then DONE and FAIL
+  localparam int CyclesToFail = 173;  // zcd_sequencer: 4 shorted cycles, 168 packets (192 less 24 vote decisions), then DONE and FAIL
 
   int  cycles;
   int  busy_edges;

@@ -83,14 +83,16 @@ A cycle is 20 ns. While CLK is high the latch resets and the pump delivers its p
 | time from CLK rising | event |
 |---|---|
 | 0 | latch resets; the sequencer samples the held decision and sets one of UP, DN, UPF and DNF (at the pins within 2.3, 1.2 and 0.95 ns of the CLK pin at slow, tt and fast) |
-| 1.7 ns (tt) | charge switches of Cu, Cl, Cuf and Clf open, every cycle |
-| 2.6 to 3.4 ns (tt) | the dump switch of the capacitor that the sequencer selects closes |
+| 1.6 ns (tt) | charge switches of Cu, Cl, Cuf and Clf open, in every cycle that PUMP_EN lets through |
+| 2.6 to 3.4 ns (tt) | the dump switch of the capacitor that the sequencer selects closes; in the preset cycle the preset switches close from 2.6 ns until the line resets after CLK falls |
 | 3.8 ns (tt) | charge switches close and recharge Cu and Cuf to VU, Cl and Clf to VL |
 | 10 ns | CLK falls and the latch evaluates |
 
 The pulse times come from current-starved delays biased from the IREF mirror, so they move only 1.5 times from tt to slow, and the drawn pump's dump still ends by 5.0 ns there. The routed sequencer is held to its output delays from the CLK pin by the flow, and the channel's d_cosim model uses the same delay at each corner (spice/zcd_sequencer_timing.spice).
 
-A rising EN starts a calibration. The sequencer shorts the preamplifier's + input to VCAL for 4 cycles, then steers one coarse packet a cycle, up when OUT is 0 and down when it is 1. From the first reversal on every packet is a fine one. The sequencer counts up and down packets over 16 packets, and then raises DONE at the next reversal that ends a run in the more frequent direction, without applying that packet. The state held is then the one left by the smaller step. SHORT drops at DONE and Ch holds. A calibration with no balance within 192 packets ends with DONE and FAIL together, and benches count it as an error. Ch is not preset, so a calibration after power-up starts from 0 V, where both packets raise vh until it passes VL.
+A rising EN starts a calibration. The sequencer shorts the preamplifier's + input to VCAL for 4 cycles. In the second of them PRESET closes two resistor and switch paths from VU and VL onto vh for about 9 ns, which land vh within 2.4 mV of vmid whatever Ch held before. The sequencer then steers one coarse packet a cycle, up when OUT is 0 and down when it is 1. From the first reversal on every packet is a fine one. The sequencer counts up and down packets over 16 packets, and at the next reversal that ends a run in the more frequent direction it applies no packet and opens six vote windows with the inputs still shorted. Each window counts four decisions and applies one fine packet only if all four agree, in the direction that corrects them. The last window's packet edge raises DONE, SHORT drops and Ch holds. A calibration with no balance within 168 packets (192 less the 24 vote decisions) ends with DONE and FAIL together, and benches count it as an error.
+
+PUMP_EN gates the pump's clock. The sequencer holds it high from the first edge of a calibration through the edge that raises DONE, and in a refresh window from E4 through E5, and low everywhere else, so after DONE the pulse line rests with the charge switches closed. The gate holds once it has fired, so a started pulse always runs whole.
 
 ### Background refresh
 
