@@ -58,6 +58,15 @@ proc mcon {x y} {
     square mcon $x $y 0.085
 }
 
+# A supply rail on metal1 over its substrate or well tap
+proc tap_rail {implant contact y x1 x2} {
+    rect $implant $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect locali $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
 # Places a kit device with the origin of its own cell at x, y.
 proc place {generator name x y {orient 0} args} {
     box 0 0 0 0
@@ -470,20 +479,12 @@ set vdd_rail_y [expr {$prow_y + 1.6}]
 set local_y [expr {$nrow_y + 1.4}]
 set row_start -4.6
 
-rect psd $row_start [expr {$vss_rail_y - 0.3}] $row_end [expr {$vss_rail_y + 0.3}]
-rect locali $row_start [expr {$vss_rail_y - 0.2}] $row_end [expr {$vss_rail_y + 0.2}]
-rect psc [expr {$row_start + 0.1}] [expr {$vss_rail_y - 0.085}] [expr {$row_end - 0.1}] [expr {$vss_rail_y + 0.085}]
-rect metal1 $row_start [expr {$vss_rail_y - 0.25}] $row_end [expr {$vss_rail_y + 0.25}]
-rect mcon [expr {$row_start + 0.2}] [expr {$vss_rail_y - 0.085}] [expr {$row_end - 0.2}] [expr {$vss_rail_y + 0.085}]
+tap_rail psd psc $vss_rail_y $row_start $row_end
 
 # The well reaches below the 1.68 um pfets' own wells, whose steps would otherwise
 # leave gaps under 1.27 um (nwell.2a).
 rect nwell [expr {$row_start - 0.4}] [expr {$prow_y - 1.35}] [expr {$row_end + 0.4}] [expr {$vdd_rail_y + 0.7}]
-rect nsd $row_start [expr {$vdd_rail_y - 0.3}] $row_end [expr {$vdd_rail_y + 0.3}]
-rect locali $row_start [expr {$vdd_rail_y - 0.2}] $row_end [expr {$vdd_rail_y + 0.2}]
-rect nsc [expr {$row_start + 0.1}] [expr {$vdd_rail_y - 0.085}] [expr {$row_end - 0.1}] [expr {$vdd_rail_y + 0.085}]
-rect metal1 $row_start [expr {$vdd_rail_y - 0.25}] $row_end [expr {$vdd_rail_y + 0.25}]
-rect mcon [expr {$row_start + 0.2}] [expr {$vdd_rail_y - 0.085}] [expr {$row_end - 0.2}] [expr {$vdd_rail_y + 0.085}]
+tap_rail nsd nsc $vdd_rail_y $row_start $row_end
 port vdd metal1 [expr {$row_start + 0.5}] $vdd_rail_y
 port vss metal1 [expr {$row_start + 0.5}] $vss_rail_y
 
@@ -603,17 +604,9 @@ set pg_devices {
     xp_gpr p 1.68 0.15 gpr npr vdd
 }
 
-rect psd $pg_start [expr {$pg_vss_y - 0.3}] $pg_end [expr {$pg_vss_y + 0.3}]
-rect locali $pg_start [expr {$pg_vss_y - 0.2}] $pg_end [expr {$pg_vss_y + 0.2}]
-rect psc [expr {$pg_start + 0.1}] [expr {$pg_vss_y - 0.085}] [expr {$pg_end - 0.1}] [expr {$pg_vss_y + 0.085}]
-rect metal1 $pg_start [expr {$pg_vss_y - 0.25}] $pg_end [expr {$pg_vss_y + 0.25}]
-rect mcon [expr {$pg_start + 0.2}] [expr {$pg_vss_y - 0.085}] [expr {$pg_end - 0.2}] [expr {$pg_vss_y + 0.085}]
+tap_rail psd psc $pg_vss_y $pg_start $pg_end
 rect nwell [expr {$pg_start - 0.4}] [expr {$pg_vdd_y - 0.7}] [expr {$pg_end + 0.4}] [expr {$pg_prow_y + 1.2}]
-rect nsd $pg_start [expr {$pg_vdd_y - 0.3}] $pg_end [expr {$pg_vdd_y + 0.3}]
-rect locali $pg_start [expr {$pg_vdd_y - 0.2}] $pg_end [expr {$pg_vdd_y + 0.2}]
-rect nsc [expr {$pg_start + 0.1}] [expr {$pg_vdd_y - 0.085}] [expr {$pg_end - 0.1}] [expr {$pg_vdd_y + 0.085}]
-rect metal1 $pg_start [expr {$pg_vdd_y - 0.25}] $pg_end [expr {$pg_vdd_y + 0.25}]
-rect mcon [expr {$pg_start + 0.2}] [expr {$pg_vdd_y - 0.085}] [expr {$pg_end - 0.2}] [expr {$pg_vdd_y + 0.085}]
+tap_rail nsd nsc $pg_vdd_y $pg_start $pg_end
 
 set x 47.0
 foreach {name type w l drain gate source} $pg_devices {
