@@ -5,9 +5,10 @@ The first table holds the findings of the review of the plan against the
 specification, each fixed in the plan or the design and covered by a bench or test
 that runs in CI. The second holds the cases of a later reading of the plan, the third
 the cases found in the first channel's sign-off run, the fourth the review of the
-plan for the drawn core, the residual levers and the sequencer's timing, and the fifth
+plan for the drawn core, the residual levers and the sequencer's timing, the fifth
 the review of the plan beyond the specification (background refresh, the whole channel
-as one macro, views and margin).
+as one macro, views and margin), and the sixth the review of the plan for start, idle
+and sleep.
 
 First review
 ------------
@@ -366,3 +367,49 @@ as one macro.
      - No goal below the static floor. The refresh logic and the macro's routes
        must keep tt power within 200 uW.
      - Row ``power`` at tt on the drawn analog part (191 uW)
+
+Review of the plan for start, idle and sleep
+--------------------------------------------
+
+Findings 4 and 5 are covered below. Findings 1 to 3 concern the sleep mode, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4
+     - Two equal NMOS preset switches land vh 30 to 50 mV below vmid at slow, about
+       12 cycles, and a model that starts at vmid is off by as much against the
+       15 % row. 80 to 150 uA runs from VU into VL while they are closed.
+     - Cycles and model agreement off by a fifth
+     - The case holds, and is worse than stated: equal switches straight from the
+       rails landed 67 mV below vmid at slow on the schematic, and a VU side sized
+       wider for slow landed 21 and 27 mV above it at tt and fast. Each path now
+       has a poly resistor of about 0.75 kOhm in series with its switch (3.9 um on
+       the VU side, 3.0 um on the VL side), which carries most of the drop. The
+       drawn pump lands -0.33, -1.20 and -2.42 mV from vmid at tt, slow and fast,
+       landings from 0 V and 0.6 V differ by at most 0.11 mV, and 150 to 190 uA
+       runs while the paths are closed, for about 9 ns. The pump bench prints the
+       landing and the model starts from it.
+     - Pump bench (``preset_landing_mv``, ``preset_spread_mv``, row
+       ``preset_landing``), rows ``model_agreement``, ``cycles_at_balance`` at
+       every corner and ``trim_cycles_up`` and ``trim_cycles_down`` at slow, fault
+       ``preset_never_closes`` on ``cycles_at_balance_typical``,
+       ``tests/test_model.py`` (``test_preset_landing_sets_the_approach``)
+   * - 5
+     - CI took 182 CPU-minutes at commit 87d5c02, and the preset and votes save
+       only 20 to 40 cycles of each calibrate run while new benches add more.
+     - CI over its budget on a 2-core machine
+     - Every calibration starts from the preset and ends after six vote windows
+       (47 cycles at balance against 88 from 0 V), the pulse line rests in the
+       detection pattern, the ramps and the offset and delay benches, and the two
+       new faults are aimed at one typical calibrate run each.
+     - The whole of ``bash .ci/run`` under ``/usr/bin/time`` in a clean clone
+       with an empty HOME, given in the README: commit 8e426fe took 33 minutes
+       and 170 CPU-minutes on 8 cores against the 180 CPU-minute budget

@@ -22,7 +22,9 @@ CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow": "ss, 1.62 V, -40 C", "fast": "ff, 1.
 
 
 def calibration_plot(run, out):
-    figure, axis = plt.subplots(figsize=(6.0, 3.6))
+    """vh from power-up (top) and vh less its held level through the approach, dither and votes (bottom)."""
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.8),
+                                         gridspec_kw={"height_ratios": [1, 2]})
     for corner, label in CORNERS.items():
         path = os.path.join(run, "calibrate", corner, "calibrate.raw")
         data = read_raw(path)
@@ -30,16 +32,24 @@ def calibration_plot(run, out):
         half = 0.5 * float(np.median(vector(data, "v(vdd)")))
         t_en = crossings(time, vector(data, "v(en)"), half, +1)[0]
         t_done = crossings(time, vector(data, "v(done)"), half, +1)
-        keep = (time >= t_en) & (time <= t_en + 4.2e-6)
-        axis.plot((time[keep] - t_en) / 20e-9, vector(data, "v(xdut.xanalog.vh)")[keep], label=label, linewidth=1.0)
+        keep = (time >= t_en) & (time <= t_en + 1.4e-6)
+        cycles = (time[keep] - t_en) / 20e-9
+        vh = vector(data, "v(xdut.xanalog.vh)")[keep]
+        top.plot(cycles, vh, label=label, linewidth=1.0)
+        held = vh[-1] if not t_done.size else float(np.interp(t_done[0] + 40e-9, time, vector(data, "v(xdut.xanalog.vh)")))
+        bottom.plot(cycles, (vh - held) * 1e3, linewidth=1.0, color=top.lines[-1].get_color())
         if t_done.size:
-            axis.axvline((t_done[0] - t_en) / 20e-9, color=axis.lines[-1].get_color(), linestyle=":", linewidth=0.8)
-    axis.axhline(0.2, color="grey", linewidth=0.5)
-    axis.axhline(0.6, color="grey", linewidth=0.5)
-    axis.set_xlabel("clock cycles from EN")
-    axis.set_ylabel("vh (V)")
-    axis.set_title("Calibration from Ch = 0 V, DONE dotted")
-    axis.legend(loc="lower right", fontsize=8)
+            for axis in (top, bottom):
+                axis.axvline((t_done[0] - t_en) / 20e-9, color=top.lines[-1].get_color(), linestyle=":", linewidth=0.8)
+    top.axhline(0.2, color="grey", linewidth=0.5)
+    top.axhline(0.6, color="grey", linewidth=0.5)
+    top.set_ylim(-0.05, 0.65)
+    top.set_ylabel("vh (V)")
+    top.set_title("Calibration from power-up with Ch at 0 V, DONE dotted", fontsize=10)
+    top.legend(loc="lower right", fontsize=7)
+    bottom.set_ylim(-8, 8)
+    bottom.set_ylabel("vh less held (mV)")
+    bottom.set_xlabel("clock cycles from EN")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "calibration.png"), dpi=110)
     plt.close(figure)

@@ -1,14 +1,14 @@
 // Behavioural model of the zero-current-detect channel for the chip's digital verification.
 `timescale 1ns / 1ps
 module zcd_channel #(
-  parameter real ResidualMv       = 0.30,   // residual offset after calibration, no mismatch, tt
+  parameter real ResidualMv       = 0.005,  // residual offset after calibration, no mismatch, tt
   parameter real DelayRiseNs      = 1.21,   // clock-to-output delay at 2 mV overdrive, rising OUT, tt
   parameter real DelayFallNs      = 1.32,   // clock-to-output delay at 2 mV overdrive, falling OUT, tt
   parameter int  CyclesToDone     = 47,     // cycles from EN to DONE, no mismatch, tt
   parameter real TrimAboveMv      = 29.8,   // largest offset calibrated out, above the trip point, slow
   parameter real TrimBelowMv      = 29.4,   // largest offset calibrated out, below the trip point, slow
-  parameter real FineStepMv       = 0.21,   // 2.5 mV over the 12 fine packets after the +2.5 mV step, tt
-  parameter real UntrimmedTripMv  = -0.18,  // untrimmed trip point, no mismatch, tt
+  parameter real FineStepMv       = 0.23,   // 2.5 mV over the 11 fine packets after the +2.5 mV step, tt
+  parameter real UntrimmedTripMv  = -0.10,  // untrimmed trip point, no mismatch, tt
   parameter real SequencerDelayNs = 1.20,   // sequencer outputs at the pump, from CLK rising, tt
   parameter int  SettleCycles     = 4,      // shorted cycles before the first packet
   parameter int  MaxSteps         = 192,    // packets and vote decisions before a calibration fails

@@ -26,55 +26,66 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-The figures below come from three runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, the core figures from commit 0669f83, where the preamplifier, latch and pump were simulated each extracted alone with estimated routes between them, and the whole-channel figures from commit 87d5c02, where the drawn analog part (all five blocks and the routes between them) is extracted whole, the input switches and bias mirror are drawn, and the sequencer's delays are those it meets at the macro's extracted loads. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases. The whole-channel run's calibrate bench finds the trip point on a ramp of 0.1 mV a cycle (0.05 mV in the earlier runs), so its residuals are resolved to 0.05 mV.
+The figures below come from four runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, the core figures from commit 0669f83, where the preamplifier, latch and pump were simulated each extracted alone with estimated routes between them, the whole-channel figures from commit 87d5c02, where the drawn analog part (all five blocks and the routes between them) is extracted whole, and the preset figures from commit 8e426fe, the same whole channel with the preset of vh, six vote windows before DONE and the pump's pulse line gated by PUMP_EN. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases. Since commit 87d5c02 the calibrate bench finds the trip point on a ramp of 0.1 mV a cycle (0.05 mV before), so its residuals are resolved to 0.05 mV.
 
 | figure | limit | source | tt | slow | fast |
 |---|---|---|---|---|---|
 | residual offset after calibration (mV) | at most 1.5 (stretch 0.75) | schematic | 0.15 | 0.30 | 0.25 |
 | | | core | 0.20 | 0.10 | 0.45 |
 | | | whole channel | 0.30 | 0.20 | 0.20 |
-| residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75) | schematic | 0.50 | | |
+| | | preset and votes | 0.005 | 0.20 | 0.10 |
+| residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75, own row 0.5) | schematic | 0.50 | | |
 | | | core | 0.45 | | |
 | | | whole channel | 0.70 | | |
+| | | preset and votes | 0.30 | | |
 | clock-to-output delay at 2 mV overdrive (ns) | at most 3 | schematic | 0.86 | 1.33 | 0.66 |
 | | | core | 1.22 | 2.08 | 0.91 |
 | | | whole channel | 1.32 | 2.21 | 0.99 |
+| | | preset and votes | 1.32 | 2.21 | 0.99 |
 | held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | schematic | | | 0.021 / 0.21 |
 | | | core | | | 0.018 / 0.18 |
 | | | whole channel | | | 0.019 / 0.19 |
+| | | preset and votes | | | 0.070 / 0.70 |
 | packet ratio Ch / Cu | at least 55 (own row) | schematic | 60.5 | 60.7 | 60.2 |
 | | | core, whole channel | 59.6 | 60.0 | 59.2 |
-| supply power at 50 MHz (uW) | at most 300, at tt | schematic | 159 | 137 | 190 |
+| | | preset and votes | 60.2 | 60.6 | 59.9 |
+| cycles from EN to DONE | at most 200 (own row 60) | whole channel | 88 | 87 | 88 |
+| | | preset and votes | 47 | 47 | 48 |
+| supply power at 50 MHz, detecting (uW) | at most 300, at tt (own row 150) | schematic | 159 | 137 | 190 |
 | | | core | 189 | 161 | 227 |
 | | | whole channel | 191 | 162 | 230 |
+| | | preset and votes | 149 | 128 | 173 |
 
-Every other row of the whole-channel run:
+Every other row of the run of commit 8e426fe:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | extracted |
-| residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 1.0 (own row) | 0.71 | 0.59 | 0.79 | model |
-| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 4.23 | | | extracted |
-| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 32.4 / 26.9 (114 and 188 cycles) | | extracted, search run |
-| cycles from EN to DONE | at most 200 | 88 | 87 | 88 | extracted |
-| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 2.3 | 0.0 | model |
+| residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 0.5 (own row) | 0.41 | 0.37 | 0.44 | model |
+| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 2.72 | | | extracted |
+| largest offset calibrated out from power-up within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 29.8 / 29.4 (186 and 193 cycles) | | extracted, search run |
+| cycles from EN to DONE against 20 mV above and below the trip point | at most 120, at slow (own rows) | | 95 / 94 | | extracted, search run |
+| cycles from EN to DONE, 20 mismatch samples | at most 200 | 46 to 56 | | | extracted |
+| preset landing, vh less vmid (mV) | reported | -0.33 | -1.20 | -2.42 | extracted pump |
+| packet ratio after ten cycles with the pulse line at rest | at least 55 (own row) | 60.2 | 60.6 | 59.9 | extracted pump |
+| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 0.0 | 2.1 | model |
 | sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
-| routed sequencer setup / hold slack against the pin-timed budgets at the macro's loads (ns), violations | at least 0, 0 | 0.115 / 0.183, 0 | | | flow |
-| extracted load on UP, DN, UPF, DNF / SHORT against the flow's 20 / 35 fF (fF) | within (own rows) | 15.5 / 29.7 | | | macro |
+| routed sequencer setup / hold slack against the pin-timed budgets at the macro's loads (ns), violations | at least 0, 0 | 0.084 / 0.125, 0 | | | flow |
+| extracted load on UP, DN, UPF, DNF / PRESET, PUMP_EN / SHORT against the flow's 20 / 25 / 35 fF (fF) | within (own rows) | 15.5 / 23.8 / 29.8 | | | macro |
 | wiring of outp against outn, inp_int against inn_int (fF) | within 1 (own row) | 0.40, 0.29 | | | analog part |
 
-The trim range line comes from the search that replaced the single 22 mV target, in the whole-channel run. It reached +33 mV and -27 mV and failed one step further at each end. The targets are set from the untrimmed trip point, which the offset bench now finds to 0.1 mV (-0.10 mV) rather than to 0.4 mV (-0.02 mV), so the lower end's 28 mV target lay 0.09 mV further out than in the run of commit 381cb7b, where it took 189 cycles, and now needed more than 200.
+The trim range is searched at targets of 20, 25 and 30 mV either side of the untrimmed trip point, then 2.5 mV beyond the largest one reached. Both ends reached 30 mV, in 186 and 193 cycles, and the calibrations at 32.5 mV ended in FAIL. At the specification's 20 mV the calibrations took 95 and 94 cycles against the 120-cycle rows. The held-trim drift rose because the preset switches add about 3.3 pA of junction leakage to vh at fast (hold leakage 4.48 pA against 1.15 pA), and it still holds both drift rows. The untrimmed sigma over the same 20 seeds fell from 4.23 mV; the pump gained devices in this change, which can change the mismatch that each seed draws, and we have not traced it further. The power figures are those of the calibrate bench's detection pattern after DONE, with the d_cosim sequencer drawing nothing. They fell from 191 to 149 uW at tt, and the pump bench gives 33.0 uA for the running pulse line against 0.013 uA at rest.
 
-Background refresh, from the refresh bench of the whole-channel run (analog part extracted, seeded noise in the loop, Ch preset at vmid so that the calibration before the steps takes 23 cycles), and from the loop model with the parameters that the run's model bench fitted at each corner:
+Background refresh, from the refresh bench of the run of commit 8e426fe (analog part extracted, seeded noise in the loop, calibration from power-up with the preset), and from the loop model with the parameters that the run's model bench fitted at each corner:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.16 | 0.16 | 0.14 | extracted |
+| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.01 | 0.16 | 0.16 | extracted |
 | detect errors, 204 evaluations with BUSY low judged relative to VCAL | 0 (own row) | 0 | 0 | 0 | extracted |
-| fine packets to follow the +2.5 mV / -5 mV move | | 12 / 22 | 12 / 22 | 12 / 21 | extracted |
-| held residual with a window every 2500 cycles, 99.9th percentile over a second (mV) | at most 0.75 (own row) | 0.47 | 0.47 | 0.48 | model |
+| fine packets to follow the +2.5 mV / -5 mV move | | 11 / 22 | 11 / 21 | 12 / 23 | extracted |
+| held residual with a window every 2500 cycles, 99.9th percentile over a second (mV) | at most 0.75 (own row) | 0.47 | 0.47 | 0.54 | model |
 
-The project's own rows in the same run also hold at every corner. The dump gate opens 1.03 to 1.53 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 5.02 ns after CLK rises. The fine packet ratio is 166 to 167. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_inswitch.toml, signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml, signoff/zcd_bias.toml), as do the analog part (signoff/zcd_analog.toml) and the macro with the routed sequencer's standard cells (signoff/zcd_macro.toml, with its LEF): zero DRC errors in KLayout's and Magic's decks, an LVS match, and each its own rows on the extracted cell. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
+The project's own rows in the run of commit 8e426fe also hold at every corner. The dump gate opens 1.14 to 1.37 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 4.77 ns after CLK rises. The fine packet ratio is 168 to 169. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_inswitch.toml, signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml, signoff/zcd_bias.toml), as do the analog part (signoff/zcd_analog.toml) and the macro with the routed sequencer's standard cells (signoff/zcd_macro.toml, with its LEF): zero DRC errors in KLayout's and Magic's decks, an LVS match, and each its own rows on the extracted cell. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
 
 ## Operation
 
@@ -133,14 +144,14 @@ OUT is valid again 7 cycles plus the clock-to-output delay after the controller 
 | zcd_inswitch | spice/zcd_inswitch.spice | 1 um isolation and shorting switches, an always-on and an off dummy on INN that match them, SHORT inverters |
 | zcd_preamp | spice/zcd_preamp.spice | PMOS main pair (4 x 20/0.5 a side, own well, 40 uA), 9 kOhm res_high_po loads, LVT trim pair (15 uA, own well) |
 | zcd_latch | spice/zcd_latch.spice | PMOS-input StrongARM (16/0.15 inputs), NOR hold latch, output and clock buffers |
-| zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator, res_high_po vmid divider |
+| zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator behind a clock gate on PUMP_EN, two preset paths (res_high_po and NMOS switch) from VU and VL onto vh, res_high_po vmid divider |
 | zcd_bias | spice/zcd_bias.spice | PMOS diode for IREF and an NMOS reference for the pulse generator |
-| zcd_analog | spice/zcd_analog.spice | the five blocks, with SHORT, UP, DN, UPF and DNF as pins |
+| zcd_analog | spice/zcd_analog.spice | the five blocks, with SHORT, PRESET, PUMP_EN, UP, DN, UPF and DNF as pins |
 | zcd_channel | spice/zcd_channel.spice | the analog part and the sequencer in d_cosim with its bridges |
 | zcd_macro | spice/zcd_macro.spice | the analog part and the routed sequencer, as drawn in one macro |
-| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer and refresh windows; rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
+| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer with PRESET, PUMP_EN and the vote windows, and refresh windows; rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
 
-The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers compared on the model), doc/refresh.md (the refresh window chosen on the model) and doc/datasheet.md.
+The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers and the vote windows compared on the model), doc/refresh.md (the refresh window chosen on the model) and doc/datasheet.md.
 
 ## Layout
 
@@ -150,11 +161,11 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's device
 |---|---|---|
 | zcd_preamp | 28 x 97 | main pair A B B A over B A A B with end dummies in its own well on the tail, trim pair A B B A in its own well, tail units interleaved, loads between dummy bars in a substrate ring |
 | zcd_latch | 13 x 41 | input pair A B B A with a dummy finger at each end in one well, cross-coupled and reset devices mirrored about its axis, hold latch and clock buffer at the far end |
-| zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row and divider outside the array |
+| zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row with the clock gate, preset paths and their gate, and divider outside the array |
 | zcd_inswitch | 6.5 x 7.9 | isolation and shorting switches on the INP side mirrored by the always-on and off dummies on the INN side, inp_int, vcal and inn_int out on metal 3 at the top, SHORT inverters under the INP side between the VSS and VDD rails |
 | zcd_bias | 12 x 10 | PMOS diode and half-unit output side by side between dummies in one well, NMOS diode between two dummies |
 | zcd_analog | 204 x 164 | preamplifier left of the pump with its trim inputs level with the holding array, latch above it turned by 180 degrees, input switches below it on its axis, bias above the pump's corner; supplies on two spines at the left edge |
-| zcd_macro | 291 x 172 | the analog part, and the routed sequencer right of the pump level with its steering inputs; CLK, OUT, IREF, VDD and VSS on the top edge, the analog inputs on the bottom edge, the controller's pins on the right edge |
+| zcd_macro | 291 x 172 | the analog part, and the routed sequencer right of the pump level with its steering, PRESET and PUMP_EN inputs; CLK, OUT, IREF, VDD and VSS on the top edge, the analog inputs on the bottom edge, the controller's pins on the right edge |
 
 The bias mirror's diode and output are single fingers of the same sizes as the preamplifier's tail unit (W 4 L 1) and half unit (W 2 L 1). They are not split into common-centroid fingers, because sky130's models are binned by width: in a trial drawing with the diode as two W 2 fingers, a W 4 unit on pbias carried 8.73 uA instead of 9.88 uA at tt (benches/bias.sp, extracted). The drawn mirror gives 5.42 to 5.73 uA into the NMOS diode over the corners in the whole-channel run, and signoff/zcd_bias.toml holds that current within 5.25 to 7.9 uA, the range in which the pump's dump ends early enough for the trim to settle and still opens 0.3 ns after its steering inputs arrive at the 2.3 ns slow budget.
 
@@ -162,7 +173,7 @@ The bias mirror's diode and output are single fingers of the same sizes as the p
 
 The xschem symbol views/zcd_channel.sym places the channel with its pins in the order of the subcircuit: inputs on the left, outputs on the right, VDD at the top and VSS at the bottom. With views/ on XSCHEM_LIBRARY_PATH, an instance netlists as a call of zcd_channel, and the deck must include spice/zcd_channel.spice, its blocks and the sequencer's d_cosim model. tests/test_views.py netlists a one-instance schematic in batch and compares the nets with the .subckt line.
 
-The behavioural model views/zcd_channel.sv is the module zcd_channel with the same ports, for the chip's digital verification. INP, INN and VCAL are real (volts). The supplies and references are logic, and every output is X unless VDD, IREF, VU and VL are 1 and VSS is 0. Its parameters are the datasheet's typical figures, and its trim range is the one searched at slow. A calibration ends in DONE after the typical cycle count with the trip point at VCAL plus the residual, or in DONE and FAIL after 192 packets when VCAL lies outside the trim range. OUT is the latch's decision at each falling CLK edge after its delay, and it is X until a calibration has ended without FAIL and while BUSY is high. REFRESH and BUSY follow the sequencer edge for edge, and a complete window whose four decisions agree moves the trip point one fine step towards VCAL.
+The behavioural model views/zcd_channel.sv is the module zcd_channel with the same ports, for the chip's digital verification. INP, INN and VCAL are real (volts). The supplies and references are logic, and every output is X unless VDD, IREF, VU and VL are 1 and VSS is 0. Its parameters are the datasheet's typical figures, and its trim range is the one searched at slow. A calibration ends in DONE after the typical cycle count with the trip point at VCAL plus the residual, or in DONE and FAIL after 168 packets (192 less the vote windows' 24 decisions) when VCAL lies outside the trim range. OUT is the latch's decision at each falling CLK edge after its delay, and it is X until a calibration has ended without FAIL and while BUSY is high. REFRESH and BUSY follow the sequencer edge for edge, and a complete window whose four decisions agree moves the trip point one fine step towards VCAL.
 
 The model leaves out:
 
@@ -183,7 +194,9 @@ make model-bench  # runs the channel's behavioural model through its testbench i
 
 Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
 
-The whole of `bash .ci/run` on commit 87d5c02 in a clean clone (the README's `make sim` and `make test`, with the build) took 38 minutes and 182 CPU-minutes on 8 cores (measured with /usr/bin/time); most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the trim search and the planted refresh fault.
+The whole of `bash .ci/run` on commit 8e426fe in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) took 33 minutes 22 seconds and 10,184 CPU-seconds (170 CPU-minutes) on 8 cores, measured with /usr/bin/time, against a budget of 180 CPU-minutes; on a 2-core machine that would be at least 85 minutes of CI's 120. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the trim search and the planted faults. The run of commit 87d5c02 took 38 minutes and 182 CPU-minutes.
+
+`make votes` compares the count of vote windows on the loop model from the parameters of the last `make test` and writes doc/vote_windows.md.
 
 ## Tools
 

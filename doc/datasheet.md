@@ -1,8 +1,8 @@
 # amity-null datasheet
 
-amity-null is a clocked zero-current-detect comparator with a self-calibrated input offset. A start-up calibration steers charge packets onto a 64-unit holding capacitor, whose voltage drives a trim pair in the preamplifier, until the comparator dithers about its own trip point. Coarse packets approach the balance, and a fine pair of about a third of the step holds it from the first reversal on. The trim is then held with the clock running or stopped.
+amity-null is a clocked zero-current-detect comparator with a self-calibrated input offset. A start-up calibration presets the holding capacitor's voltage near the middle of its range, then steers charge packets onto the 64-unit capacitor, whose voltage drives a trim pair in the preamplifier, until the comparator dithers about its own trip point. Coarse packets approach the balance, a fine pair of about a third of the step dithers about it from the first reversal on, and six vote windows, each of four decisions that must all agree, end the calibration. The trim is then held with the clock running or stopped, and the pump's pulse line rests until a packet can come.
 
-Figures come from the sign-off run of `bash .ci/run` on commit 87d5c02 in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The channel is simulated from the drawn analog part, zcd_analog, extracted whole with the routes between its five blocks, and from the sequencer's d_cosim model at the delays that the routed sequencer meets at the macro's extracted loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases. The calibrate bench finds the trip point after calibration on a ramp of 0.1 mV a cycle with the noise off, so residuals are resolved to 0.05 mV; the offset bench finds the untrimmed trip point on a ramp of 2 mV a cycle and then on one of 0.1 mV a cycle around it.
+Figures come from the sign-off run of `bash .ci/run` on commit 8e426fe in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The channel is simulated from the drawn analog part, zcd_analog, extracted whole with the routes between its five blocks, and from the sequencer's d_cosim model at the delays that the routed sequencer meets at the macro's extracted loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases. The calibrate bench finds the trip point after calibration on a ramp of 0.1 mV a cycle with the noise off, so residuals are resolved to 0.05 mV; the offset bench finds the untrimmed trip point on a ramp of 2 mV a cycle and then on one of 0.1 mV a cycle around it.
 
 ## Pins
 
@@ -41,30 +41,47 @@ Bench conditions: 50 MHz clock with 100 ps edges through 50 Ohm, IREF 10 uA, VU 
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| untrimmed trip point, no mismatch (mV) | -0.18 | -0.10 | 0.06 | extracted |
-| untrimmed offset sigma, 20 mismatch samples (mV) | 4.23 | | | extracted |
-| residual offset after calibration, no mismatch (mV) | 0.30 | 0.20 | 0.20 | extracted |
-| residual offset, 20 mismatch samples: worst, rms (mV) | 0.70, 0.27 | | | extracted |
-| residual offset, 10,000 offsets across +-20 mV: 99th, 99.9th percentile, worst (mV) | 0.54, 0.71, 0.82 | 0.46, 0.59, 0.67 | 0.62, 0.79, 0.99 | model |
+| untrimmed trip point, no mismatch (mV) | -0.10 | -0.10 | 0.10 | extracted |
+| untrimmed offset sigma, 20 mismatch samples (mV) | 2.72 | | | extracted |
+| residual offset after calibration, no mismatch (mV) | 0.005 | 0.20 | 0.10 | extracted |
+| residual offset, 20 mismatch samples: worst, rms (mV) | 0.30, 0.12 | | | extracted |
+| residual offset, 10,000 offsets across +-20 mV: 99th, 99.9th percentile, worst (mV) | 0.33, 0.41, 0.55 | 0.31, 0.37, 0.51 | 0.36, 0.44, 0.48 | model |
 
-The 10,000-sample line comes from the model bench of the same run, which fits the loop model from the extracted blocks at each corner and draws each calibration's noise from that corner's own estimate (230, 168 and 304 uV rms). It found no failed calibration and at most 138 cycles, which bounds the model's rate of calibrations beyond 1.5 mV below 3.0e-4 at 95 % confidence. doc/residual.md compares the fine pair with the other levers.
+The 10,000-sample line comes from the model bench of the same run, which fits the loop model from the extracted blocks at each corner and draws each calibration's noise from that corner's own estimate (230, 168 and 304 uV rms). It found no failed calibration and at most 99 cycles, which bounds the model's rate of calibrations beyond 1.5 mV below 3.0e-4 at 95 % confidence. doc/residual.md compares the fine pair with the other levers, and the count of vote windows.
 
 ![Trip point before and after calibration](offset_trim.png)
 
 ## Calibration
 
+A rising EN starts a calibration. The inputs are shorted to VCAL for four cycles, and in the second of them the preset closes two resistor and switch paths from VU and VL onto vh for about 9 ns, which land vh near vmid from any level that Ch held. Coarse packets then approach the balance, fine ones dither about it from the first reversal on, and after 16 fine packets the reversal that ends a run in the more frequent direction opens six vote windows. Each window counts four decisions and applies one fine packet only if all four agree. The last window's packet edge raises DONE. A calibration with no balance within 168 packets ends with DONE and FAIL together.
+
+| edge from the first that samples EN high | SHORT | PRESET | PUMP_EN | packets |
+|---|---|---|---|---|
+| 0 | rises | | rises | |
+| 1 | high | high for one cycle | high | preset paths close from about 2.6 ns (tt) until the pulse line resets after CLK falls |
+| 4 onwards | high | | high | one coarse packet a cycle, fine ones from the first reversal on |
+| X (dither ends) | high | | high | none |
+| X + 1 to X + 24 | high | | high | a fine packet at X + 4k only if the four decisions read at X + 4k - 3 to X + 4k agree |
+| X + 24 | falls, DONE rises | | high | the last window's packet, if any |
+| X + 25 | low | | falls | none, the pulse line rests |
+
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cycles from EN to DONE, no mismatch | 88 | 87 | 88 | at most 200 |
-| cycles from EN to DONE, 20 mismatch samples | 77 to 105 | | | at most 200 |
-| largest offset calibrated out from Ch = 0 V within 200 cycles, above and below the trip point (mV) | | 32.4, 26.9 | | at least 20, at slow |
-| cycles to calibrate it, above and below | | 114, 188 | | at most 200 |
+| preset landing, vh less vmid (mV) | -0.33 | -1.20 | -2.42 | |
+| preset landings from 0 V and from 0.6 V, difference (mV) | 0.01 | 0.11 | 0.001 | |
+| current from VU into VL while the preset paths are closed (uA) | 170 | 150 | 191 | |
+| cycles from EN to DONE, no mismatch | 47 | 47 | 48 | at most 200 (own row 60) |
+| cycles from EN to DONE, 20 mismatch samples | 46 to 56 | | | at most 200 |
+| cycles from EN to DONE against 20 mV above and below the trip point | | 95, 94 | | at most 120 (own rows) |
+| largest offset calibrated out from power-up within 200 cycles, above and below the trip point (mV) | | 29.8, 29.4 | | at least 20, at slow |
+| cycles to calibrate it, above and below | | 186, 193 | | at most 200 |
 | trim gain Gt at vh = vmid | 0.197 | 0.194 | 0.194 | |
-| packet ratio Ch / Cu, with parasitics | 59.6 | 60.0 | 59.2 | at least 55 |
-| fine packet ratio Ch / Cuf, with parasitics | 167.4 | 166.0 | 167.3 | at least 150 |
-| model cycles-to-done against transistors (%) | 0.0 | 2.3 | 0.0 | at most 15 |
+| packet ratio Ch / Cu, with parasitics | 60.2 | 60.6 | 59.9 | at least 55 |
+| packet ratio after ten cycles with the pulse line at rest | 60.2 | 60.6 | 59.9 | at least 55 (own row) |
+| fine packet ratio Ch / Cuf, with parasitics | 168.5 | 167.5 | 169.0 | at least 150 |
+| model cycles-to-done against transistors (%) | 0.0 | 0.0 | 2.1 | at most 15 |
 
-The trim range is searched by calibrating the whole channel from Ch = 0 V against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Three targets a side (23, 27 and 31 mV) run in parallel, then the three 1 mV steps above the largest one reached, so each end is found to 1 mV. At slow the search reached +33 mV (a trip point 32.4 mV above the untrimmed one, in 114 cycles) and failed one step further, and reached -27 mV (26.9 mV, in 188 cycles) and failed one step further. The lower end takes longer because its balance lies with vh above vmid, which every up packet approaches from 0 V by only 1/61 of the shrinking distance to VU. These figures come from the trim range bench of the same sign-off run.
+The preset figures come from the pump bench on the extracted pump. The model starts each calibration from the landing that the pump bench prints at its corner, and six vote windows were chosen on it (doc/residual.md). The trim range is searched by calibrating the whole channel from power-up against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Targets of 20, 25 and 30 mV a side run in parallel, then one 2.5 mV step above the largest one reached. At slow both ends reached 30 mV (trip points 29.8 and 29.4 mV from the untrimmed one) and the calibrations at 32.5 mV ended in FAIL. These figures come from the trim range bench of the same sign-off run.
 
 ![Calibration from power-up](calibration.png)
 
@@ -75,20 +92,22 @@ The trim range is searched by calibrating the whole channel from Ch = 0 V agains
 | detect errors, 41 decisions of +-2 to +-100 mV, OUT sampled in both clock phases | 0 | 0 | 0 | 0 |
 | clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.21, 1.32 | 2.04, 2.21 | 0.90, 0.99 | at most 3 |
 | sequencer outputs at the pump, from CLK rising, as simulated (ns) | 1.20 | 2.30 | 0.95 | |
-| routed sequencer's delay from the CLK pin to UP, DN, UPF, DNF or SHORT, at the macro's loads (ns) | 0.99 | 2.05 | 0.67 | |
-| dump switch closes, from CLK rising (ns) | 2.59 | 3.82 | 1.98 | |
-| dump gate opens after its steering input arrives (ns) | 1.39 | 1.53 | 1.03 | at least 0.3 |
-| dump switch opens, from CLK rising (ns) | 3.38 | 5.02 | 2.57 | before CLK falls (10 ns) |
+| routed sequencer's delay from the CLK pin to its slowest output to the pump, at the macro's loads (ns) | 1.01 | 2.12 | 0.69 | |
+| dump switch closes, from CLK rising (ns) | 2.61 | 3.61 | 2.12 | |
+| dump or preset gate opens after its input arrives (ns) | 1.37 | 1.18 | 1.14 | at least 0.3 |
+| dump switch opens, from CLK rising (ns) | 3.40 | 4.77 | 2.71 | before CLK falls (10 ns) |
 
-The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.3, 1.2 and 0.95 ns), with the loads that the macro's drawn routes and the gates they drive put on its outputs (20 fF on UP, DN, UPF and DNF and 35 fF on SHORT, against 15.5 and 29.7 fF extracted). It meets them with 0.115 ns of setup slack and 0.183 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The clock-to-output delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn and the drawn OUT route across the analog part.
+The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.3, 1.2 and 0.95 ns), with the loads that the macro's drawn routes and the gates they drive put on its outputs (20 fF on UP, DN, UPF and DNF, 25 fF on PRESET and PUMP_EN and 35 fF on SHORT, against 15.5, 23.8 and 29.8 fF extracted). It meets them with 0.084 ns of setup slack and 0.125 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The clock-to-output delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn and the drawn OUT route across the analog part.
 
 ## Hold
 
 | figure | tt | fast | limit |
 |---|---|---|---|
-| hold node leakage, pump idle, clock stopped (pA) | 0.0049 | 1.15 | |
-| input-referred drift over 100 us (mV) | | 0.019 | at most 1, at fast |
-| input-referred drift over 1 ms (mV) | | 0.19 | stretch, at most 1 |
+| hold node leakage, pump idle, clock stopped (pA) | 0.014 | 4.48 | |
+| input-referred drift over 100 us (mV) | | 0.070 | at most 1, at fast |
+| input-referred drift over 1 ms (mV) | | 0.70 | stretch, at most 1 |
+
+The preset switches' drain junctions on vh carry about 3.3 pA of the leakage at fast.
 
 ## Background refresh
 
@@ -107,20 +126,20 @@ A refresh window re-trims the held offset while the converter runs. The controll
 | E5 | 6 | falls | high | valid, inputs released | one fine packet if the four counted decisions agree |
 | E6 | 7 | low | falls | valid | |
 
-The decisions read at E2 to E5 are those of the evaluations after E1 to E4. OUT is valid again 7 cycles plus the clock-to-output delay after REFRESH rose, 142 ns at slow. The rule of four agreeing decisions was chosen on the loop model (doc/refresh.md): at fast, with windows every 2500 cycles and 330 uV of noise, it holds the residual at 0.48 mV (99.9th percentile over a simulated second), where a majority of four holds 0.62 mV.
+The decisions read at E2 to E5 are those of the evaluations after E1 to E4. OUT is valid again 7 cycles plus the clock-to-output delay after REFRESH rose, 142 ns at slow. The rule of four agreeing decisions was chosen on the loop model (doc/refresh.md): at fast, with windows every 2500 cycles and 330 uV of noise, it held the residual at 0.48 mV (99.9th percentile over a simulated second), where a majority of four held 0.62 mV. With the preset switches' leakage the model bench of this run gives 0.54 mV at fast for the chosen rule, and the largest spacing that holds 0.75 mV there fell from 25000 to 6300 cycles.
 
-The refresh bench calibrates the whole channel with the analog part extracted and the seeded noise in the loop, from Ch preset at vmid so that the calibration takes 23 cycles (the calibrate bench covers the start from 0 V), then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from the refresh bench of the same sign-off run.
+The refresh bench calibrates the whole channel with the analog part extracted and the seeded noise in the loop, from power-up with the preset, then steps VCAL to +2.5 mV and later to -2.5 mV. After each step, windows of 6 cycles every 10 cycles alternate with 4 evaluations at levels of 2 to 100 mV relative to VCAL, and a ramp with the noise off finds the trip point. Every evaluation made with BUSY low is judged against the sources relative to VCAL. The figures below come from the refresh bench of the same sign-off run.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trip point less VCAL after the +2.5 mV step (mV) | -0.16 | -0.16 | -0.01 | within 0.75 (own row) |
-| trip point less VCAL after the step to -2.5 mV (mV) | -0.01 | -0.01 | 0.14 | within 0.75 (own row) |
-| fine packets applied after the +2.5 mV step, down and up | 12, 0 | 12, 0 | 12, 0 | |
-| fine packets applied after the step to -2.5 mV, down and up | 1, 22 | 1, 22 | 0, 21 | |
-| windows until the first without a correcting packet, after each step | 12, 20 | 12, 20 | 12, 20 | |
+| trip point less VCAL after the +2.5 mV step (mV) | -0.01 | -0.16 | -0.01 | within 0.75 (own row) |
+| trip point less VCAL after the step to -2.5 mV (mV) | -0.01 | -0.01 | -0.16 | within 0.75 (own row) |
+| fine packets applied after the +2.5 mV step, down and up | 11, 0 | 11, 1 | 12, 0 | |
+| fine packets applied after the step to -2.5 mV, down and up | 0, 22 | 0, 21 | 0, 23 | |
+| windows until the first without a correcting packet, after each step | 12, 21 | 12, 21 | 12, 21 | |
 | detect errors, 204 evaluations with BUSY low | 0 | 0 | 0 | 0 (own row) |
 
-The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet leaves the trip point 2.9 mV from VCAL after the first step (the planted fault refresh_no_packet in the same sign-off run), so the row catches it.
+The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet leaves the trip point 2.5 mV from VCAL after the first step (the planted fault refresh_no_packet in the same sign-off run), so the row catches it.
 
 ![Refresh after VCAL steps](refresh.png)
 
@@ -128,14 +147,15 @@ The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A r
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| supply power at 50 MHz, detecting (uW) | 191 | 162 | 230 | at most 300, at tt |
+| supply power at 50 MHz, detecting, pulse line at rest (uW) | 149 | 128 | 173 | at most 300, at tt (own row 150) |
+| pump supply current, pulse line running, and at rest (uA) | 33.0, 0.013 | 29.6, 0.002 | 40.3, 0.88 | |
 | preamplifier input-referred noise, estimate (uV rms) | 202 | 149 | 258 | |
 | input switches' share (uV rms) | 86 | 70 | 101 | |
 | load resistors' share of the preamplifier noise power (%) | 27 | 21 | 32 | |
 | latch input-referred noise at its own input, estimate (uV rms) | 202 | 137 | 281 | |
 | total at the channel input, estimate (uV rms) | 230 | 168 | 305 | |
 
-The sequencer's own power is not included. The pump's delay line, resized for its drawn wiring, draws 33 uA at tt against 13 uA as first designed, which raises the power from 159 uW on the schematic. The total noise is the root sum of the preamplifier, the switches and the latch divided by the preamplifier gain (2.8, 3.8 and 2.2).
+The sequencer's own power is not included. The pump's delay line, resized for its drawn wiring, draws 33 uA at tt while it runs, and PUMP_EN stops it whenever no packet can come, so in detection after DONE the pump draws only its leakage (0.88 uA at fast, 85 C). The power in detection fell from 191 uW at tt in the run of commit 87d5c02, where the line ran every cycle. The pump figures come from the pump bench on the extracted pump. The total noise is the root sum of the preamplifier, the switches and the latch divided by the preamplifier gain (2.8, 3.8 and 2.2).
 
 ## Layout and macro
 
@@ -151,7 +171,7 @@ The channel is delivered as one macro, zcd_macro, which holds the analog part (z
 | zcd_analog | 204.3 x 164.2 | 0, 0 | match |
 | zcd_macro | 291.0 x 172.0 | 0, 0 | match, standard cells included |
 
-The preamplifier stands left of the pump with its trim inputs level with the holding array. vh and vmid leave it side by side on metal 4, below the pump's logic row and with no CLK route within 30 um, and outp and outn climb to the latch above it as mirror images. The input switches sit below it on the same axis. IREF and nbias reach the pump from above its logic row and drop straight onto their straps. The sequencer stands right of the pump, level with the pump's steering inputs.
+The preamplifier stands left of the pump with its trim inputs level with the holding array. vh and vmid leave it side by side on metal 4, below the pump's logic row and with no CLK route within 30 um, and outp and outn climb to the latch above it as mirror images. The input switches sit below it on the same axis. IREF and nbias reach the pump from above its logic row and drop straight onto their straps. The sequencer stands right of the pump, level with the pump's steering, PRESET and PUMP_EN inputs.
 
 | pin | edge | layer |
 |---|---|---|
@@ -167,7 +187,7 @@ The macro asks of the chip:
 - at most 10 fF on DONE, FAIL and BUSY, which are valid 5 ns after the rising edge, and at most 20 fF on OUT
 - IREF sunk at 10 uA, VU and VL from references at 0.6 V and 0.2 V
 
-Inside the macro the sequencer's outputs to the pump are timed by the flow at the loads that the drawn routes put on them (UP, DN, UPF, DNF at most 20 fF, SHORT at most 35 fF), which row steering_load_margin and short_load_margin hold on the extracted macro.
+Inside the macro the sequencer's outputs to the analog part are timed by the flow at the loads that the drawn routes put on them (UP, DN, UPF, DNF at most 20 fF, PRESET and PUMP_EN at most 25 fF, SHORT at most 35 fF), which rows steering_load_margin, control_load_margin and short_load_margin hold on the extracted macro. PRESET and PUMP_EN leave the analog part at its right edge, level with the sequencer's pins, and stay inside the macro, whose pins are unchanged.
 
 ![Analog part](zcd_analog.png)
 

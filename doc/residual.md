@@ -90,5 +90,8 @@ and the cycles are the median and the largest of 200 noise draws at each offset.
 We chose K = 6. It meets the 0.5 mV row at every corner with both noise levels, and it leaves
 8 cycles at balance and about 20 at the ends of +-20 mV against the 60 and 120 cycle rows.
 The model is the model_params of one commit with the landing points of another, so `make
-votes` rewrites the same comparison into vote_windows.md from the model bench of every later
-`make signoff`.
+votes` rewrites the same comparison into vote_windows.md from the model bench of the last
+`make signoff`. doc/vote_windows.md was last written that way from the model bench of the
+sign-off run of commit 8e426fe, with the drawn pump's own fit: six windows hold 0.44 mV at fast
+with the corner's own noise, where four hold 0.48 mV, and the transistor calibrations took 47,
+47 and 48 cycles at balance.
