@@ -337,6 +337,19 @@ proc pads {type w l} {
     error "no pad geometry for $type $w $l"
 }
 
+# Places a logic device with its source and drain pads out to their pin columns, over the
+# pad's full height to leave no notch beside a supply drop. Returns the pads' and the
+# gate pin's y.
+proc logic_device {name type w l x y reach} {
+    lassign [pads $type $w $l] pad_x pad_y pad_gate
+    place sky130_fd_pr__${type}fet_01v8 $name $x $y 0 w $w l $l guard 0 topc 1 botc 0
+    set sd_y [expr {$y + $pad_y}]
+    set half_w [expr {max(0.13, $w / 2.0)}]
+    rect metal1 [expr {$x - $reach - 0.16}] [expr {$sd_y - $half_w}] [expr {$x - $pad_x + 0.115}] [expr {$sd_y + $half_w}]
+    rect metal1 [expr {$x + $pad_x - 0.115}] [expr {$sd_y - $half_w}] [expr {$x + $reach + 0.16}] [expr {$sd_y + $half_w}]
+    return [list $sd_y [expr {$y + $pad_gate}]]
+}
+
 # Slots first, so that the track count sets the row height
 set x -3.4
 set slots {}
@@ -490,17 +503,8 @@ port vss metal1 [expr {$row_start + 0.5}] $vss_rail_y
 
 foreach slot $slots {
     lassign $slot name type w l drain gate source x reach
-    lassign [pads $type $w $l] pad_x pad_y pad_gate
     if {$type eq "n"} { set y $nrow_y } else { set y $prow_y }
-    place sky130_fd_pr__${type}fet_01v8 $name $x $y 0 w $w l $l guard 0 topc 1 botc 0
-    set sd_y [expr {$y + $pad_y}]
-    set g_y [expr {$y + $pad_gate}]
-
-    # source and drain pads out to their pin columns, over the pad's full height to
-    # leave no notch beside a supply drop
-    set half_w [expr {max(0.13, $w / 2.0)}]
-    rect metal1 [expr {$x - $reach - 0.16}] [expr {$sd_y - $half_w}] [expr {$x - $pad_x + 0.115}] [expr {$sd_y + $half_w}]
-    rect metal1 [expr {$x + $pad_x - 0.115}] [expr {$sd_y - $half_w}] [expr {$x + $reach + 0.16}] [expr {$sd_y + $half_w}]
+    lassign [logic_device $name $type $w $l $x $y $reach] sd_y g_y
 
     foreach {net pin_x pin_y} [list $source [expr {$x - $reach}] $sd_y $gate $x $g_y $drain [expr {$x + $reach}] $sd_y] {
         if {$net in $local_nets} {
@@ -611,15 +615,9 @@ tap_rail nsd nsc $pg_vdd_y $pg_start $pg_end
 set x 47.0
 foreach {name type w l drain gate source} $pg_devices {
     set x [expr {$x + 0.8}]
-    lassign [pads $type $w $l] pad_x pad_y pad_gate
-    set reach [expr {$pad_x + 0.25}]
+    set reach [expr {[lindex [pads $type $w $l] 0] + 0.25}]
     if {$type eq "n"} { set y $pg_nrow_y } else { set y $pg_prow_y }
-    place sky130_fd_pr__${type}fet_01v8 $name $x $y 0 w $w l $l guard 0 topc 1 botc 0
-    set sd_y [expr {$y + $pad_y}]
-    set g_y [expr {$y + $pad_gate}]
-    set half_w [expr {max(0.13, $w / 2.0)}]
-    rect metal1 [expr {$x - $reach - 0.16}] [expr {$sd_y - $half_w}] [expr {$x - $pad_x + 0.115}] [expr {$sd_y + $half_w}]
-    rect metal1 [expr {$x + $pad_x - 0.115}] [expr {$sd_y - $half_w}] [expr {$x + $reach + 0.16}] [expr {$sd_y + $half_w}]
+    lassign [logic_device $name $type $w $l $x $y $reach] sd_y g_y
     foreach {net pin_x pin_y} [list $source [expr {$x - $reach}] $sd_y $gate $x $g_y $drain [expr {$x + $reach}] $sd_y] {
         if {$net eq "vss"} {
             vwire metal1 $pin_x $pin_y $pg_vss_y 0.14
