@@ -16,10 +16,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **BUSY glitched when a window reopened at once.** The first refresh logic assigned busy twice in one edge's branch, so Icarus showed a zero-width low pulse where BUSY falls and a new window opens at the same edge. Each branch now assigns busy once.
 - **NMOS reference 8 to 15 % above 5 uA.** The bias bench found 5.42, 5.57 and 5.73 uA into the NMOS diode at slow, tt and fast. xmpn (W 2) lies in another model bin from the diode xmpd (W 4) and carries more current per um. The pump's delay line had been sized with these same devices written out in its bench, so the current was kept, and the schematic gives the figures.
 - **Sequencer held SHORT for five cycles.** The settle counter compared against the full count, so the first packet came one cycle late. The comparison now ends on the fourth shorted cycle.
-- **Preset landing moved with the corner.** Two equal NMOS switches straight from VU and VL landed vh 67 mV below vmid at slow, and a VU side sized wider for slow landed it 21 and 27 mV above vmid at tt and fast, because the two switches' overdrives move apart with the corner. A poly resistor of about 0.75 kOhm now sits in series with each switch and carries most of the drop, so both switches' sources lie near vmid. The drawn pump lands within 2.4 mV of vmid at every corner.
-- **First preset switches settled too slowly.** At 1.3 and 0.84 um alone the preset's time constant was 1.5 ns, and landings from 0 V and from 0.6 V differed by 1.05 mV. The switches are now 3.9 and 3.0 um behind the resistors, which settle vh in about 0.8 ns at slow, and the two starts land within 0.1 mV.
+- **Preset landing moved with the corner.** On the pump bench (schematic, trial sizes before commit ed52832), two equal NMOS switches straight from VU and VL landed vh 67 mV below vmid at slow, and a VU side sized wider for slow landed it 21 and 27 mV above vmid at tt and fast, because the two switches' overdrives move apart with the corner. A poly resistor of about 0.75 kOhm now sits in series with each switch and carries most of the drop, so both switches' sources lie near vmid. The drawn pump lands within 2.4 mV of vmid at every corner (pump bench, sign-off run of commit 8e426fe).
+- **First preset switches settled too slowly.** On the pump bench with switches of 1.3 and 0.84 um alone (schematic, before commit ed52832), the preset's time constant was 1.5 ns, and landings from 0 V and from 0.6 V differed by 1.05 mV. The switches are now 3.9 and 3.0 um behind the resistors, which settle vh in about 0.8 ns at slow, and the two starts land within 0.1 mV.
 - **A cut pulse still raised t2 at slow.** With a plain NAND of CLK and PUMP_EN, PUMP_EN falling 2.3 ns after the edge came after t1 had risen, and the line's reset was slow enough for t2 to rise 0.9 ns later. No packet followed, but the cut pulse did not end before t2. The gate now holds once it has fired (its pull-up recharges only while CLK is low), so a started pulse runs whole with the steering inputs already low.
-- **Hold leakage quadrupled at fast.** The preset switches put about 2 um2 of drain junction on vh, and the hold leakage at fast rose from 1.15 to 4.5 pA (extracted pump). The drift over 100 us is 0.07 mV against the 1 mV row, and over 1 ms 0.70 mV against the 1 mV stretch. Narrower switches with longer resistors would trade the landing's spread for leakage, and were not tried.
+- **Hold leakage quadrupled at fast.** The preset switches put about 2 um2 of drain junction on vh, and the hold leakage at fast rose from 1.15 to 4.5 pA (pump_hold bench on the extracted pump, sign-off runs of commits 87d5c02 and 8e426fe). The drift over 100 us is 0.07 mV against the 1 mV row, and over 1 ms 0.70 mV against the 1 mV stretch. Narrower switches with longer resistors would trade the landing's spread for leakage, and were not tried.
 - **Fine-capacitor fault passed the 1.0 mV model row.** With vote windows, full-unit fine packets leave the model's 99.9th percentile at 0.97 mV at tt (model, parameters of commit 9884d25), under the 1.0 mV row that caught the fault before. The fault is now judged on the typical copy of the 0.5 mV row for the residual after the votes.
 
 ## Layout
@@ -47,7 +47,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Pump's logic row full.** The row ends at 137.8 um, and the steering pads are fixed by the macro's routes. Two pairs of nbias units of the delay line became single W 2 L 1 devices of the same current, which made room for the clock gate and the preset gate.
 - **nbias shorted to s1 in the analog part.** The nbias drop overlapped the first delay capacitor's top plate by 0.005 um, which DRC takes as one shape and LVS found as a short. The drop moved to x = 32.6.
 - **VDD strap against the ring.** The analog part's VDD strap on metal4 was within spacing of the ring's dummy column (m4.2, m3.3d) and moved from x 46.8 to 47.4.
-- **PRESET and PUMP_EN above the steering load.** The two nets run along the pump's logic row to their gates, and the extracted macro gave 21.8 and 23.9 fF against the flow's 20 fF. They are now timed as their own group at 25 fF (sequencer_load_control), with their own row in the macro's load bench. At 30 fF the routed sequencer missed the slow budget by 0.054 ns of setup slack, and at 25 fF it meets it with 0.084 ns.
+- **PRESET and PUMP_EN above the steering load.** The two nets run along the pump's logic row to their gates, and the extracted macro gave 21.8 and 23.9 fF against the flow's 20 fF (route_load bench, `signoff run signoff/zcd_macro.toml` before commit 33ce3dc). They are now timed as their own group at 25 fF (sequencer_load_control), with their own row in the macro's load bench. At 30 fF the routed sequencer missed the slow budget with -0.054 ns of setup slack, and at 25 fF it meets it with 0.084 ns (`make flow`, then the flow bench of the sign-off run of commit 8e426fe).
 
 ## Views
 
@@ -81,5 +81,5 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **CI over its time.** `bash .ci/run` on commit 381cb7b took 58 minutes and 286 CPU-minutes on 8 cores, 12 of those minutes beside another job on 6 cores (commit f654a0d, on a quiet machine, 48 minutes and 243 CPU-minutes), against an aim of 45 minutes and about 200. Every calibrate and trim run simulated the whole 200-cycle window although a calibration ends after about 90 cycles, the offset and delay benches found their trip points on one slow ramp over +-30 mV, the model bench ran a whole calibrate bench for its cycles to DONE, the refresh bench calibrated from 0 V before a step fixed at edge 140, and signoff started the refresh bench, the longest run, last of all. Now the calibrate and trim patterns start at the third clock edge after DONE and each run stops after its ramp (the calibrate ramp moves 0.1 mV a cycle instead of 0.05), the offset and delay benches search at 2 mV a cycle and then finely around the result, the model bench stops its calibration when the pattern starts, the refresh bench presets Ch at vmid and steps at edge 60, and its rows come first among the project's own. `bash .ci/run` on commit 87d5c02 in a clean clone took 38 minutes and 182 CPU-minutes, with SIGNOFF PASS on every configuration.
 - **Second pump on the pump bench's rail sources.** The landing from 0.6 V was taken on a second pump that shared the first one's VU and VL sources, which doubled vu_ua. It has its own sources.
 - **Clock-gate fault failed DRC.** With PUMP_EN disconnected in the planted fault, its track shrank below metal3's minimum area. Each track end now reaches 0.6 um.
-- **Thin setup slack with the new outputs.** The first flow run of the sequencer with PRESET and PUMP_EN gave 0.007 ns of setup slack, because the packet flops held their value when not assigned, so UPF's flop drove its own hold multiplexer as well as its output buffer. Every packet output and PRESET now default low at each edge unless set again, with the same behaviour, and the slack is 0.119 ns.
+- **Thin setup slack with the new outputs.** The first `make flow` of the sequencer with PRESET and PUMP_EN gave 0.007 ns of setup slack, because the packet flops held their value when not assigned, so UPF's flop drove its own hold multiplexer as well as its output buffer. Every packet output and PRESET now default low at each edge unless set again, with the same behaviour, and the slack is 0.119 ns.
 - **Icarus crashed in the sequencer's testbench.** vvp 13.0 segfaulted on a string function built from a case of string returns, and failed on foreach over a string and on string conditionals inside concatenations. The testbench uses if and else, plain loops and temporary strings.
