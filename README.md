@@ -194,7 +194,7 @@ make model-bench  # runs the channel's behavioural model through its testbench i
 
 Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
 
-The whole of `bash .ci/run` on commit 8e426fe in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) took 33 minutes 22 seconds and 10,184 CPU-seconds (170 CPU-minutes) on 8 cores, measured with /usr/bin/time, against a budget of 180 CPU-minutes; on a 2-core machine that would be at least 85 minutes of CI's 120. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the trim search and the planted faults. The run of commit 87d5c02 took 38 minutes and 182 CPU-minutes.
+The whole of `bash .ci/run` on commit 8e426fe in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) took 33 minutes 22 seconds and 10,184 CPU-seconds (170 CPU-minutes) on 8 cores, measured with /usr/bin/time, against a budget of 180 CPU-minutes; on a 2-core machine that would be at least 85 minutes of CI's 120. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the trim search and the planted faults. A second run, on commit 139c9bd after the pump script's helpers were shared (same GDS), ended SIGNOFF PASS with values.csv identical to the first, in 31 minutes and 9,095 CPU-seconds (152 CPU-minutes). The run of commit 87d5c02 took 38 minutes and 182 CPU-minutes.
 
 `make votes` compares the count of vote windows on the loop model from the parameters of the last `make test` and writes doc/vote_windows.md.
 
