@@ -53,6 +53,13 @@ module zcd_sequencer_reset_tb;
 
   // Waits up to 250 edges for the first edge of the vote windows, where SHORT stays high
   // after the steering with no packet.
+  // RST_N low for two rising edges, from 3 ns after one edge to 2 ns after another
+  task automatic reset_pulse();
+    #3 rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #2 rst_n = 1'b1;
+  endtask
+
   task automatic wait_for_votes();
     bit steering = 1'b0;
     repeat (250) begin
@@ -121,9 +128,7 @@ module zcd_sequencer_reset_tb;
     request(3, 4);
     @(negedge clk) refresh = 1'b1;
     repeat (3) @(posedge clk);
-    #3 rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    #2 rst_n = 1'b1;
+    reset_pulse();
     fork
       wait (done === 1'b1);
       repeat (250) @(posedge clk);
@@ -149,9 +154,7 @@ module zcd_sequencer_reset_tb;
     repeat (2) @(posedge clk);
     en = 1'b1;
     repeat (2) @(posedge clk);
-    #3 rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    #2 rst_n = 1'b1;
+    reset_pulse();
 
     // RESET AND EN LOW IN THE VOTE WINDOWS
     // REFRESH is high in both, and no window may open.
@@ -159,9 +162,7 @@ module zcd_sequencer_reset_tb;
       wait_for_votes();
       @(negedge clk) refresh = 1'b1;
       repeat (2) @(posedge clk);
-      #3 rst_n = 1'b0;
-      repeat (2) @(posedge clk);
-      #2 rst_n = 1'b1;
+      reset_pulse();
       wait_for_votes();
       repeat (dut.RefreshDecisions - 1) @(posedge clk);
       @(negedge clk) en = 1'b0;
