@@ -5,18 +5,19 @@
 .model zcd_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model zcd_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-.subckt zcd_channel inp inn vcal clk iref vu vl rst_n en refresh out done fail busy vdd vss
+.subckt zcd_channel inp inn vcal clk iref vu vl rst_n en refresh sleep out done fail busy vdd vss
 
 * ANALOG PART
-xanalog inp inn vcal clk iref vu vl short preset pump_en up dn upf dnf out vdd vss zcd_analog
+xanalog inp inn vcal clk iref vu vl short preset pump_en power_down hold_mid up dn upf dnf out vdd vss zcd_analog
 
 * SEQUENCER
 * Bridges sit at the logic's pins. Their 100 ps edges and the d_cosim model's delay
 * (zcd_sequencer_timing.spice) stand for the routed sequencer's timing from the CLK pin.
-abridge_in [clk rst_n en refresh out] [logic_clk logic_rst_n logic_en logic_refresh logic_dec] zcd_logic_in
-asequencer [logic_clk logic_rst_n logic_en logic_refresh logic_dec] [logic_short logic_preset logic_pump_en logic_up logic_dn logic_upf logic_dnf logic_done logic_fail logic_busy] zcd_sequencer_model
-abridge_out [logic_short logic_preset logic_pump_en logic_up logic_dn logic_upf logic_dnf logic_done logic_fail logic_busy]
-+ [short preset pump_en up dn upf dnf done fail busy] zcd_logic_out
+abridge_in [clk rst_n en refresh sleep out] [logic_clk logic_rst_n logic_en logic_refresh logic_sleep logic_dec] zcd_logic_in
+asequencer [logic_clk logic_rst_n logic_en logic_refresh logic_sleep logic_dec] [logic_short logic_preset logic_pump_en
++ logic_power_down logic_hold_mid logic_up logic_dn logic_upf logic_dnf logic_done logic_fail logic_busy] zcd_sequencer_model
+abridge_out [logic_short logic_preset logic_pump_en logic_power_down logic_hold_mid logic_up logic_dn logic_upf logic_dnf
++ logic_done logic_fail logic_busy] [short preset pump_en power_down hold_mid up dn upf dnf done fail busy] zcd_logic_out
 
 * WIRE LOADS
 * The routes inside zcd_analog are drawn and extracted with it. The sequencer's side of the

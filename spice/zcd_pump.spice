@@ -1,5 +1,5 @@
 * Charge-packet pump for the offset trim memory
-.subckt zcd_pump clk pump_en preset up dn upf dnf vu vl pbias nbias vh vmid vdd vss
+.subckt zcd_pump clk pump_en preset hold_mid up dn upf dnf vu vl pbias nbias vh vmid vdd vss
 
 * CLOCK GATE
 * xp_clkb precharges clkb while CLK is low, and the series pair discharges it once CLK
@@ -179,12 +179,21 @@ xc_clf clf vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5  $ quarter unit
 xr_u1 vu vmu1 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
 xr_u2 vmu1 vmu2 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
 xr_u3 vmu2 vmu3 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
-xr_u4 vmu3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
-xr_l1 vmid vml1 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_u4 vmu3 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
+xr_l1 vdiv vml1 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
 xr_l2 vml1 vml2 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
 xr_l3 vml2 vml3 vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
 xr_l4 vml3 vl vss sky130_fd_pr__res_high_po w=0.35 l=90  $ about 80 kOhm
 xc_mid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, holds vmid against kicks from the trim gate
+
+* VMID HOLD
+* HOLD_MID opens the switch before the trim tail stops and closes it once the tail has
+* restarted, so the trim pair's channel charge leaves vmid and comes back to it as it
+* does on vh. Through the divider, vmid would settle after the stop and take the
+* whole kick again at wake-up.
+xn_hmb hold_midb hold_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xp_hmb hold_midb hold_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
+xn_hold vdiv hold_midb vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection onto vmid
 
 * NBIAS BYPASS
 xc_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, soaks up kicks from the delay line
