@@ -28,6 +28,8 @@ ren en_src en 1k
 * No refresh is requested.
 vrefresh refresh_src 0 0
 rrefresh refresh_src refresh 1k
+vsleep sleep_src 0 0
+rsleep sleep_src sleep 1k
 
 * INPUT PATTERN
 * The pattern (phase 1) and then a ramp with the noise off (phase 2) start at the third
@@ -67,7 +69,7 @@ rvcal vcal_src vcal 200
 
 * DEVICE UNDER TEST
 * VCAL follows INN as in use.
-xdut inp inn vcal clk iref vu vl rst_n en refresh out done fail busy vdd 0 zcd_channel
+xdut inp inn vcal clk iref vu vl rst_n en refresh sleep out done fail busy vdd 0 zcd_channel
 cout out 0 20f
 cbusy busy 0 20f
 

@@ -24,14 +24,16 @@ vpen pump_en_src 0 0
 rpen pump_en_src pump_en 50
 vpre preset_src 0 0
 rpre preset_src preset 50
+vpd power_down_src 0 0
+rpd power_down_src power_down 50
 vin in 0 0
 
 * THREE HELD LEVELS
 * Each analog part holds its own Ch on its own trim pair, with the inputs shorted to VCAL.
 vshort short 0 0
-xhold1 in in in clk iref1 vu vl short preset pump_en up dn up dn out1 vdd 0 zcd_analog
-xhold2 in in in clk iref2 vu vl short preset pump_en up dn up dn out2 vdd 0 zcd_analog
-xhold3 in in in clk iref3 vu vl short preset pump_en up dn up dn out3 vdd 0 zcd_analog
+xhold1 in in in clk iref1 vu vl short preset pump_en power_down power_down up dn up dn out1 vdd 0 zcd_analog
+xhold2 in in in clk iref2 vu vl short preset pump_en power_down power_down up dn up dn out2 vdd 0 zcd_analog
+xhold3 in in in clk iref3 vu vl short preset pump_en power_down power_down up dn up dn out3 vdd 0 zcd_analog
 iiref1 iref1 0 10u
 iiref2 iref2 0 10u
 iiref3 iref3 0 10u

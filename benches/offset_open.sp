@@ -34,7 +34,7 @@ vshort short 0 0
 * Ch starts at vmid and no packet is steered, so the trim pair stays balanced. PUMP_EN
 * and PRESET are low, so the pulse line rests as it does in detection after DONE.
 vsteer steer 0 0
-xdut inp inn inn clk iref vu vl short steer steer steer steer steer steer out vdd 0 zcd_analog
+xdut inp inn inn clk iref vu vl short steer steer steer steer steer steer steer steer out vdd 0 zcd_analog
 .ic v(xdut.vh)=0.4
 cout out 0 20f
 

@@ -33,6 +33,8 @@ ren en_src en 1k
 .include "$ROOT/benches/refresh_schedule.inc"
 brefresh refresh_src 0 v = v(refresh_level) * v(vdd)
 rrefresh refresh_src refresh 1k
+vsleep sleep_src 0 0
+rsleep sleep_src sleep 1k
 
 * INPUTS
 * The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
@@ -53,7 +55,7 @@ rvcal vcal_src vcal 200
 .include "$ROOT/benches/evaluation_steps.inc"
 
 * DEVICE UNDER TEST
-xdut inp inn vcal clk iref vu vl rst_n en refresh out done fail busy vdd 0 zcd_channel
+xdut inp inn vcal clk iref vu vl rst_n en refresh sleep out done fail busy vdd 0 zcd_channel
 cout out 0 20f
 cbusy busy 0 20f
 

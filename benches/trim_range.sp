@@ -26,6 +26,8 @@ ren en_src en 1k
 * No refresh is requested.
 vrefresh refresh_src 0 0
 rrefresh refresh_src refresh 1k
+vsleep sleep_src 0 0
+rsleep sleep_src sleep 1k
 
 * CALIBRATION REFERENCE AND RAMP
 * The ramp (phase 2) runs 0.1 mV a cycle over +-1.5 mV around the target, with the noise
@@ -60,7 +62,7 @@ rvcal vcal_src vcal 200
 .include "$ROOT/benches/evaluation_steps.inc"
 
 * DEVICE UNDER TEST
-xdut inp inn vcal clk iref vu vl rst_n en refresh out done fail busy vdd 0 zcd_channel
+xdut inp inn vcal clk iref vu vl rst_n en refresh sleep out done fail busy vdd 0 zcd_channel
 cout out 0 20f
 cbusy busy 0 20f
 

@@ -19,7 +19,8 @@ from measure.waveform import MeasurementError, vector
 
 STEERING = ("up", "dn", "upf", "dnf")
 CONTROL = ("preset", "pump_en")
-NETS = STEERING + CONTROL + ("short",)
+SLEEP = ("power_down", "hold_mid")
+NETS = STEERING + CONTROL + SLEEP + ("short",)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 # INPUT CHARGE
@@ -67,7 +68,7 @@ def budgets(timing_path):
     with open(timing_path) as handle:
         text = handle.read()
     found = {}
-    for group in ("steering", "control", "short"):
+    for group in ("steering", "control", "sleep", "short"):
         lines = re.findall(rf"^\.param\s+sequencer_load_{group}\s*=\s*(\S+)\s*$", text, flags=re.M)
         if len(lines) != 1:
             raise MeasurementError(f"no single sequencer_load_{group} in {timing_path}")
@@ -93,7 +94,7 @@ def charge_deck(header, netlist, vdd):
         "vclk clk 0 0",
         "vin in 0 0",
         *sources,
-        "xanalog in in in clk iref vu vl short preset pump_en up dn upf dnf out vdd 0 zcd_analog",
+        "xanalog in in in clk iref vu vl short preset pump_en power_down hold_mid up dn upf dnf out vdd 0 zcd_analog",
         ".control",
         "set num_threads=1",
         f"save time {saves}",
@@ -161,11 +162,14 @@ def main():
         print(f"load_{net}_ff = {loads[net] * 1e15:.3f}")
     steering = max(loads[net] for net in STEERING)
     control = max(loads[net] for net in CONTROL)
+    sleep = max(loads[net] for net in SLEEP)
     print(f"load_steering_ff = {steering * 1e15:.3f}")
     print(f"load_control_ff = {control * 1e15:.3f}")
+    print(f"load_sleep_ff = {sleep * 1e15:.3f}")
     print(f"load_short_ff = {loads['short'] * 1e15:.3f}")
     print(f"steering_margin_ff = {(limits['steering'] - steering) * 1e15:.3f}")
     print(f"control_margin_ff = {(limits['control'] - control) * 1e15:.3f}")
+    print(f"sleep_margin_ff = {(limits['sleep'] - sleep) * 1e15:.3f}")
     print(f"short_margin_ff = {(limits['short'] - loads['short']) * 1e15:.3f}")
     return 0
 

@@ -10,6 +10,7 @@ REFRESH_AGREE = 4           # A, of them needed for a packet (sequencer RefreshA
 # FIGURES
 BENCH_NOISE = 0.33e-3       # V rms, the refresh bench's seeded noise
 SPACING = 2500              # cycles, one window per hundred cycles of a 2 MHz buck
+LIGHT_LOAD_SPACING = 800    # cycles, a window in every fourth wake of a 200-cycle sleep pattern
 HELD_LIMIT = 0.75e-3        # V, the stretch residual
 STEP = 2.5e-3               # V, offset step the refresh bench applies
 STAY = 20                   # windows the residual must then stay within HELD_LIMIT
@@ -182,8 +183,10 @@ def bench_figures(params, decisions=REFRESH_DECISIONS, agree=REFRESH_AGREE, lane
     if SPACING not in held_at:
         held_at[SPACING] = held_p999(params, SPACING, decisions, agree, lanes, seed)
     median, _ = follow_step(params, decisions, agree, lanes=lanes, seed=seed)
+    light_load = held_p999(params, LIGHT_LOAD_SPACING, decisions, agree, lanes, seed)
     return [
         ("refresh_p999_mv", held_at[SPACING] * 1e3),
+        ("light_load_p999_mv", light_load * 1e3),
         ("refresh_max_spacing", max_spacing(search)),
         ("refresh_step_windows", median),
     ]

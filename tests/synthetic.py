@@ -286,3 +286,131 @@ def refresh_run(packets=(9, 20), errors=(0.4e-3, -0.3e-3), residual=0.1e-3, dead
         "v(xdut.xanalog.vh)": np.full_like(time, 0.4),
         "v(noise_rms)": np.full_like(time, 0.33e-3),
     }
+
+
+def wake_schedule():
+    """The wake bench's schedule sources, from the script that types them out."""
+    import importlib.util
+    import os
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "wake_schedule.py")
+    spec = importlib.util.spec_from_file_location("wake_schedule", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def wake_run(busy_edges=(4, 4, 4, 4), trips=(0.2e-3, 0.3e-3, 0.1e-3), wrong_wakes=(), sleep_current=1e-6,
+             delay=1.2e-9, cycles=47):
+    """A wake run of an ideal channel on the bench's schedule.
+
+    BUSY rises 1.2 ns after the edge that samples SLEEP high and falls busy_edges[k] edges
+    after W0 of wake k. The comparator trips at trips[0] until the first wake, at trips[1]
+    after it and at trips[2] after the second. wrong_wakes lists wakes whose evaluation
+    latched just before BUSY falls is inverted. The clock stops as the schedule says.
+    """
+    schedule = wake_schedule()
+    sources, wakes, stop_ns = schedule.schedule()
+    time = np.arange(0.0, stop_ns * 1e-9, 0.05e-9)
+    levels = {}
+    for source in sources:
+        points_t, points_v = zip(*source.points)
+        levels[source.node] = np.interp(time, np.array(points_t) * 1e-9, points_v)
+    running = levels["clock_run"] > 0.5
+    clk = clock(time) * running
+    pattern = levels["pattern"] * 1e-3
+    edges = schedule.FIRST_EDGE_NS * 1e-9 + PERIOD * np.arange(int(stop_ns / 20.0) + 1)
+    edges = edges[edges < time[-1]]
+    edges = edges[np.interp(edges + 1e-9, time, running.astype(float)) > 0.5]
+
+    # SEQUENCER
+    sleep_at = np.interp(edges, time, levels["sleep_level"]) > 0.5
+    busy = np.zeros_like(time)
+    asleep = np.zeros_like(time)
+    wake_edges = [schedule.FIRST_EDGE_NS * 1e-9 + PERIOD * edge for edge in wakes]
+    previous = -np.inf
+    for index, w0 in enumerate(wake_edges):
+        s0 = edges[(edges > previous) & sleep_at][0]
+        previous = w0
+        ready = w0 + busy_edges[index] * PERIOD
+        busy[(time >= s0 + delay) & (time < ready + delay)] = 1.0
+        asleep[(time >= s0 + delay) & (time < w0 + delay)] = 1.0
+
+    # COMPARATOR
+    # Asleep, the latch rests and OUT holds.
+    trip_at = np.full_like(time, trips[0])
+    trip_at[time >= wake_edges[0]] = trips[1]
+    trip_at[time >= wake_edges[1]] = trips[2]
+    falls = edges + PERIOD / 2
+    awake = np.interp(falls, time, asleep) < 0.5
+    falls = falls[awake]
+    decisions = np.interp(falls, time, pattern) > np.interp(falls, time, trip_at)
+    for index in wrong_wakes:
+        ready = wake_edges[index] + busy_edges[index] * PERIOD
+        last = np.nonzero(falls < ready)[0][-1]
+        decisions[last] = ~decisions[last]
+    out = np.zeros_like(time)
+    for fall, decision in zip(falls, decisions):
+        out[time >= fall + 1.5e-9] = VDD if decision else 0.0
+
+    t_done = done_time(cycles)
+    current = np.where(asleep > 0.5, -sleep_current, -100e-6)
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": clk,
+        "v(pattern)": pattern,
+        "v(judge)": levels["judge"],
+        "v(phase)": levels["phase"],
+        "v(sleep)": levels["sleep_level"] * VDD,
+        "v(out)": out,
+        "v(en)": step(time, 200.1e-9),
+        "v(done)": step(time, t_done),
+        "v(fail)": np.zeros_like(time),
+        "v(busy)": busy * VDD,
+        "i(vdd)": current,
+        "v(iref)": np.full_like(time, 0.5),
+        "v(noise_rms)": np.full_like(time, 0.33e-3),
+        "v(xdut.xanalog.vh)": np.full_like(time, 0.4),
+        "v(xdut.xanalog.inp_int)": pattern,
+        "v(xdut.xanalog.inn_int)": np.zeros_like(time),
+    }
+
+
+def light_load_run(awake_current=60e-6, asleep_current=2e-6, windows=(True, False), cycles=47,
+                   failed=False, delay=1.2e-9):
+    """A light-load run on the bench's sources: SLEEP falls at edges 79 and 279, W0 at 80 and
+    280, and rises again 23 and 16 edges later. A wake with a window drops BUSY at W0 + 4,
+    raises it at the next edge and drops it 6 edges later. The supply draws awake_current
+    from W0 to the edge that samples SLEEP high, and asleep_current otherwise after DONE.
+    """
+    time = np.arange(0.0, 9620e-9, 0.05e-9)
+
+    def edge(k):
+        return 5e-9 + PERIOD * k
+
+    sleep = np.zeros_like(time)
+    sleep[(time >= edge(64) + 1e-9) & (time < edge(79) + 1e-9)] = 1.0
+    busy = np.zeros_like(time)
+    busy[(time >= edge(65) + delay) & (time < edge(84) + delay)] = 1.0
+    current = np.full_like(time, -awake_current)
+    current[(time >= edge(65)) & (time < edge(80))] = -asleep_current
+    for w0, awake, window in ((80, 23, windows[0]), (280, 16, windows[1])):
+        s0 = w0 + awake
+        next_w0 = w0 + 200 if w0 == 80 else 1000
+        sleep[(time >= edge(s0 - 1) + 1e-9) & (time < edge(next_w0 - 1) + 1e-9)] = 1.0
+        busy[(time >= edge(s0) + delay) & (time < edge(next_w0 + 4) + delay)] = 1.0
+        if window:
+            busy[(time >= edge(w0 + 5) + delay) & (time < edge(w0 + 11) + delay)] = 1.0
+        current[(time >= edge(s0)) & (time < edge(next_w0))] = -asleep_current
+    t_done = done_time(cycles)
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": clock(time),
+        "v(done)": step(time, t_done),
+        "v(fail)": step(time, t_done) if failed else np.zeros_like(time),
+        "v(busy)": busy * VDD,
+        "v(sleep)": sleep * VDD,
+        "v(refresh)": np.zeros_like(time),
+        "i(vdd)": current,
+    }

@@ -18,8 +18,11 @@ C7 short out 1f
 C8 preset vss 3.5f
 C9 pump_en vss 6f
 C10 pump_en preset 0.5f
+C11 power_down vss 30f
+C12 hold_mid vss 12f
+C13 hold_mid power_down 2f
 Cfar other vss 9f
-x1 up dn upf dnf preset pump_en short vdd vss zcd_sequencer
+x1 up dn upf dnf preset pump_en power_down hold_mid short vdd vss zcd_sequencer
 .ends zcd_macro
 """
 
@@ -27,6 +30,7 @@ TIMING = """.param sequencer_delay_tt = 1.2n
 .param sequencer_load_steering = 15f
 .param sequencer_load_short = 35f
 .param sequencer_load_control = 30f
+.param sequencer_load_sleep = 50f
 """
 
 
@@ -39,6 +43,8 @@ def test_wiring_sums_ground_and_coupling_on_each_net():
     assert wires["short"] == pytest.approx(21e-15)
     assert wires["preset"] == pytest.approx(4e-15)
     assert wires["pump_en"] == pytest.approx(6.5e-15)
+    assert wires["power_down"] == pytest.approx(32e-15)
+    assert wires["hold_mid"] == pytest.approx(14e-15)
 
 
 def test_a_net_with_no_capacitor_fails():
@@ -59,7 +65,7 @@ def test_unreadable_value_fails():
 def test_budgets_read_once(tmp_path):
     path = tmp_path / "timing.spice"
     path.write_text(TIMING)
-    assert route_load.budgets(path) == pytest.approx({"steering": 15e-15, "control": 30e-15, "short": 35e-15})
+    assert route_load.budgets(path) == pytest.approx({"steering": 15e-15, "control": 30e-15, "sleep": 50e-15, "short": 35e-15})
     path.write_text(TIMING + ".param sequencer_load_short = 40f\n")
     with pytest.raises(MeasurementError, match="short"):
         route_load.budgets(path)
@@ -79,7 +85,7 @@ def synthetic_charge(capacitance, vdd=1.8):
 
 def test_input_charge_gives_each_pin_its_capacitance():
     capacitance = {"up": 1.6e-15, "dn": 2.0e-15, "upf": 1.0e-15, "dnf": 3.0e-15, "preset": 2.5e-15,
-                   "pump_en": 1.2e-15, "short": 5.0e-15}
+                   "pump_en": 1.2e-15, "power_down": 4.0e-15, "hold_mid": 0.8e-15, "short": 5.0e-15}
     result = route_load.input_charge(synthetic_charge(capacitance), 1.8)
     for net, value in capacitance.items():
         assert result[net] == pytest.approx(value, rel=0.03)

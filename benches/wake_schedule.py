@@ -1,0 +1,144 @@
+"""Types out benches/wake_schedule.inc, the sources of the wake bench's schedule.
+
+Run from the project's root: python3 benches/wake_schedule.py > benches/wake_schedule.inc
+"""
+
+import sys
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 5.0
+CHANGE_NS = 1.0            # every source moves this long after a rising clock edge
+CLOCK_GATE_NS = 12.0       # the clock is stopped and restarted in its low phase
+WAKE_CYCLES = 4            # BUSY must fall within this many edges of W0
+
+# SCHEDULE
+# Edges are counted from the first rising clock edge. EN rises before edge 10 and the
+# calibration from the preset takes about 47 cycles at balance, so DONE comes near edge 57.
+FIRST_EDGE = 66
+RAMP_EDGES = 32
+RAMP_MV = 0.8              # 0.05 mV a cycle, well beyond the residual on either side
+SLEEPS = (                 # edges asleep, clock stopped, level held through the wake
+    (50, False, 2),
+    (1000, True, -2),
+    (10, False, 100),
+    (10, False, -100),
+)
+RAMP_AFTER = (True, True, False, False)
+LEVEL_LEAD_EDGES = 5       # the wake's level is set this long before W0
+
+# LEVELS AFTER EACH WAKE
+# The first evaluations keep the level held through the wake, then the small levels
+# alternate with overloads, each small level straight after an overload of the other sign.
+HELD_EDGES = 3
+FOLLOWING_MV = ((-2, -2, 100, -100, 2, -100, 100, -2), (2, 2, -100, 100, -2, 100, -100, 2),
+                (-100, 2, -2, 100), (100, -2, 2, -100))
+
+
+def edge_ns(edge):
+    return FIRST_EDGE_NS + PERIOD_NS * edge
+
+
+class Source:
+    """A PWL source whose value changes at a given delay after given edges, with 1 ps transitions."""
+
+    def __init__(self, name, node, initial, delay_ns=CHANGE_NS):
+        self.name, self.node = name, node
+        self.delay_ns = delay_ns
+        self.points = [(0.0, initial)]
+
+    def set(self, edge, value):
+        time = edge_ns(edge) + self.delay_ns
+        last = self.points[-1][1]
+        if value != last:
+            self.points += [(time, last), (time + 0.001, value)]
+
+    def ramp(self, edge, edges, start, stop):
+        self.set(edge, start)
+        self.points.append((edge_ns(edge + edges) + self.delay_ns, stop))
+
+    def lines(self, unit):
+        pairs = [f"{time:.3f}n {value:g}{unit}" for time, value in self.points]
+        rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+        lines = [f"{self.name} {self.node} 0 pwl({rows[0]}"] + [f"+ {row}" for row in rows[1:]]
+        lines[-1] += ")"
+        return lines
+
+
+def schedule():
+    """Sources, the W0 edges and the stop time (ns).
+
+    Phases: 2 the ramp before the first sleep, 2k + 1 the judged evaluations after wake k,
+    2k + 2 the ramp after wake k.
+    """
+    sleep = Source("vsleep_level", "sleep_level", 0)
+    clock = Source("vclock_run", "clock_run", 1, CLOCK_GATE_NS)
+    pattern = Source("vpattern", "pattern", 0)
+    phase = Source("vphase", "phase", 0)
+    judge = Source("vjudge", "judge", 0)
+    noise = Source("vnoise_on", "noise_on", 1)
+    wakes = []
+
+    # RAMP BEFORE SLEEP
+    edge = FIRST_EDGE
+    noise.set(edge, 0)
+    phase.set(edge + 1, 2)
+    pattern.ramp(edge, 2, -RAMP_MV, -RAMP_MV)
+    pattern.ramp(edge + 2, RAMP_EDGES, -RAMP_MV, RAMP_MV)
+    edge += 2 + RAMP_EDGES
+    phase.set(edge, 0)
+
+    for index, ((asleep, stopped, level), ramp_after) in enumerate(zip(SLEEPS, RAMP_AFTER)):
+        # SLEEP
+        # SLEEP is sampled high at the next edge. The clock stops two edges after that
+        # and restarts two edges before SLEEP is sampled low at W0.
+        sleep.set(edge, 1)
+        start = edge + 1
+        w0 = start + asleep
+        if stopped:
+            clock.set(start + 2, 0)
+            clock.set(w0 - 3, 1)
+        pattern.set(w0 - LEVEL_LEAD_EDGES, level)
+        noise.set(w0 - LEVEL_LEAD_EDGES, 1)
+        sleep.set(w0 - 1, 0)
+        wakes.append(w0)
+
+        # JUDGED EVALUATIONS
+        # Every evaluation from the one latched before BUSY may fall is marked. The phase
+        # starts at W0, so the evaluations of the wake itself are judged too if BUSY is low,
+        # and ends an edge after the last marked one, whose OUT is read before two edges.
+        phase.set(w0, 2 * index + 3)
+        judge.set(w0 + WAKE_CYCLES - 1, 1)
+        edge = w0 + WAKE_CYCLES - 1 + HELD_EDGES
+        for value in FOLLOWING_MV[index]:
+            pattern.set(edge, value)
+            edge += 1
+        judge.set(edge, 0)
+        edge += 1
+        phase.set(edge, 0)
+
+        # RAMP AFTER THE WAKE
+        if ramp_after:
+            noise.set(edge, 0)
+            phase.set(edge + 1, 2 * index + 4)
+            pattern.ramp(edge, 2, -RAMP_MV, -RAMP_MV)
+            pattern.ramp(edge + 2, RAMP_EDGES, -RAMP_MV, RAMP_MV)
+            edge += 2 + RAMP_EDGES
+            phase.set(edge, 0)
+        edge += 1
+    return (sleep, clock, pattern, phase, judge, noise), wakes, edge_ns(edge + 1)
+
+
+def main():
+    sources, wakes, stop_ns = schedule()
+    print("* Generated by benches/wake_schedule.py; edit that script, not this file.")
+    print(f".param wake_stop = {stop_ns:.3f}n")
+    print("* W0 edges: " + " ".join(str(edge) for edge in wakes))
+    units = {"vsleep_level": "", "vclock_run": "", "vpattern": "m", "vphase": "", "vjudge": "", "vnoise_on": ""}
+    for source in sources:
+        for line in source.lines(units[source.name]):
+            print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
