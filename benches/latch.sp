@@ -19,8 +19,13 @@ rinn srcn inn 9k
 cinp inp 0 30f
 cinn inn 0 30f
 
+* POWER-DOWN
+* Raised in the reset phase after the decision at 70 ns and held for five cycles, while
+* CLK runs and the inputs keep changing sign, then released in the reset phase at 180 ns.
+vpd power_down 0 pwl(0 0 82n 0 82.1n {vdd} 182n {vdd} 182.1n 0)
+
 * DEVICE UNDER TEST
-xdut inp inn clk out vdd 0 zcd_latch
+xdut inp inn clk power_down out vdd 0 zcd_latch
 cout out 0 20f
 
 * NOISE SET-UP
@@ -42,8 +47,8 @@ rnzout nzout 0 1meg
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(out) v(inp) v(inn) v(srcp) v(srcn) v(xdut.sp) v(xdut.sn) v(xdut.xp) v(xdut.xn) v(xdut.clkd) v(xdut.tail)
-tran 5p 80n
+save v(vdd) v(clk) v(power_down) v(out) v(inp) v(inn) v(srcp) v(srcn) v(xdut.sp) v(xdut.sn) v(xdut.xp) v(xdut.xn) v(xdut.clkd) v(xdut.tail)
+tran 5p 200n
 
 let clk_rel = v(clk)/v(vdd)
 let out_rel = v(out)/v(vdd)
@@ -82,9 +87,15 @@ meas tran tail_mid find tail at=tmid
 meas tran x_mid find xcm at=tmid
 let tint_ps = (tint_end - tint_start)*1e12
 
+* OUT held low through the five evaluation edges from 90 ns to 170 ns, of which those
+* at 90, 130 and 170 ns would have raised it
+meas tran out_max_asleep max out_rel from=82n to=190n
+let out_held_asleep = out_max_asleep lt 0.5
+
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "out_held = $&out_held"
+echo "out_held_asleep = $&out_held_asleep"
 echo "kick_peak_mv = $&kick_peak_mv"
 echo "kick_end_uv = $&kick_end_uv"
 echo "tint_ps = $&tint_ps"

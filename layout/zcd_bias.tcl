@@ -29,6 +29,31 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Place a kit MIM capacitor with the generator's origin at x, y. The plate's centre
+# lies 0.73 um left of the origin, and the bottom plate comes up to metal4 on the right.
+proc capacitor {name x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
 # Place a kit transistor of one finger with the centre of its gate at x, y. The
 # generator reuses one cell for equal parameters, and a cell with a gate contact on one
 # side only is not centred on its diffusion, so the centre is read from the cell's own
@@ -142,18 +167,97 @@ foreach x {-1.2 3.6} {
     vwire metal1 $x $nmos_pad $vss_y 0.46
 }
 
+# POWER-DOWN
+# The IREF switch, the pbias pull-up and the enable inverter stand in two short rows left
+# of the mirror, under xc_wake, whose VSS plate screens them from the top plate. The
+# inverter is one column, and the pull-up stands over the switch in another, with their
+# gates joined on enable.
+set inverter_x -15.5
+set switch_x -11.5
+set pfet_edge -1.0
+set nfet_edge -3.6
+set enable_y -2.3
+set port_y 4.4
+set pfet_pad [expr {$pfet_edge - 0.32}]
+set nfet_pad [expr {$nfet_edge + 0.31}]
+set ep_y [expr {$pfet_edge + 0.42}]
+set pu_y [expr {$pfet_edge + 0.21}]
+set en_y [expr {$nfet_edge - 0.21}]
+set sw_y [expr {$nfet_edge - 0.5}]
+device xmep pfet_01v8 $inverter_x $ep_y 0.84 0.15 topc 0 botc 1
+device xmen nfet_01v8 $inverter_x $en_y 0.42 0.15 topc 1 botc 0
+device xmpu pfet_01v8 $switch_x $pu_y 0.42 0.15 topc 0 botc 1
+device xmsw nfet_01v8 $switch_x $sw_y 1 0.15 topc 1 botc 0
+
+# gate columns
+foreach x [list $inverter_x $switch_x] {
+    hwire metal1 $pfet_pad [expr {$x - 0.16}] [expr {$x + 0.16}]
+    vwire metal1 $x $pfet_pad $nfet_pad
+    hwire metal1 $nfet_pad [expr {$x - 0.16}] [expr {$x + 0.16}]
+}
+
+# power_down from its port at the top edge onto the inverter's gates
+set power_down_x [expr {$inverter_x - 0.8}]
+hwire metal1 $enable_y $power_down_x $inverter_x
+via1 $power_down_x $enable_y
+vwire metal2 $power_down_x $enable_y $port_y
+
+# enable from the inverter's drains to the switch column's gates
+set enable_x [expr {$inverter_x + 0.24}]
+via1 $enable_x $ep_y
+via1 $enable_x $en_y
+vwire metal2 $enable_x $ep_y $en_y 0.2
+hwire metal2 $enable_y $enable_x [expr {$switch_x - 0.8}]
+via1 [expr {$switch_x - 0.8}] $enable_y
+hwire metal1 $enable_y [expr {$switch_x - 0.8}] $switch_x
+
+# pbias from the pull-up and the switch to the mirror's pbias bar
+set pbias_x [expr {$switch_x + 0.24}]
+via1 $pbias_x $pu_y
+via1 $pbias_x $sw_y
+vwire metal2 $pbias_x $sw_y $pad_4 0.2
+hwire metal2 $pad_4 $pbias_x -5.3
+
+# iref from the switch up to the top edge, where xc_wake's top plate comes down
+set iref_x [expr {$switch_x - 0.24}]
+via1 $iref_x $sw_y
+vwire metal2 $iref_x $sw_y $port_y 0.2
+via2 $iref_x $port_y
+via3 $iref_x $port_y
+
+# sources to the rails
+vwire metal1 [expr {$inverter_x - 0.24}] $ep_y $vdd_y 0.23
+vwire metal1 [expr {$switch_x - 0.24}] $pu_y $vdd_y 0.23
+vwire metal1 [expr {$inverter_x - 0.24}] $en_y $vss_y 0.23
+
+# WAKE CAPACITOR
+# xc_wake fills the space between the analog part's OUT route and the mirror's pbias
+# and nbias stacks. Its top plate leaves on metal4 for the iref pad, and its bottom
+# plate drops onto the VSS rail beside the plate. The pad must keep 1.2 um from the
+# bottom plate and 1.34 um from capm (capm.2b, capm.11), which sets the plate's height.
+set cap_x -12.3
+set cap_y -4.55
+capacitor xc_wake $cap_x $cap_y w 10 l 14.4 wmin 10 lmin 14.4
+rect metal4 [expr {$iref_x - 0.2}] [expr {$cap_y + 7.0}] [expr {$iref_x + 0.2}] $port_y
+via2 -7.3 $vss_y
+via1 -7.3 $vss_y
+
 # WELL, TAPS AND RAILS
-rect nwell -5.9 -2.7 5.9 4.1
+rect nwell -17.5 -2.7 5.9 4.1
 tap n -5.2 5.2 $vdd_y
+tap n -17.2 -9.0 $vdd_y
 tap p -3.0 5.4 $vss_y
-hwire metal1 $vdd_y -5.5 5.5 0.6
-hwire metal1 $vss_y -3.0 5.4 0.6
+tap p -17.2 -9.0 $vss_y
+hwire metal1 $vdd_y -17.5 5.5 0.6
+hwire metal1 $vss_y -17.5 5.4 0.6
 
 # PORTS
 # In the order of the subcircuit, so that a LEF written from this cell lists its pins.
 set ports [list \
+    iref metal3 [expr {$iref_x - 0.25}] [expr {$port_y - 0.25}] [expr {$iref_x + 0.25}] [expr {$port_y + 0.25}] \
     pbias metal2 -5.46 [expr {$pad_4 - 0.16}] -5.14 [expr {$pad_4 + 0.16}] \
     nbias metal2 -5.46 [expr {$nbias_port_y - 0.16}] -5.14 [expr {$nbias_port_y + 0.16}] \
+    power_down metal2 [expr {$power_down_x - 0.16}] [expr {$port_y - 0.16}] [expr {$power_down_x + 0.16}] [expr {$port_y + 0.16}] \
     vdd metal1 -0.3 [expr {$vdd_y - 0.3}] 0.3 [expr {$vdd_y + 0.3}] \
     vss metal1 -0.3 [expr {$vss_y - 0.3}] 0.3 [expr {$vss_y + 0.3}]]
 set index 0

@@ -340,11 +340,19 @@ foreach side {-1 1} {
 }
 
 # CLOCK BUFFER
-set g_pad_small [gate_y pfet_01v8 [expr {$g_top - 1.0}] bottom]
+# The NOR's series pfets stand side by side, power_down at the VDD end, and its parallel
+# nfets below them. power_down leaves on metal2 for the cell's edge, below the track that
+# the analog part runs from the clk pad.
+set g_pad_small [gate_y pfet_01v8 [expr {$g_top - 2.0}] bottom]
 set g_pad_large [gate_y pfet_01v8 [expr {$g_top - 4.0}] bottom]
 set h_pad [gate_y nfet_01v8 $h_top top]
-device xmck1p pfet_01v8 -1.0 [expr {$g_top - 0.5}] 1 1 topc 0 botc 1
+set stack_y [expr {$g_top - 1.0}]
+set power_down_x -3.8
+set power_down_y [expr {$g_top - 4.0}]
+device xmck0p pfet_01v8 $power_down_x $stack_y 2 1 topc 0 botc 1
+device xmck1p pfet_01v8 -1.0 $stack_y 2 1 topc 0 botc 1
 device xmck2p pfet_01v8 1.0 [expr {$g_top - 2.0}] 4 1 topc 0 botc 1
+device xmck0n nfet_01v8 $power_down_x [expr {$h_top - 0.25}] 0.5 1 topc 1 botc 0
 device xmck1n nfet_01v8 -1.0 [expr {$h_top - 0.25}] 0.5 1 topc 1 botc 0
 device xmck2n nfet_01v8 1.0 [expr {$h_top - 1.0}] 2 1 topc 1 botc 0
 
@@ -354,10 +362,22 @@ vwire metal1 -1.0 $g_pad_small $h_pad
 hwire metal1 $h_pad -1.16 -0.84
 hwire metal1 [expr {$g_top - 3.0}] -1.0 -3.0
 
+# power_down
+hwire metal1 $g_pad_small [expr {$power_down_x - 0.16}] [expr {$power_down_x + 0.16}]
+vwire metal1 $power_down_x $g_pad_small $h_pad
+hwire metal1 $h_pad [expr {$power_down_x - 0.16}] [expr {$power_down_x + 0.16}]
+via1 $power_down_x $power_down_y
+hwire metal2 $power_down_y $power_down_x -6.4
+
+# series node
+hwire metal1 $stack_y [expr {$power_down_x + 0.24}] -1.24 0.23
+
 # clkb
-via1 -0.76 [expr {$g_top - 0.5}]
+via1 -0.76 $stack_y
 via1 -0.76 [expr {$h_top - 0.25}]
-vwire metal2 -0.76 [expr {$g_top - 0.5}] [expr {$h_top - 0.25}] 0.2
+vwire metal2 -0.76 $stack_y [expr {$h_top - 0.25}] 0.2
+via1 [expr {$power_down_x + 0.24}] [expr {$h_top - 0.25}]
+hwire metal2 [expr {$h_top - 0.25}] [expr {$power_down_x + 0.24}] -0.76
 hwire metal1 $g_pad_large 0.3 1.16
 vwire metal1 1.0 $g_pad_large $h_pad
 hwire metal1 $h_pad 0.84 1.16
@@ -380,8 +400,9 @@ foreach x [list -$clkd_leg $clkd_leg] {
 hwire metal4 $bar -$clkd_leg $clkd_leg 0.4
 
 # sources to the rails
-vwire metal1 -1.24 $g_top $vdd_mid 0.23
+vwire metal1 [expr {$power_down_x - 0.24}] $g_top $vdd_mid 0.23
 vwire metal1 0.76 $g_top $vdd_mid 0.23
+vwire metal1 [expr {$power_down_x - 0.24}] [expr {$h_top - 0.5}] $vss_bot 0.23
 vwire metal1 -1.24 [expr {$h_top - 0.5}] $vss_bot 0.23
 vwire metal1 0.76 [expr {$h_top - 2.0}] $vss_bot 0.23
 
@@ -412,6 +433,7 @@ proc port {name layer x y} {
 port inp metal4 -2.6 0
 port inn metal4 2.6 0
 port clk metal1 -2.9 [expr {$g_top - 3.0}]
+port power_down metal2 -6.3 $power_down_y
 port out metal2 -3.56 [expr {$e_bot - 0.8}]
 port vdd metal1 -6.4 0
 port vss metal1 6.4 [expr {$vss_bot + 9.5}]

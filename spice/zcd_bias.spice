@@ -17,7 +17,7 @@ xmen enable power_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xmep enable power_down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 xmsw iref enable pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ IREF switch, about 20 mV at 10 uA at slow
 xmpu pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pbias pull-up, minimum so that the tails stop slowly
-xc_wake iref vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ about 0.29 pF, near the gates on pbias
+xc_wake iref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=14.4  $ about 0.29 pF, near the gates on pbias, drawn narrow to fit beside the mirror
 
 * NMOS REFERENCE
 * Half a unit into the NMOS diode. W 2 lies in another model bin from W 4, so nbias is

@@ -6,7 +6,7 @@
 * tail off and OUT held, while the channel sleeps. POWER_DOWN changes only while CLK
 * is high, when clkb is low either way, so the gate never cuts an evaluation.
 xmck0p ckpd power_down vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the inverter's pfet
-xmck1p clkb clk ckpd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, next to clkb so the CLK pin sees no more than before
+xmck1p clkb clk ckpd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, next to clkb so that ckpd rests at VDD and only clkb moves when CLK falls
 xmck1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the inverter it replaces
 xmck0n clkb power_down vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds clkb low in power-down
 xmck2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the tail and four reset gates

@@ -83,3 +83,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Clock-gate fault failed DRC.** With PUMP_EN disconnected in the planted fault, its track shrank below metal3's minimum area. Each track end now reaches 0.6 um.
 - **Thin setup slack with the new outputs.** The first `make flow` of the sequencer with PRESET and PUMP_EN gave 0.007 ns of setup slack, because the packet flops held their value when not assigned, so UPF's flop drove its own hold multiplexer as well as its output buffer. Every packet output and PRESET now default low at each edge unless set again, with the same behaviour, and the slack is 0.119 ns.
 - **Icarus crashed in the sequencer's testbench.** vvp 13.0 segfaulted on a string function built from a case of string returns, and failed on foreach over a string and on string conditionals inside concatenations. The testbench uses if and else, plain loops and temporary strings.
+
+## Power-down devices
+
+- **Wake capacitor wider than its place.** Drawn 12 x 12 um, xc_wake needs 13.9 um of metal3 with the generator's bottom-plate contact column, and only 12.8 um lies between the analog part's OUT route and the bias's pbias and nbias stacks. It is drawn 10 x 14.4 um, the same area and about 0.29 pF.
+- **iref pad against the wake capacitor.** The first drawing put the iref pad 0.55 um above xc_wake's bottom plate, and `signoff run signoff/zcd_bias.toml` failed capm.2b_a in KLayout's deck (1.2 um from the bottom plate to other metal3) and capm.11 in Magic's (1.34 um from the MIM). The capacitor moved 0.75 um down.
+- **Ringing in the bias bench's sleep current.** The first power-down transient printed -0.17 uA from VDD at the end of the sleep at slow (`signoff sim signoff/zcd_bias.toml bias --schematic`). Trapezoidal integration leaves an undamped ringing of about 1 uA in the currents of nodes that sources hold, and the enable inverter alone showed 0.15 uA into its input source. With Gear integration the bench gives 36 pA at slow and 0.28 nA at tt.
