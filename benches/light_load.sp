@@ -11,8 +11,8 @@ rvl vl_src vl 100
 * CHIP'S BIAS SINK
 vsink sink_supply 0 {vdd}
 isink sink_supply sink_gate pwl(0 0 100n 10u)
-xmsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsink iref sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsink iref sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_iref iref 0 20f
 
 * CLOCK AND CONTROL

@@ -104,9 +104,10 @@ foreach side {-1 1} {
 }
 
 # BIAS
-# IREF reaches the preamplifier's tails and the pump's delay line on metal4, and leaves
-# for its pin on metal5, which turns to metal4 at the top edge to pass under the supplies. nbias crosses to the pump on metal5, above the pump's logic, and
-# drops straight onto its strap.
+# pbias reaches the preamplifier's tails and the pump's delay line on metal4. nbias
+# crosses to the pump on metal5, above the pump's logic, and drops straight onto its
+# strap. IREF climbs from the bias's top edge on metal3 above the VDD strap, and leaves
+# for its pin on metal5, which turns to metal4 at the top edge to pass under the supplies.
 set pbias_y [expr {$bias_y + 2.32}]
 set nbias_y [expr {$bias_y - 2.3}]
 set tail_y [expr {$preamp_y + 33.35}]
@@ -117,8 +118,14 @@ via3 -6.0 52.0
 vwire metal4 -6.0 $tail_y $pbias_y
 stack [expr {$bias_x - 5.2}] $pbias_y 2 4
 hwire metal4 $pbias_y [expr {$bias_x - 5.2}] -6.0
-via4 -10.0 $pbias_y
-vwire metal5 -10.0 $pbias_y [expr {$top_edge - 1.5}] 1.6
+set iref_x [expr {$bias_x - 11.74}]
+set iref_y [expr {$bias_y + 4.4}]
+set iref_track 86.0
+vwire metal3 $iref_x $iref_y $iref_track
+via3 $iref_x $iref_track
+hwire metal4 $iref_track $iref_x -10.0
+via4 -10.0 $iref_track
+vwire metal5 -10.0 $iref_track [expr {$top_edge - 1.5}] 1.6
 via4 -10.0 [expr {$top_edge - 1.5}]
 vwire metal4 -10.0 [expr {$top_edge - 1.5}] $top_edge
 stack [expr {$bias_x - 5.2}] $nbias_y 2 5
@@ -156,6 +163,24 @@ set pump_end 137.6
 hwire metal3 $preset_y $pump_end $right_edge
 vwire metal3 $pump_end 49.6 $pump_en_y
 hwire metal3 $pump_en_y $pump_end $right_edge
+
+# POWER_DOWN
+# From the right edge, level with the sequencer's pin, up the edge on metal4 and back
+# across the top on metal3, between OUT and the clock, with drops on metal2 to the bias's
+# and the latch's top edges.
+set power_down_y 54.14
+set power_down_track 94.0
+set power_down_x 137.2
+hwire metal3 $power_down_y $power_down_x $right_edge
+via3 $power_down_x $power_down_y
+vwire metal4 $power_down_x $power_down_y $power_down_track
+via3 $power_down_x $power_down_track
+set latch_power_down_x [expr {$axis + 6.56}]
+hwire metal3 $power_down_track $latch_power_down_x $power_down_x
+foreach {x y} [list $latch_power_down_x [expr {$latch_y + 26.6}] [expr {$bias_x - 16.3}] [expr {$bias_y + 4.4}]] {
+    via2 $x $power_down_track
+    vwire metal2 $x $y $power_down_track
+}
 
 # VU, VL to the bottom edge
 vwire metal2 -9.5 -14.3 $bottom_edge 0.37
@@ -211,6 +236,8 @@ foreach {name layer x y} [list \
     short metal3 $right_edge $short_track \
     preset metal3 $right_edge $preset_y \
     pump_en metal3 $right_edge $pump_en_y \
+    power_down metal3 $right_edge $power_down_y \
+    hold_mid metal3 $right_edge $hold_mid_y \
     up metal4 120.2 52.8 \
     dn metal4 126.6 52.0 \
     upf metal4 113.8 52.8 \
@@ -236,7 +263,8 @@ foreach {name layer x y} [list \
     inn_int metal4 [expr {$axis + 11.5}] -20.0 \
     outp metal5 [expr {$axis + 1.81}] 56.0 \
     outn metal5 [expr {$axis - 1.81}] 56.0 \
-    nbias metal5 10.0 $nbias_y] {
+    nbias metal5 10.0 $nbias_y \
+    pbias metal4 -6.0 60.0] {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
 }

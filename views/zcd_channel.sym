@@ -18,6 +18,7 @@ L 4 -160 30 -120 30 {}
 L 4 -160 50 -120 50 {}
 L 4 -160 70 -120 70 {}
 L 4 -160 90 -120 90 {}
+L 4 -160 110 -120 110 {}
 L 4 120 -30 160 -30 {}
 L 4 120 -10 160 -10 {}
 L 4 120 10 160 10 {}
@@ -38,6 +39,7 @@ B 5 -162.5 27.5 -157.5 32.5 {name=vl dir=in}
 B 5 -162.5 47.5 -157.5 52.5 {name=rst_n dir=in}
 B 5 -162.5 67.5 -157.5 72.5 {name=en dir=in}
 B 5 -162.5 87.5 -157.5 92.5 {name=refresh dir=in}
+B 5 -162.5 107.5 -157.5 112.5 {name=sleep dir=in}
 B 5 157.5 -32.5 162.5 -27.5 {name=out dir=out}
 B 5 157.5 -12.5 162.5 -7.5 {name=done dir=out}
 B 5 157.5 7.5 162.5 12.5 {name=fail dir=out}
@@ -54,6 +56,7 @@ T {vl} -115 24 0 0 0.2 0.2 {}
 T {rst_n} -115 44 0 0 0.2 0.2 {}
 T {en} -115 64 0 0 0.2 0.2 {}
 T {refresh} -115 84 0 0 0.2 0.2 {}
+T {sleep} -115 104 0 0 0.2 0.2 {}
 T {out} 115 -36 0 1 0.2 0.2 {}
 T {done} 115 -16 0 1 0.2 0.2 {}
 T {fail} 115 4 0 1 0.2 0.2 {}

@@ -24,6 +24,8 @@ N -220 70 -160 70 {lab=en}
 C {devices/lab_pin.sym} -220 70 0 0 {name=l_en lab=en}
 N -220 90 -160 90 {lab=refresh}
 C {devices/lab_pin.sym} -220 90 0 0 {name=l_refresh lab=refresh}
+N -220 110 -160 110 {lab=sleep}
+C {devices/lab_pin.sym} -220 110 0 0 {name=l_sleep lab=sleep}
 N 160 -30 220 -30 {lab=out}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l_out lab=out}
 N 160 -10 220 -10 {lab=done}
