@@ -1,4 +1,4 @@
-Pump packet timing, steps, preset, rest and vmid
+Pump packet timing, steps, preset, rest, vmid and its hold
 
 * SUPPLY
 * Each pump has its own source so that its current is read apart from the bias
@@ -45,6 +45,7 @@ rclk2 clksrc clk2 50
 * edge 18     PUMP_EN rises
 * edges 19-20 up and down after the rest
 * edge 21     PUMP_EN falls with DN
+* edges 25-75 HOLD_MID of the second pump high, the line at rest (second run only)
 .include "$ROOT/spice/zcd_sequencer_timing.spice"
 .param late = {sequencer_delay}
 vpen pensrc 0 pwl(0 0 {5n + late} 0 {5.1n + late} {vdd} {145n + late} {vdd} {145.1n + late} 0
@@ -64,18 +65,33 @@ vupf upfsrc 0 pwl(0 0 {105n + late} 0 {105.1n + late} {vdd} {125n + late} {vdd} 
 rupf upfsrc upf 50
 vdnf dnfsrc 0 pwl(0 0 {125n + late} 0 {125.1n + late} {vdd} {145n + late} {vdd} {145.1n + late} 0)
 rdnf dnfsrc dnf 50
+vhold holdsrc 0 0
+rhold holdsrc hold_mid 50
+vhold2 hold2src 0 pwl(0 0 {505n + late} 0 {505.1n + late} {vdd} {1505n + late} {vdd} {1505.1n + late} 0)
+rhold2 hold2src hold_mid2 50
 
 * DEVICES UNDER TEST
 * The second pump takes the same clock, PUMP_EN and PRESET and no packet.
-xpump clk pump_en preset up dn upf dnf vu vl pbias nbias vh vmid vddp 0 zcd_pump
+xpump clk pump_en preset hold_mid up dn upf dnf vu vl pbias nbias vh vmid vddp 0 zcd_pump
 ctrim vh 0 5f
-xpump2 clk2 pump_en2 preset2 0 0 0 0 vu2 vl2 pbias2 nbias2 vh2 vmid2 vddp2 0 zcd_pump
+xpump2 clk2 pump_en2 preset2 hold_mid2 0 0 0 0 vu2 vl2 pbias2 nbias2 vh2 vmid2 vddp2 0 zcd_pump
 ctrim2 vh2 0 5f
+
+* TRIM PAIR ON VMID2
+* The preamplifier's trim pair at its working point, so that vmid2 carries the two vmid
+* gates: the 15 uA tail, the vh side's gates at 0.4 V and the drains at the loads' 0.25 V.
+itrim2 vdd trim2 15u
+xmh2a trimout2 trimref2 trim2 trim2 sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xmh2b trimout2 trimref2 trim2 trim2 sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xmm2a trimout2 vmid2 trim2 trim2 sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xmm2b trimout2 vmid2 trim2 trim2 sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.51 as=0.51 pd=4.08 ps=4.08
+vtrimref2 trimref2 0 {0.4 + 0}
+vtrimout2 trimout2 0 {0.25 + 0}
 .ic v(vh)=0 v(vh2)=0.6
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(vh) v(vmid) v(vh2) v(vu) v(vl) v(up) v(dn) v(upf) v(dnf) v(preset) v(pump_en) v(xpump.gdu) v(xpump.gdl) v(xpump.gfu) v(xpump.gfl) v(xpump.gchg) v(xpump.gpr) v(xpump.t2) i(vpump) i(vvu) i(vvl)
+save v(vdd) v(clk) v(vh) v(vmid) v(vh2) v(vmid2) v(hold_mid2) v(vu) v(vl) v(up) v(dn) v(upf) v(dnf) v(preset) v(pump_en) v(xpump.gdu) v(xpump.gdl) v(xpump.gfu) v(xpump.gfl) v(xpump.gchg) v(xpump.gpr) v(xpump.t2) i(vpump) i(vvu) i(vvl)
 tran 5p 445n
 
 let half = v(vdd)[0]/2
@@ -266,5 +282,23 @@ echo "pump_idd_ua = $&pump_idd_ua"
 echo "pump_rest_ua = $&pump_rest_ua"
 echo "vu_ua = $&vu_ua"
 echo "vl_ua = $&vl_ua"
+
+* VMID HOLD
+* A second run, at a coarser step, reaches the second pump's hold cycle after the
+* sequence. The open step is the switch's kick while vmid2 is held, the closed step what
+* is left 100 ns after the switch closes again.
+tran 1n 1610n
+let half = v(vdd)[0]/2
+meas tran vmid_before find v(vmid2) at=504n
+meas tran thold_rise when v(hold_mid2)=$&half rise=1
+meas tran thold_fall when v(hold_mid2)=$&half fall=1
+let topen = thold_rise + 50n
+let tclosed = thold_fall + 100n
+meas tran vmid_open find v(vmid2) at=$&topen
+meas tran vmid_closed find v(vmid2) at=$&tclosed
+let hold_open_step_mv = (vmid_open - vmid_before)*1e3
+let hold_step_mv = (vmid_closed - vmid_before)*1e3
+echo "hold_open_step_mv = $&hold_open_step_mv"
+echo "hold_step_mv = $&hold_step_mv"
 .endc
 .end

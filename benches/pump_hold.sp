@@ -4,8 +4,12 @@ Pump hold leakage with the clock stopped
 vsup vdd 0 {vdd}
 
 * BIAS
+* The devices of zcd_bias written out, as in the pump bench, so that the drawn pump is the
+* only cell in the deck
 iref pbias 0 10u
-xbias pbias nbias vdd 0 zcd_bias
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnd nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RAILS
 vvu vusrc 0 {0.6 + 0}
@@ -13,7 +17,7 @@ rvu vusrc vu 100
 vvl vlsrc 0 {0.2 + 0}
 rvl vlsrc vl 100
 
-* CLOCK, STEERING, PUMP_EN AND PRESET STOPPED LOW
+* CLOCK, STEERING, PUMP_EN, PRESET AND HOLD_MID STOPPED LOW
 * The preset switches' leakage counts with the packet switches'.
 vclk clksrc 0 0
 rclk clksrc clk 50
@@ -25,15 +29,17 @@ vpen pensrc 0 0
 rpen pensrc pump_en 50
 vpre presrc 0 0
 rpre presrc preset 50
+vhold holdsrc 0 0
+rhold holdsrc hold_mid 50
 
 * DEVICES UNDER TEST
 * Three copies hold vh at VL, vmid and VU. The fourth sits at vmid with
 * 100 pA forced in, so its extra slope gives the real hold capacitance at
 * the corner.
-xlow clk pump_en preset up dn up dn vu vl pbias nbias vhl vmidl vdd 0 zcd_pump
-xmid clk pump_en preset up dn up dn vu vl pbias nbias vhm vmidm vdd 0 zcd_pump
-xhigh clk pump_en preset up dn up dn vu vl pbias nbias vhh vmidh vdd 0 zcd_pump
-xcal clk pump_en preset up dn up dn vu vl pbias nbias vhc vmidc vdd 0 zcd_pump
+xlow clk pump_en preset hold_mid up dn up dn vu vl pbias nbias vhl vmidl vdd 0 zcd_pump
+xmid clk pump_en preset hold_mid up dn up dn vu vl pbias nbias vhm vmidm vdd 0 zcd_pump
+xhigh clk pump_en preset hold_mid up dn up dn vu vl pbias nbias vhh vmidh vdd 0 zcd_pump
+xcal clk pump_en preset hold_mid up dn up dn vu vl pbias nbias vhc vmidc vdd 0 zcd_pump
 ctriml vhl 0 5f
 ctrimm vhm 0 5f
 ctrimh vhh 0 5f

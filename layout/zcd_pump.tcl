@@ -291,7 +291,9 @@ set devices {
     xn_nfl3 n 1.68 0.15 fl2 t3b vss
 
     xn_m4 n 2 1 m4 nbias vss
-    gap - 3.3 - - - -
+    xn_hmb n 0.42 0.15 hold_midb hold_mid vss
+    xp_hmb p 0.84 0.15 hold_midb hold_mid vdd
+    gap - 0.1 - - - -
     xp_s4 p 0.42 0.15 s4 t3 vdd
     xn_s4 n 0.42 0.15 s4 t3 m4
     xn_t4 n 0.42 0.15 t4 s4 vss
@@ -419,10 +421,10 @@ lappend pins [list vl $rail_x(vl)]
 lappend pins [list pbias -6.5]
 lappend pins [list pbias -5.5]
 
-# PRESET and PUMP_EN run to the right edge, where the analog part takes them to the
-# sequencer. Each edge stub spans 0.6 um, enough metal3 on its own.
+# PRESET, PUMP_EN and HOLD_MID run to the right edge, where the analog part takes them to
+# the sequencer. Each edge stub spans 0.6 um, enough metal3 on its own.
 set edge_x 137.6
-foreach net {preset pump_en} {
+foreach net {preset pump_en hold_mid} {
     lappend pins [list $net [expr {$edge_x - 0.6}]]
     lappend pins [list $net $edge_x]
 }
@@ -447,8 +449,9 @@ set track_ends [lrepeat [llength $fixed] 1e9]
 foreach net $fixed {
     set track($net) [lsearch $fixed $net]
 }
-# PRESET and PUMP_EN share the gdu and gfu tracks, right of those nets' ends
-set shared {preset 3 pump_en 4}
+# PRESET and PUMP_EN share the gdu and gfu tracks, right of those nets' ends, and HOLD_MID
+# and hold_midb the gchg and gdl tracks
+set shared {preset 3 pump_en 4 hold_mid 2 hold_midb 0}
 dict for {net k} $shared {
     set track($net) $k
     lassign [dict get $spans $net] low high
@@ -751,15 +754,31 @@ via1 $mid_plate_x $mid_stack_y
 set vmid_y [segment_y 3.5]
 hwire metal1 $mid_stack_y $mid_plate_x -12.0 0.3
 vwire metal1 -12.0 $vmid_y $mid_stack_y 0.3
-hwire metal1 $vmid_y -12.0 [expr {$pad_left + 1.0}] 0.3
 port vmid metal1 -12.0 [expr {$vmid_y + 2.0}]
+
+# VMID HOLD
+# The switch cuts the tap's lead, vmid on its left and vdiv on its right. Its gate line
+# runs below the divider on metal1 and rises on metal2, clear of the divider's right end,
+# to the hold_midb track under the inverter.
+set hold_x -11.0
+set g_y [lindex [logic_device xn_hold n 0.42 0.15 $hold_x [expr {$vmid_y + 0.155}] 0.47] 1]
+hwire metal1 $vmid_y -12.0 [expr {$hold_x - 0.5}] 0.3
+hwire metal1 $vmid_y [expr {$hold_x + 0.5}] [expr {$pad_left + 1.0}] 0.3
+set hold_line_y -16.2
+set hold_rise_x [expr {[lindex [lsearch -inline -index 0 $slots xn_hmb] 7] + 0.47}]
+via1 $hold_x $g_y
+vwire metal2 $hold_x $hold_line_y $g_y 0.2
+via1 $hold_x $hold_line_y
+hwire metal1 $hold_line_y [expr {$hold_x - 0.1}] [expr {$hold_rise_x + 0.1}] 0.2
+via1 $hold_rise_x $hold_line_y
+vwire metal2 $hold_rise_x $hold_line_y $track_y(hold_midb) 0.2
 
 # PORTS ON TRACKS
 foreach net {clk up dn upf dnf nbias pbias} {
     lassign [dict get $spans $net] low high
     port $net metal3 $low $track_y($net)
 }
-foreach net {preset pump_en} {
+foreach net {preset pump_en hold_mid} {
     port $net metal3 $edge_x $track_y($net)
 }
 

@@ -191,6 +191,10 @@ xc_mid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, holds vmid again
 * restarted, so the trim pair's channel charge leaves vmid and comes back to it as it
 * does on vh. Through the divider, vmid would settle after the stop and take the
 * whole kick again at wake-up.
+* The switch has no dummy. vdiv carries about 1.5 fF, so nearly all of the channel charge
+* lands on vmid and a half-size dummy cancels too little. A full-size one on HOLD_MID
+* cancels the step while vmid is held, but not the step left once the switch closes
+* again, which is the one the preamplifier sees after wake-up.
 xn_hmb hold_midb hold_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xp_hmb hold_midb hold_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum with mid-rail trip
 xn_hold vdiv hold_midb vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, least injection onto vmid

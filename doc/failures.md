@@ -83,3 +83,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Clock-gate fault failed DRC.** With PUMP_EN disconnected in the planted fault, its track shrank below metal3's minimum area. Each track end now reaches 0.6 um.
 - **Thin setup slack with the new outputs.** The first `make flow` of the sequencer with PRESET and PUMP_EN gave 0.007 ns of setup slack, because the packet flops held their value when not assigned, so UPF's flop drove its own hold multiplexer as well as its output buffer. Every packet output and PRESET now default low at each edge unless set again, with the same behaviour, and the slack is 0.119 ns.
 - **Icarus crashed in the sequencer's testbench.** vvp 13.0 segfaulted on a string function built from a case of string returns, and failed on foreach over a string and on string conditionals inside concatenations. The testbench uses if and else, plain loops and temporary strings.
+- **Hold bench on the bias's old ports.** With its power-down devices the bias gained IREF and POWER_DOWN ports, and the pump_hold bench still called zcd_bias with four. Its first run for the vmid hold (`signoff sim signoff/zcd.toml pump_hold --corner fast`) also needed the bias's drawing, which the bench does not measure. The bench now writes out the bias's three mirror devices, as the pump bench does, so the drawn pump is its only cell, and the hold leakage is the same 4.48 pA at fast.
