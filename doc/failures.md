@@ -89,3 +89,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Wake capacitor wider than its place.** Drawn 12 x 12 um, xc_wake needs 13.9 um of metal3 with the generator's bottom-plate contact column, and only 12.8 um lies between the analog part's OUT route and the bias's pbias and nbias stacks. It is drawn 10 x 14.4 um, the same area and about 0.29 pF.
 - **iref pad against the wake capacitor.** The first drawing put the iref pad 0.55 um above xc_wake's bottom plate, and `signoff run signoff/zcd_bias.toml` failed capm.2b_a in KLayout's deck (1.2 um from the bottom plate to other metal3) and capm.11 in Magic's (1.34 um from the MIM). The capacitor moved 0.75 um down.
 - **Ringing in the bias bench's sleep current.** The first power-down transient printed -0.17 uA from VDD at the end of the sleep at slow (`signoff sim signoff/zcd_bias.toml bias --schematic`). Trapezoidal integration leaves an undamped ringing of about 1 uA in the currents of nodes that sources hold, and the enable inverter alone showed 0.15 uA into its input source. With Gear integration the bench gives 36 pA at slow and 0.28 nA at tt.
+- **Hold bench on the bias's old ports.** With its power-down devices the bias gained IREF and POWER_DOWN ports, and the pump_hold bench still called zcd_bias with four. Its first run for the vmid hold (`signoff sim signoff/zcd.toml pump_hold --corner fast`) also needed the bias's drawing, which the bench does not measure. The bench now writes out the bias's three mirror devices, as the pump bench does, so the drawn pump is its only cell, and the hold leakage is the same 4.48 pA at fast.
