@@ -4,7 +4,7 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 COSIM  := $(BUILD)/cosim/zcd_sequencer_cosim.so
-RTL    := rtl/zcd_sequencer.sv rtl/zcd_sequencer_cosim.v
+RTL    := rtl/zcd_sequencer.sv rtl/zcd_clock_gate.sv rtl/zcd_sequencer_cosim.v
 CONFIG := signoff/zcd.toml
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(filter-out layout/zcd_macro.tcl layout/routing.tcl,$(wildcard layout/*.tcl)))
@@ -29,8 +29,8 @@ venv: $(PYTHON)
 # vlnggen names the library after the first .v file and works in the current folder.
 $(COSIM): $(RTL)
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && cp ../../rtl/zcd_sequencer.sv ../../rtl/zcd_sequencer_cosim.v . && \
-	  ngspice vlnggen -- --top-module zcd_sequencer_cosim -Wno-fatal zcd_sequencer.sv zcd_sequencer_cosim.v > vlnggen.log 2>&1
+	cd $(BUILD)/cosim && cp $(addprefix ../../,$(RTL)) . && \
+	  ngspice vlnggen -- --top-module zcd_sequencer_cosim -Wno-fatal $(notdir $(RTL)) > vlnggen.log 2>&1
 	test -f $(COSIM) || { tail -n 30 $(BUILD)/cosim/vlnggen.log; exit 1; }
 
 cosim: $(COSIM)
@@ -53,7 +53,7 @@ layout: $(LAYOUTS)
 # The analog part and the routed sequencer side by side, with the macro's LEF. LVS of the
 # macro takes the sequencer's netlist from the routed database, with escaped bus names
 # renamed, since netgen would merge them.
-$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: rtl/zcd_sequencer.sv spice/zcd_sequencer_timing.spice $(wildcard flow/*)
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: rtl/zcd_sequencer.sv rtl/zcd_clock_gate.sv spice/zcd_sequencer_timing.spice $(wildcard flow/*)
 	bash flow/run_flow.sh
 
 $(BUILD)/macro/zcd_sequencer.spice: $(FLOW_RESULTS)/6_final.odb flow/write_cdl.tcl
@@ -73,11 +73,11 @@ macro: $(BUILD)/layout/zcd_macro.gds $(BUILD)/macro/zcd_sequencer.spice
 include flow/flow.mk
 
 # SEQUENCER TESTBENCHES
-$(BUILD)/logic/tb.vvp: rtl/zcd_sequencer.sv rtl/tb/zcd_sequencer_tb.sv
+$(BUILD)/logic/tb.vvp: rtl/zcd_sequencer.sv rtl/zcd_clock_gate.sv rtl/tb/zcd_sequencer_tb.sv
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $@ $^
 
-$(BUILD)/logic/reset.vvp: rtl/zcd_sequencer.sv rtl/tb/zcd_sequencer_reset_tb.sv
+$(BUILD)/logic/reset.vvp: rtl/zcd_sequencer.sv rtl/zcd_clock_gate.sv rtl/tb/zcd_sequencer_reset_tb.sv
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $@ $^
 

@@ -2,7 +2,8 @@ export DESIGN_NAME     = zcd_sequencer
 export DESIGN_NICKNAME = zcd_sequencer
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/zcd_sequencer.sv
+# slang defines SYNTHESIS, which puts the kit's clock gate cell in place of its model.
+export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/zcd_sequencer.sv $(DESIGN_DIR)/../rtl/zcd_clock_gate.sv
 export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -30,6 +31,12 @@ export DONT_USE_CELLS += \
     sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
     sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
     sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+
+# CLOCK TREE
+# The gate drives the pump-output flops straight, and the tree is built below its root
+# buffer alone. A tree on the gate's own output would add two buffers to those outputs.
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/pre_floorplan.tcl
+export CTS_ARGS          = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gate.tree_clk
 
 # TIMING REPAIR
 # The input budgets count from the mean clock arrival, which exists only once

@@ -41,10 +41,10 @@ for corner in "${corners[@]}"; do
 done
 
 # OUTPUT LOADS
-# The macro's extracted loads on UP, DN, UPF, DNF, on PRESET and PUMP_EN, and on SHORT,
-# from the same file (pF).
+# The macro's extracted loads on UP, DN, UPF, DNF, on PRESET and PUMP_EN, on SHORT, and on
+# POWER_DOWN and HOLD_MID, from the same file (pF).
 declare -A load
-for group in steering control short; do
+for group in steering control short sleep; do
   line=$(grep -E "^\.param[[:space:]]+sequencer_load_$group[[:space:]]*=" "$timing" || true)
   [[ $line != *$'\n'* && $line =~ =[[:space:]]*([0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)f[[:space:]]*$ ]] \
     || fail "no single parsable sequencer_load_$group in fF in $timing"
@@ -53,6 +53,7 @@ for group in steering control short; do
     || fail "sequencer_load_$group of ${load[$group]} pF is out of range"
 done
 export ZCD_STEERING_LOAD=${load[steering]} ZCD_CONTROL_LOAD=${load[control]} ZCD_SHORT_LOAD=${load[short]}
+export ZCD_SLEEP_LOAD=${load[sleep]}
 
 # STOCK FLOW
 # The flow repairs both Liberty corners in one session against the slow budget.
@@ -110,3 +111,4 @@ done
 printf 'output_load_steering_ff = %.1f\n' "$(awk -v v="${load[steering]}" 'BEGIN {print v * 1e3}')"
 printf 'output_load_control_ff = %.1f\n' "$(awk -v v="${load[control]}" 'BEGIN {print v * 1e3}')"
 printf 'output_load_short_ff = %.1f\n' "$(awk -v v="${load[short]}" 'BEGIN {print v * 1e3}')"
+printf 'output_load_sleep_ff = %.1f\n' "$(awk -v v="${load[sleep]}" 'BEGIN {print v * 1e3}')"

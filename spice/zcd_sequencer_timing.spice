@@ -14,3 +14,5 @@
 .param sequencer_load_short = 35f
 * PRESET and PUMP_EN run along the pump's logic row to its gates.
 .param sequencer_load_control = 25f
+* POWER_DOWN and HOLD_MID cross the analog part to the bias, latch and pump.
+.param sequencer_load_sleep = 50f

@@ -13,7 +13,8 @@ module zcd_channel #(
   parameter int  SettleCycles     = 4,      // shorted cycles before the first packet
   parameter int  MaxSteps         = 192,    // packets and vote decisions before a calibration fails
   parameter int  VoteWindows      = 6,      // vote windows before DONE, their decisions out of MaxSteps
-  parameter int  RefreshDecisions = 4       // decisions counted in a refresh window, all must agree
+  parameter int  RefreshDecisions = 4,      // decisions counted in a refresh window, all must agree
+  parameter int  WakeCycles       = 4       // edges from the first that samples SLEEP low to BUSY falling
 ) (
   input  real  inp,
   input  real  inn,
@@ -25,6 +26,7 @@ module zcd_channel #(
   input  logic rst_n,
   input  logic en,
   input  logic refresh,
+  input  logic sleep,
   output logic out,
   output logic done,
   output logic fail,
@@ -55,6 +57,8 @@ module zcd_channel #(
   logic   done_state;
   logic   fail_state;
   logic   busy_state;
+  logic   asleep;         // bias and latch stopped, Ch holding
+  int     wake_left;      // edges until BUSY falls after the wake's first edge
   real    trip_mv;        // held trip point, INP - INN
 
   int     toward;         // +1 or -1 when VCAL lies clearly above or below the trip point
@@ -77,9 +81,20 @@ module zcd_channel #(
     return target_mv;
   endfunction
 
+  // SLEEP AND WAKE
+  // SLEEP is honoured after DONE, while EN is low and in a sleep or a wake. The sequencer's
+  // state holds from the first edge that samples it high until the edge after BUSY falls.
+  logic dormant;
+  logic to_sleep;
+  int   wake_next;
+
+  assign dormant   = asleep || wake_left != 0;
+  assign to_sleep  = (sleep === 1'b1) && (dormant || en !== 1'b1 || state == FINISHED || state == SAMPLE || state == RELEASE);
+  assign wake_next = to_sleep ? 0 : asleep ? WakeCycles : dormant ? wake_left - 1 : 0;
+
   // SEQUENCER
   always @(posedge clk or negedge rst_n or negedge powered) begin
-    if (!powered || !rst_n || !en) begin
+    if (!powered || !rst_n) begin
       state      <= IDLE;
       cycles     <= 0;
       sampled    <= 0;
@@ -89,7 +104,28 @@ module zcd_channel #(
       done_state <= 1'b0;
       fail_state <= 1'b0;
       busy_state <= 1'b0;
+      asleep     <= 1'b0;
+      wake_left  <= 0;
       if (!powered) trimmed <= 1'b0;
+    end else if (!en) begin
+      state      <= IDLE;
+      cycles     <= 0;
+      sampled    <= 0;
+      votes_up   <= 0;
+      votes_down <= 0;
+      short_in   <= 1'b0;
+      done_state <= 1'b0;
+      fail_state <= 1'b0;
+      busy_state <= to_sleep || wake_next != 0;
+      asleep     <= to_sleep;
+      wake_left  <= wake_next;
+    end else if (dormant || to_sleep) begin
+      // A refresh window that SLEEP cuts ends with no packet.
+      short_in   <= 1'b0;
+      busy_state <= to_sleep || wake_next != 0;
+      asleep     <= to_sleep;
+      wake_left  <= wake_next;
+      if (state == SAMPLE || state == RELEASE) state <= FINISHED;
     end else begin
       case (state)
         IDLE: begin

@@ -7,23 +7,25 @@ module zcd_sequencer_reset_tb;
   logic en = 1'bx;
   logic dec = 1'bx;
   logic refresh = 1'bx;
-  logic short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy;
-  logic [9:0] outputs;
+  logic sleep = 1'bx;
+  logic short_in, preset, pump_en, power_down, hold_mid, up, dn, upf, dnf, done, fail, busy;
+  logic [11:0] outputs;
   bit   watching = 1'b0;
   int   unknown = 0;
   int   samples = 0;
   bit   reached_done = 1'b0;
   bit   reached_fail = 1'b0;
-  int   windows = 0;  // refresh windows seen, by rising BUSY
+  int   windows = 0;  // refresh windows seen, by rising BUSY without POWER_DOWN
   int   presets = 0;  // rising PRESET
   int   vote_starts = 0;  // calibrations seen reaching their vote windows
+  int   sleeps = 0;   // rising POWER_DOWN
 
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .refresh, .dec, .short_in, .preset, .pump_en, .up, .dn, .upf, .dnf,
-    .done, .fail, .busy
+    .clk, .rst_n, .en, .refresh, .sleep, .dec, .short_in, .preset, .pump_en, .power_down, .hold_mid,
+    .up, .dn, .upf, .dnf, .done, .fail, .busy
   );
 
-  assign outputs = {short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy};
+  assign outputs = {short_in, preset, pump_en, power_down, hold_mid, up, dn, upf, dnf, done, fail, busy};
 
   always #10 clk = ~clk;
 
@@ -40,8 +42,9 @@ module zcd_sequencer_reset_tb;
     end
   end
 
-  always @(posedge busy) windows++;
+  always @(posedge busy) #0.1 if (!power_down) windows++;
   always @(posedge preset) presets++;
+  always @(posedge power_down) sleeps++;
 
   // DECISION
   // Alternating decisions balance the loop once it starts to dither. A decision
@@ -109,6 +112,7 @@ module zcd_sequencer_reset_tb;
     repeat (2) @(posedge clk);
 
     en = 1'b0;
+    sleep = 1'b0;
     #2 rst_n = 1'b1;
     repeat (3) @(posedge clk);
 
@@ -170,6 +174,51 @@ module zcd_sequencer_reset_tb;
       refresh = 1'b0;
     end
 
+    // SLEEP
+    // A sleep after DONE with REFRESH high, SLEEP again in its wake, and the window that
+    // opens after it, cut at E2. Then SLEEP at E3 of a second window, a reset in that sleep
+    // with EN and SLEEP high, the calibration after it with SLEEP still high and the sleep
+    // after its DONE. Last, a sleep with EN low in which EN rises.
+    calibration(ended, failed);
+    @(negedge clk) begin
+      sleep = 1'b1;
+      refresh = 1'b1;
+    end
+    repeat (3) @(posedge clk);
+    @(negedge clk) sleep = 1'b0;
+    repeat (2) @(posedge clk);
+    @(negedge clk) sleep = 1'b1;
+    repeat (2) @(posedge clk);
+    @(negedge clk) sleep = 1'b0;
+    repeat (dut.WakeCycles + 3) @(posedge clk);
+    @(negedge clk) refresh = 1'b0;
+    repeat (3) @(posedge clk);
+
+    @(negedge clk) refresh = 1'b1;
+    repeat (3) @(posedge clk);
+    @(negedge clk) sleep = 1'b1;
+    @(negedge clk) refresh = 1'b0;
+    repeat (2) @(posedge clk);
+    reset_pulse();
+    fork
+      wait (done === 1'b1);
+      repeat (250) @(posedge clk);
+    join_any
+    disable fork;
+    repeat (3) @(posedge clk);
+    @(negedge clk) sleep = 1'b0;
+    repeat (dut.WakeCycles + 2) @(posedge clk);
+
+    @(negedge clk) begin
+      en = 1'b0;
+      sleep = 1'b1;
+    end
+    repeat (3) @(posedge clk);
+    @(negedge clk) en = 1'b1;
+    repeat (2) @(posedge clk);
+    @(negedge clk) sleep = 1'b0;
+    repeat (dut.WakeCycles + 4) @(posedge clk);
+
     // RESET IN THE MIDDLE OF A CALIBRATION
     en = 1'b0;
     repeat (2) @(posedge clk);
@@ -186,9 +235,13 @@ module zcd_sequencer_reset_tb;
       unknown++;
       $display("the unbalanced calibration never raised FAIL");
     end
-    if (windows != 8) begin
+    if (windows != 10) begin
       unknown++;
-      $display("%0d refresh windows seen, expected 8", windows);
+      $display("%0d refresh windows seen, expected 10", windows);
+    end
+    if (sleeps != 5) begin
+      unknown++;
+      $display("%0d sleeps seen, expected 5", sleeps);
     end
     if (dut.VoteWindows > 0 && vote_starts != 2) begin
       unknown++;
@@ -196,7 +249,7 @@ module zcd_sequencer_reset_tb;
     end
 
     // Every calibration started, each stopped by a reset included, had its preset cycle.
-    if (presets != (dut.VoteWindows > 0 ? 7 : 5)) begin
+    if (presets != (dut.VoteWindows > 0 ? 10 : 8)) begin
       unknown++;
       $display("%0d preset cycles seen", presets);
     end

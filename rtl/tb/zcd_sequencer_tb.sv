@@ -19,12 +19,15 @@ module zcd_sequencer_tb;
   logic en = 1'b0;
   logic dec = 1'b0;
   logic refresh = 1'b0;
-  logic short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy;
+  logic sleep = 1'b0;
+  logic short_in, preset, pump_en, power_down, hold_mid, up, dn, upf, dnf, done, fail, busy;
   bit   scripted = 1'b0;   // dec comes from the script, not the loop model
   bit   detecting = 1'b0;  // decisions random unless the inputs were already shorted a cycle
   bit   noisy_requests = 1'b0;  // refresh toggles at random until DONE
+  bit   noisy_sleeps = 1'b0;    // sleep toggles at random until DONE
   bit   was_shorted = 1'b0;
   int   seed = 1;
+  int   sleep_seed = 7;  // own stream, so the other cases draw as they did without it
 
   real vh;
   real offset_mv;
@@ -39,14 +42,16 @@ module zcd_sequencer_tb;
   int vote_windows;
   int settle_cycles;
   int max_steps;
+  int hold_cycles;
+  int wake_cycles;
 
   zcd_sequencer dut (
-    .clk, .rst_n, .en, .refresh, .dec, .short_in, .preset, .pump_en, .up, .dn, .upf, .dnf,
-    .done, .fail, .busy
+    .clk, .rst_n, .en, .refresh, .sleep, .dec, .short_in, .preset, .pump_en, .power_down, .hold_mid,
+    .up, .dn, .upf, .dnf, .done, .fail, .busy
   );
 
-  logic [9:0] outputs;
-  assign outputs = {short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy};
+  logic [11:0] outputs;
+  assign outputs = {short_in, preset, pump_en, power_down, hold_mid, up, dn, upf, dnf, done, fail, busy};
 
   always #10 clk = ~clk;
 
@@ -61,6 +66,7 @@ module zcd_sequencer_tb;
     if (dnf) vh = vh + (VoltsLow - vh) * FineShare;
     if (!scripted) dec <= (detecting && !was_shorted) ? 1'($random(seed)) : residual_of(vh) > 0.0;
     if (noisy_requests) refresh <= !done && 1'($random(seed));
+    if (noisy_sleeps) sleep <= !done && 1'($random(sleep_seed));
     was_shorted = short_in;
   end
 
@@ -76,15 +82,71 @@ module zcd_sequencer_tb;
     return up || dn || upf || dnf;
   endfunction
 
+  // SLEEP REFERENCE
+  // power_down, hold_mid and the BUSY of a sleep as the levels sampled at each edge set them.
+  // SLEEP is honoured after DONE, while EN is low and in a sleep or a wake, and with EN high
+  // DONE is high exactly in the states after it.
+  bit asleep_expected = 1'b0;
+  int since_wake = -1;       // edges since W0 while waking, -1 otherwise
+  int gated_edges = 0;       // rising edges of the pump-output flops' clock
+  int tree_edges = 0;        // rising edges of the other flops' clock
+  int blocked_edges = 0;     // CLK edges that the clock gate held back
+
+  always @(posedge dut.pin_clk) gated_edges++;
+  always @(posedge dut.tree_clk) tree_edges++;
+
+  always @(negedge rst_n) begin
+    asleep_expected = 1'b0;
+    since_wake = -1;
+  end
+
+  function automatic bit dormant_expected();
+    return asleep_expected || since_wake >= 0;
+  endfunction
+
   // OUTPUT RULES AT EVERY EDGE
   // The pump's clock must pass the whole high phase of a packet's cycle, so PUMP_EN is
   // registered high at the edge before the packet as well.
   bit pump_before = 1'b0;
   always @(posedge clk) begin
+    bit sampled_sleep;
+    bit sampled_en;
+    bit done_before;
+    bit blocked;
+    int edges_before;
+    int tree_before;
+    sampled_sleep = sleep;
+    sampled_en = en;
+    done_before = done;
+    blocked = 1'b0;
+    edges_before = gated_edges;
+    tree_before = tree_edges;
+    if (rst_n) begin
+      blocked = asleep_expected && sampled_sleep && (sampled_en || !done_before);
+      if (sampled_sleep && (dormant_expected() || !sampled_en || done_before)) begin
+        asleep_expected = 1'b1;
+        since_wake = -1;
+      end else if (asleep_expected) begin
+        asleep_expected = 1'b0;
+        since_wake = 0;
+      end else if (since_wake >= 0) begin
+        since_wake++;
+        if (since_wake == wake_cycles) since_wake = -1;
+      end
+    end
     #1;
+    if (blocked) blocked_edges++;
+    check(blocked == (gated_edges == edges_before) && blocked == (tree_edges == tree_before),
+          $sformatf("the sequencer's clocks %s at %0t", blocked ? "toggle in sleep" : "stopped", $time));
+    check(power_down == asleep_expected, $sformatf("POWER_DOWN %b at %0t", power_down, $time));
+    check(hold_mid == (asleep_expected || (since_wake >= 0 && since_wake < hold_cycles)),
+          $sformatf("HOLD_MID %b at %0t", hold_mid, $time));
+    check(busy || !dormant_expected(), $sformatf("BUSY low in a sleep or a wake at %0t", $time));
+    check(!dormant_expected() || !(short_in || preset || pump_en || packet()),
+          $sformatf("SHORT, PRESET, PUMP_EN or a packet in a sleep or a wake at %0t", $time));
     check(int'(up) + int'(dn) + int'(upf) + int'(dnf) <= 1, $sformatf("two packets at %0t", $time));
     check(!(busy && (up || dn)), $sformatf("a coarse packet in a refresh window at %0t", $time));
-    check(!busy || (done && !fail), $sformatf("BUSY without DONE or with FAIL at %0t", $time));
+    check(!busy || (done && !fail) || dormant_expected(), $sformatf("BUSY without DONE or with FAIL at %0t", $time));
     check(!packet() || (pump_en && pump_before), $sformatf("a packet without PUMP_EN at %0t", $time));
     check(!preset || (short_in && !packet() && !done && !busy), $sformatf("PRESET out of the shorted cycles at %0t", $time));
     check(!fail || done, $sformatf("FAIL without DONE at %0t", $time));
@@ -272,7 +334,7 @@ module zcd_sequencer_tb;
   endfunction
 
   // Every output at one edge, from short down to busy, as in the cosim vector
-  function automatic string record(input bit [9:0] value);
+  function automatic string record(input bit [11:0] value);
     return $sformatf("%b ", value);
   endfunction
 
@@ -283,9 +345,11 @@ module zcd_sequencer_tb;
 
   // The script's records at every edge. With abort_at >= 0 every output is low from
   // that edge on: EN is sampled low there, or RST_N falls in the cycle before it.
-  // With requested set, REFRESH is high at every edge up to the one that raises DONE.
+  // With requested set, REFRESH is high at every edge up to the one that raises DONE, and
+  // with sleepy set, SLEEP.
   task automatic scripted_case(input string name, input string ballots, input bit requested,
-                               input int abort_at, input bit by_reset, output string seen);
+                               input bit sleepy, input int abort_at, input bit by_reset,
+                               output string seen);
     int    x = scripted_x();
     int    ending = x + vote_windows * refresh_decisions;
     string decisions = {repeated("1", settle_cycles), Steering};
@@ -307,11 +371,11 @@ module zcd_sequencer_tb;
     packets = {packets, "--"};
 
     for (int index = 0; index < decisions.len(); index++) begin
-      bit [9:0] value = '0;
+      bit [11:0] value = '0;
       if (abort_at < 0 || index < abort_at) begin
-        value[9] = index < ending;
-        value[8] = index == 1;
-        value[7] = index <= ending;
+        value[11] = index < ending;
+        value[10] = index == 1;
+        value[9] = index <= ending;
         value[6] = packets[index] == "U";
         value[5] = packets[index] == "D";
         value[4] = packets[index] == "u";
@@ -328,6 +392,7 @@ module zcd_sequencer_tb;
       dec = (decisions[index] == "1");
       en = abort_at < 0 || index < abort_at;
       refresh = requested && !done;
+      sleep = sleepy && !done;
       @(posedge clk);
       #1;
       seen = {seen, record(outputs)};
@@ -342,6 +407,7 @@ module zcd_sequencer_tb;
       if (by_reset && index == abort_at) #3 rst_n = 1'b1;
     end
     refresh = 1'b0;
+    sleep = 1'b0;
     scripted = 1'b0;
     $display("%-28s %s", name, packets_seen);
     $display("%-28s %s", "  PUMP_EN", pump_seen);
@@ -363,29 +429,37 @@ module zcd_sequencer_tb;
     string seen;
     foreach (edges[index]) begin
       if (edges[index] >= 1 && edges[index] <= ending) begin
-        scripted_case($sformatf("EN low at edge %0d", edges[index]), ballots, 1'b1, edges[index], 1'b0, seen);
-        scripted_case($sformatf("RST_N before edge %0d", edges[index]), ballots, 1'b1, edges[index], 1'b1, seen);
+        scripted_case($sformatf("EN low at edge %0d", edges[index]), ballots, 1'b1, 1'b0, edges[index], 1'b0, seen);
+        scripted_case($sformatf("RST_N before edge %0d", edges[index]), ballots, 1'b1, 1'b0, edges[index], 1'b1, seen);
       end
     end
   endtask
 
-  // REFRESH WINDOW TRACES
+  // REFRESH WINDOW AND SLEEP TRACES
   // One character an edge, taken just after it:
   //   -  every output low
   //   S  SHORT and BUSY
   //   B  BUSY alone
   //   u  BUSY and UPF
   //   d  BUSY and DNF
+  //   Z  POWER_DOWN, HOLD_MID and BUSY
+  //   H  HOLD_MID and BUSY
+  //   C  SHORT alone, a calibration's shorted cycle
+  //   P  SHORT and PRESET
   //   ?  anything else
   // PUMP_EN has a trace of its own, | high and . low.
   function automatic string window_code();
-    case ({short_in, busy, upf, dnf, up, dn, preset})
-      7'b0000000: return "-";
-      7'b1100000: return "S";
-      7'b0100000: return "B";
-      7'b0110000: return "u";
-      7'b0101000: return "d";
-      default:    return "?";
+    case ({short_in, busy, upf, dnf, up, dn, preset, power_down, hold_mid})
+      9'b000000000: return "-";
+      9'b110000000: return "S";
+      9'b010000000: return "B";
+      9'b011000000: return "u";
+      9'b010100000: return "d";
+      9'b010000011: return "Z";
+      9'b010000001: return "H";
+      9'b100000000: return "C";
+      9'b100000100: return "P";
+      default:      return "?";
     endcase
   endfunction
 
@@ -495,6 +569,175 @@ module zcd_sequencer_tb;
                 {".", level(refresh_decisions == 1), repeated(".", edges - 2)});
   endtask
 
+  // SLEEP TRACES
+  // Each character of sleeps, requests, decisions and enables is the level that one edge
+  // samples. DONE must stay high, and FAIL at failed, until EN is first sampled low when the
+  // case starts calibrated, and both stay low otherwise. The gate trace shows each edge of
+  // the sequencer's own clock, | passed and . held back.
+  task automatic sleep_case(input string name, input string sleeps, input string requests,
+                            input string decisions, input string enables, input string expected,
+                            input string pumped, input string gated, input bit calibrated,
+                            input bit failed = 1'b0);
+    string seen = "";
+    string pump_seen = "";
+    string gate_seen = "";
+    bit    enabled = calibrated;
+    int    edges_before;
+    check(requests.len() == sleeps.len() && decisions.len() == sleeps.len() && enables.len() == sleeps.len()
+          && expected.len() == sleeps.len() && pumped.len() == sleeps.len() && gated.len() == sleeps.len(),
+          $sformatf("%s: patterns of unequal length", name));
+    scripted = 1'b1;
+    for (int index = 0; index < sleeps.len(); index++) begin
+      @(negedge clk);
+      sleep = (sleeps[index] == "1");
+      refresh = (requests[index] == "1");
+      dec = (decisions[index] == "1");
+      en = (enables[index] == "1");
+      edges_before = gated_edges;
+      @(posedge clk);
+      #1;
+      enabled &= (enables[index] == "1");
+      seen = {seen, window_code()};
+      pump_seen = {pump_seen, level(pump_en)};
+      gate_seen = {gate_seen, level(gated_edges != edges_before)};
+      if (enabled) begin
+        check(done && fail == failed, $sformatf("%s: DONE or FAIL moved at edge %0d", name, index));
+      end else begin
+        check(!done && !fail, $sformatf("%s: DONE or FAIL high at edge %0d", name, index));
+      end
+    end
+    sleep = 1'b0;
+    refresh = 1'b0;
+    $display("%-28s %s  %s  %s", name, seen, pump_seen, gate_seen);
+    check(seen == expected, $sformatf("%s: trace %s, expected %s", name, seen, expected));
+    check(pump_seen == pumped, $sformatf("%s: PUMP_EN %s, expected %s", name, pump_seen, pumped));
+    check(gate_seen == gated, $sformatf("%s: gated clock %s, expected %s", name, gate_seen, gated));
+  endtask
+
+  // Codes from W0 up to the edge before BUSY falls
+  function automatic string woken();
+    return {repeated("H", hold_cycles), repeated("B", wake_cycles - hold_cycles)};
+  endfunction
+
+  // Sleep cases from a calibration that ended in DONE without FAIL, EN high. The last two
+  // take EN low, which clears DONE.
+  task automatic sleep_cases();
+    int    length;
+    int    open_at;
+    string pumped;
+    string quiet;
+
+    // AFTER DONE
+    // S0 at edge 1, three edges asleep, W0 at edge 4. Only S0 and W0 of the sleep's edges
+    // reach the sequencer's flops.
+    length = wake_cycles + 6;
+    sleep_case("sleep after DONE", {"0111", repeated("0", wake_cycles + 2)}, repeated("0", length),
+               repeated("0", length), repeated("1", length), {"-ZZZ", woken(), "--"}, repeated(".", length),
+               {"||..", repeated("|", wake_cycles + 2)}, 1'b1);
+
+    // REFRESH THROUGH A SLEEP
+    // REFRESH is high from S0 on. The window opens at the edge after BUSY falls, so BUSY is
+    // low at exactly one edge in between.
+    open_at = wake_cycles + 4;
+    length = open_at + refresh_decisions + 3;
+    pumped = {repeated(".", open_at + refresh_decisions), "||."};
+    sleep_case("REFRESH through a sleep", {"111", repeated("0", length - 3)},
+               {repeated("1", open_at + refresh_decisions + 2), "0"}, repeated("1", length), repeated("1", length),
+               {"ZZZ", woken(), "-", repeated("S", refresh_decisions + 1), "d-"}, pumped,
+               {"|..", repeated("|", length - 3)}, 1'b1);
+
+    // SLEEP IN A WINDOW
+    // A window opens at E0 with decisions that ask for a down packet, and SLEEP is first
+    // sampled high at Ek together with REFRESH, two edges long. E0 opens no window, E1 to
+    // E(D+1) end the window with no packet, and at E(D+2) the packet has already come.
+    for (int cut = 0; cut <= refresh_decisions + 2; cut++) begin
+      string trace;
+      length = cut + wake_cycles + 3;
+      pumped = "";
+      for (int index = 0; index < length; index++) begin
+        if ((index == refresh_decisions && cut > refresh_decisions)
+            || (index == refresh_decisions + 1 && cut > refresh_decisions + 1)) pumped = {pumped, "|"};
+        else pumped = {pumped, "."};
+      end
+      if (cut > refresh_decisions + 1) trace = {repeated("S", refresh_decisions + 1), "d"};
+      else trace = repeated("S", cut);
+      sleep_case($sformatf("sleep at E%0d", cut), {repeated("0", cut), "11", repeated("0", wake_cycles + 1)},
+                 {repeated("1", cut + 1), repeated("0", wake_cycles + 2)}, repeated("1", length),
+                 repeated("1", length), {trace, "ZZ", woken(), "-"}, pumped,
+                 {repeated("|", cut + 1), ".", repeated("|", wake_cycles + 1)}, 1'b1);
+    end
+
+    // SLEEP AGAIN IN THE WAKE
+    // Two edges asleep, W0 at edge 2, SLEEP again at W0 + j for two edges, then a whole wake.
+    for (int again = 1; again <= wake_cycles; again++) begin
+      length = again + wake_cycles + 5;
+      quiet = woken();
+      sleep_case($sformatf("sleep again at W0 + %0d", again),
+                 {"11", repeated("0", again), "11", repeated("0", wake_cycles + 1)}, repeated("0", length),
+                 repeated("0", length), repeated("1", length), {"ZZ", quiet.substr(0, again - 1), "ZZ", woken(), "-"},
+                 repeated(".", length), {"|.", repeated("|", again), "|.", repeated("|", wake_cycles + 1)}, 1'b1);
+    end
+
+    // EN LOW IN A WAKE
+    // DONE falls at W0 + 1, and the wake runs on.
+    length = wake_cycles + 4;
+    sleep_case("EN low at W0 + 1", {"11", repeated("0", wake_cycles + 2)}, repeated("0", length),
+               repeated("0", length), {"111", repeated("0", wake_cycles + 1)}, {"ZZ", woken(), "--"},
+               repeated(".", length), {"|.", repeated("|", wake_cycles + 2)}, 1'b1);
+  endtask
+
+  // EN LOW IN A SLEEP
+  // The gate passes the one edge that samples EN low with DONE high, which clears DONE, and
+  // the sleep runs on.
+  task automatic en_low_in_sleep();
+    int length = wake_cycles + 7;
+    sleep_case("EN low in a sleep", {"11111", repeated("0", wake_cycles + 2)}, repeated("0", length),
+               repeated("0", length), {"11", repeated("0", length - 2)}, {"ZZZZZ", woken(), "--"},
+               repeated(".", length), {"|.|..", repeated("|", wake_cycles + 2)}, 1'b1);
+  endtask
+
+  // Sleep cases with EN low, no calibration finished. EN rising in the sleep starts a
+  // calibration at the edge after BUSY falls, and SLEEP sampled high there is ignored.
+  task automatic sleep_cases_en_low();
+    int length = wake_cycles + 6;
+    sleep_case("sleep with EN low", {"0111", repeated("0", wake_cycles + 2)}, repeated("1", length),
+               repeated("0", length), repeated("0", length), {"-ZZZ", woken(), "--"}, repeated(".", length),
+               {"||..", repeated("|", wake_cycles + 2)}, 1'b0);
+    sleep_case("EN rises in a sleep", {"111", repeated("0", wake_cycles + 1), "10"}, repeated("0", length),
+               repeated("0", length), {"00", repeated("1", length - 2)}, {"ZZZ", woken(), "-CP"},
+               {repeated(".", wake_cycles + 4), "||"}, {"|..", repeated("|", wake_cycles + 3)}, 1'b0);
+    scripted = 1'b0;
+    en = 1'b0;
+    @(posedge clk);
+  endtask
+
+  // RESET IN A SLEEP
+  // RST_N clears every output at once and wakes the sequencer. It is released with EN and
+  // SLEEP high, and the calibration starts at the next edge.
+  task automatic reset_in_sleep();
+    int  cycles;
+    bit  failed;
+    bit  last_down;
+    calibrate(-4.0, 0.2, 0.0, cycles, failed, last_down);
+    check(done && !failed, "no DONE before the sleep reset case");
+    @(negedge clk) sleep = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 check(power_down && hold_mid && busy && done, "not asleep before the reset");
+    #2 rst_n = 1'b0;
+    #1 check(outputs == '0, "RST_N does not clear a sleep at once");
+    repeat (2) begin
+      @(posedge clk);
+      #1 check(outputs == '0, "outputs not low in reset with SLEEP high");
+    end
+    #5 rst_n = 1'b1;
+    @(posedge clk);
+    #1 check(short_in && pump_en && !busy && !power_down && !hold_mid, "no calibration after a reset in a sleep");
+    $display("reset in a sleep: calibration starts with SLEEP high");
+    @(negedge clk) sleep = 1'b0;
+    en <= 1'b0;
+    @(posedge clk);
+  endtask
+
   // A window opened from a loop-model calibration and stopped by RST_N at E2. REFRESH
   // stays high through the reset and its release with EN high, so a new calibration
   // runs and the next window opens at the first edge after its DONE.
@@ -598,9 +841,13 @@ module zcd_sequencer_tb;
     vote_windows = dut.VoteWindows;
     settle_cycles = dut.SettleCycles;
     max_steps = dut.MaxSteps;
+    hold_cycles = dut.HoldCycles;
+    wake_cycles = dut.WakeCycles;
     $display("refresh_decisions = %0d", refresh_decisions);
     $display("refresh_agree = %0d", refresh_agree);
     $display("vote_windows = %0d", vote_windows);
+    $display("hold_cycles = %0d", hold_cycles);
+    $display("wake_cycles = %0d", wake_cycles);
 
     // RESET
     repeat (2) @(posedge clk);
@@ -630,10 +877,12 @@ module zcd_sequencer_tb;
     converging(-12.0, 0.2, 1'b1, VoltsMid + 12.0 / 200.0 + 0.001);
 
     // SCRIPTED DECISIONS
-    scripted_case("scripted", ballot_plan(1'b0), 1'b0, -1, 1'b0, plain_trace);
-    scripted_case("scripted, refresh high", ballot_plan(1'b0), 1'b1, -1, 1'b0, requested_trace);
+    scripted_case("scripted", ballot_plan(1'b0), 1'b0, 1'b0, -1, 1'b0, plain_trace);
+    scripted_case("scripted, refresh high", ballot_plan(1'b0), 1'b1, 1'b0, -1, 1'b0, requested_trace);
     check(requested_trace == plain_trace, "REFRESH before DONE changes the calibration");
-    if (vote_windows > 0) scripted_case("scripted, last vote split", ballot_plan(1'b1), 1'b0, -1, 1'b0, trace);
+    scripted_case("scripted, sleep high", ballot_plan(1'b0), 1'b0, 1'b1, -1, 1'b0, trace);
+    check(trace == plain_trace, "SLEEP before DONE changes the calibration");
+    if (vote_windows > 0) scripted_case("scripted, last vote split", ballot_plan(1'b1), 1'b0, 1'b0, -1, 1'b0, trace);
 
     // EN LOW AND RESET IN EVERY STATE
     aborted_cases(ballot_plan(1'b0));
@@ -650,10 +899,33 @@ module zcd_sequencer_tb;
           $sformatf("random REFRESH changes the calibration (%0d against %0d cycles)", cycles, plain_cycles));
     finish_calibration();
 
+    // SLEEP AT RANDOM UNTIL DONE
+    noisy_sleeps = 1'b1;
+    calibrate(-16.4, 0.2, 0.0, cycles, failed, last_down);
+    noisy_sleeps = 1'b0;
+    sleep <= 1'b0;
+    check(cycles == plain_cycles && residual_mv == plain_residual,
+          $sformatf("random SLEEP changes the calibration (%0d against %0d cycles)", cycles, plain_cycles));
+    finish_calibration();
+
     // REFRESH WINDOWS
     calibrate(-4.0, 0.2, 0.0, cycles, failed, last_down);
     check(done && !failed, "no DONE before the window cases");
     window_cases();
+    scripted = 1'b0;
+    en <= 1'b0;
+    @(posedge clk);
+
+    // SLEEP
+    calibrate(-4.0, 0.2, 0.0, cycles, failed, last_down);
+    check(done && !failed, "no DONE before the sleep cases");
+    sleep_cases();
+    scripted = 1'b0;
+    en <= 1'b0;
+    @(posedge clk);
+    calibrate(-4.0, 0.2, 0.0, cycles, failed, last_down);
+    check(done && !failed, "no DONE before EN falls in a sleep");
+    en_low_in_sleep();
     scripted = 1'b0;
     en <= 1'b0;
     @(posedge clk);
@@ -666,6 +938,9 @@ module zcd_sequencer_tb;
     window_case("after FAIL", {repeated("1", refresh_decisions + 2), "00"}, repeated("1", refresh_decisions + 4),
                 repeated("1", refresh_decisions + 4), repeated("-", refresh_decisions + 4),
                 repeated(".", refresh_decisions + 4), 1'b1);
+    sleep_case("sleep after FAIL", {"0111", repeated("0", wake_cycles + 2)}, repeated("1", wake_cycles + 6),
+               repeated("1", wake_cycles + 6), repeated("1", wake_cycles + 6), {"-ZZZ", woken(), "--"},
+               repeated(".", wake_cycles + 6), {"||..", repeated("|", wake_cycles + 2)}, 1'b1, 1'b1);
     scripted = 1'b0;
     finish_calibration();
 
@@ -673,6 +948,7 @@ module zcd_sequencer_tb;
     window_case("EN low", repeated("1", refresh_decisions + 4), repeated("1", refresh_decisions + 4),
                 repeated("0", refresh_decisions + 4), repeated("-", refresh_decisions + 4),
                 repeated(".", refresh_decisions + 4));
+    sleep_cases_en_low();
     scripted = 1'b0;
 
     // ABORT
@@ -698,10 +974,15 @@ module zcd_sequencer_tb;
     @(posedge clk);
     reset_in_window();
 
+    // RESET IN A SLEEP
+    reset_in_sleep();
+
     // LOOP WITH REFRESH
     refresh_loop(-4.0, 0.2);
     refresh_loop(12.0, 0.2);
 
+    check(blocked_edges > 0, "the clock gate never held an edge back");
+    $display("gated_clock_blocked_edges = %0d", blocked_edges);
     $display("held_step_margin_mv = %0.4f", held_margin_mv);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

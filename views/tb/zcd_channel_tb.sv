@@ -12,6 +12,7 @@ module zcd_channel_tb;
   logic rst_n = 1'b0;
   logic en = 1'b0;
   logic refresh = 1'b0;
+  logic sleep = 1'b0;
   logic vdd = 1'b1;
   logic vss = 1'b0;
   logic out, done, fail, busy;
@@ -22,7 +23,7 @@ module zcd_channel_tb;
   bit  expect_valid = 1'b0;  // OUT must be 0 or 1 whenever BUSY is low
 
   zcd_channel dut (
-    .inp, .inn, .vcal, .clk, .iref, .vu, .vl, .rst_n, .en, .refresh,
+    .inp, .inn, .vcal, .clk, .iref, .vu, .vl, .rst_n, .en, .refresh, .sleep,
     .out, .done, .fail, .busy, .vdd, .vss
   );
 
@@ -112,11 +113,45 @@ module zcd_channel_tb;
     refresh = 1'b0;
   endtask
 
+  // Each character of sleeps, requests and enables is the level that one edge samples. The
+  // traces are BUSY and DONE just after each edge, 1 high and 0 low.
+  task automatic sleep_trace(input string sleeps, input string requests, input string enables,
+                             output string busy_seen, output string done_seen);
+    busy_seen = "";
+    done_seen = "";
+    next_edge();
+    for (int index = 0; index < sleeps.len(); index++) begin
+      sleep = (sleeps[index] == "1");
+      refresh = (requests[index] == "1");
+      en = (enables[index] == "1");
+      @(posedge clk);
+      #(dut.SequencerDelayNs + 0.1);
+      if (busy === 1'b1) busy_seen = {busy_seen, "1"};
+      else if (busy === 1'b0) busy_seen = {busy_seen, "0"};
+      else busy_seen = {busy_seen, "x"};
+      if (done === 1'b1) done_seen = {done_seen, "1"};
+      else if (done === 1'b0) done_seen = {done_seen, "0"};
+      else done_seen = {done_seen, "x"};
+    end
+    sleep = 1'b0;
+    refresh = 1'b0;
+  endtask
+
+  function automatic string repeated(input string text, input int count);
+    string result = "";
+    repeat (count) result = {result, text};
+    return result;
+  endfunction
+
   // SEQUENCE
   localparam int CyclesToFail = 173;  // zcd_sequencer: 4 shorted cycles, 168 packets (192 less 24 vote decisions), then DONE and FAIL
 
   int  cycles;
   int  busy_edges;
+  int  wake;
+  string busy_seen;
+  string done_seen;
+  string expected;
   int  packets;
   int  expected_packets;
   real before_mv;
@@ -228,6 +263,98 @@ module zcd_channel_tb;
     check(busy_edges == 12, $sformatf("BUSY high for %0d edges of two windows", busy_edges));
     check(dut.trip_mv > before_mv + 1.5 * dut.FineStepMv, "two back-to-back windows gave fewer than two packets");
     levels_mv = '{5.0, -5.0};
+    detect();
+
+    // SLEEP AFTER DONE
+    // BUSY rises at the first edge that samples SLEEP high and falls WakeCycles edges after
+    // the first that samples it low again. OUT is judged from the next evaluation on.
+    wake = dut.WakeCycles;
+    sleep_trace({"0111", repeated("0", wake + 2)}, repeated("0", wake + 6), repeated("1", wake + 6),
+                busy_seen, done_seen);
+    expected = {"0111", repeated("1", wake), "00"};
+    check(busy_seen == expected, $sformatf("BUSY %s in a sleep, expected %s", busy_seen, expected));
+    check(done_seen == repeated("1", wake + 6), $sformatf("DONE %s in a sleep", done_seen));
+    $display("sleep after DONE: BUSY %s", busy_seen);
+    levels_mv = '{0.25, -0.25, 2.0, -2.0};
+    detect();
+
+    // SLEEP IN A WINDOW
+    // After a 0.7 mV step SLEEP at E2 ends the window with no packet.
+    vcal = vcal + 0.0007;
+    inp = vcal - 0.05;
+    before_mv = dut.trip_mv;
+    sleep_trace({"0011", repeated("0", wake + 2)}, {"111", repeated("0", wake + 3)}, repeated("1", wake + 6),
+                busy_seen, done_seen);
+    expected = {repeated("1", wake + 4), "00"};
+    check(busy_seen == expected, $sformatf("BUSY %s with SLEEP in a window, expected %s", busy_seen, expected));
+    check(dut.trip_mv == before_mv, "a window cut by SLEEP moved the trip point");
+    $display("sleep at E2 of a window: BUSY %s", busy_seen);
+
+    // REFRESH THROUGH A SLEEP
+    // The window opens at the edge after BUSY falls, so BUSY is low at one edge in between,
+    // and it moves the trip point.
+    sleep_trace({"111", repeated("0", wake + 8)}, {repeated("1", wake + 10), "0"}, repeated("1", wake + 11),
+                busy_seen, done_seen);
+    expected = {repeated("1", wake + 3), "0", repeated("1", 6), "0"};
+    check(busy_seen == expected, $sformatf("BUSY %s with REFRESH through a sleep, expected %s", busy_seen, expected));
+    check(dut.trip_mv > before_mv, "the window after a sleep did not move the trip point");
+    $display("REFRESH through a sleep: BUSY %s", busy_seen);
+    levels_mv = '{5.0, -5.0};
+    detect();
+
+    // SLEEP AGAIN IN THE WAKE
+    sleep_trace({"1100", "11", repeated("0", wake + 1)}, repeated("0", wake + 7), repeated("1", wake + 7),
+                busy_seen, done_seen);
+    expected = {repeated("1", wake + 6), "0"};
+    check(busy_seen == expected, $sformatf("BUSY %s with SLEEP again in the wake, expected %s", busy_seen, expected));
+    $display("sleep again at W0 + 2: BUSY %s", busy_seen);
+
+    // SLEEP IGNORED IN A CALIBRATION
+    // SLEEP rises with EN and falls once DONE is seen.
+    fork
+      begin
+        next_edge();
+        next_edge();
+        sleep = 1'b1;
+        wait (done === 1'b1);
+        sleep = 1'b0;
+      end
+      calibrate(cycles, 250);
+    join
+    check(cycles == dut.CyclesToDone, $sformatf("DONE after %0d cycles with SLEEP high", cycles));
+    $display("calibration with SLEEP high: DONE after %0d cycles", cycles);
+    expect_valid = 1'b1;
+    levels_mv = '{0.25, -0.25, 2.0, -2.0};
+    detect();
+
+    // EN LOW IN A SLEEP
+    // DONE falls at the first edge that samples EN low, and the sleep and its wake run on.
+    sleep_trace({"1111", repeated("0", wake + 2)}, repeated("0", wake + 6), {"1", repeated("0", wake + 5)},
+                busy_seen, done_seen);
+    expected = {repeated("1", wake + 4), "00"};
+    check(busy_seen == expected, $sformatf("BUSY %s with EN low in a sleep, expected %s", busy_seen, expected));
+    check(done_seen == {"1", repeated("0", wake + 5)}, $sformatf("DONE %s with EN low in a sleep", done_seen));
+    $display("EN low in a sleep: BUSY %s  DONE %s", busy_seen, done_seen);
+
+    // EN RISES IN A SLEEP
+    // The calibration starts at the edge after BUSY falls and ends CyclesToDone edges later.
+    expect_valid = 1'b0;
+    sleep_trace({"111", repeated("0", wake + 1)}, repeated("0", wake + 4), {"00", repeated("1", wake + 2)},
+                busy_seen, done_seen);
+    expected = {repeated("1", wake + 3), "0"};
+    check(busy_seen == expected, $sformatf("BUSY %s with EN rising in a sleep, expected %s", busy_seen, expected));
+    cycles = 0;
+    while (cycles < 250) begin
+      @(posedge clk);
+      cycles++;
+      #(dut.SequencerDelayNs + 0.1);
+      if (done === 1'b1) break;
+      check(busy === 1'b0, "BUSY during the calibration after a sleep");
+    end
+    check(cycles == dut.CyclesToDone, $sformatf("DONE %0d edges after BUSY fell, expected %0d", cycles, dut.CyclesToDone));
+    $display("EN rises in a sleep: BUSY %s, DONE %0d edges after BUSY fell", busy_seen, cycles);
+    expect_valid = 1'b1;
+    levels_mv = '{0.25, -0.25, 2.0, -2.0};
     detect();
 
     // ASYNCHRONOUS RESET

@@ -49,6 +49,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **VDD strap against the ring.** The analog part's VDD strap on metal4 was within spacing of the ring's dummy column (m4.2, m3.3d) and moved from x 46.8 to 47.4.
 - **PRESET and PUMP_EN above the steering load.** The two nets run along the pump's logic row to their gates, and the extracted macro gave 21.8 and 23.9 fF against the flow's 20 fF (route_load bench, `signoff run signoff/zcd_macro.toml` before commit 33ce3dc). They are now timed as their own group at 25 fF (sequencer_load_control), with their own row in the macro's load bench. At 30 fF the routed sequencer missed the slow budget with -0.054 ns of setup slack, and at 25 fF it meets it with 0.084 ns (`make flow`, then the flow bench of the sign-off run of commit 8e426fe).
 
+- **Clock gate put the pump outputs beyond the slow budget.** With one dlclkp_1 at the root of the sequencer's clock, CTS built two levels of clkbuf_16 behind it, and the clock reached the flops 1.12 ns after the CLK pin at slow, against 0.72 ns without the gate. PUMP_EN took 2.72 ns against the 2.3 ns budget, a setup slack of -0.515 ns (`make flow`). On the placed database, larger output buffers and flops gained at most 0.3 ns, and leaving the nine pump-output flops on the free clock would cost about 1 uA each in sleep (the library gives 41 fJ a cycle at the clock pin). The pump-output flops now take the clock straight from a dlclkp_4, and the flow builds its tree only below a clkbuf_4 on the gate's output (CTS_ARGS with -clk_nets). PUMP_EN then takes 1.98 ns at slow, and the worst setup slack is 0.178 ns, at tt.
+- **Tree root removed before CTS.** The floorplan's remove_buffers took out the clkbuf_4 of the RTL with the buffers of synthesis, and CTS found no clock_gate.tree_clk. flow/pre_floorplan.tcl marks it dont_touch.
+- **Clock gate instance named cell.** slang stopped on the gate's first instance name, `cell`, which is a keyword of SystemVerilog's configurations. The instance is kit_gate.
+
 ## Views
 
 - **Symbol pins netlisted as net1 to net16.** xschem takes net names from label symbols, not from a lab attribute on a wire, and it did not find a symbol given by a path relative to the schematic. The test schematic now puts a lab_pin from xschem's devices library on each pin and finds both symbols through XSCHEM_LIBRARY_PATH.
@@ -83,3 +87,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Clock-gate fault failed DRC.** With PUMP_EN disconnected in the planted fault, its track shrank below metal3's minimum area. Each track end now reaches 0.6 um.
 - **Thin setup slack with the new outputs.** The first `make flow` of the sequencer with PRESET and PUMP_EN gave 0.007 ns of setup slack, because the packet flops held their value when not assigned, so UPF's flop drove its own hold multiplexer as well as its output buffer. Every packet output and PRESET now default low at each edge unless set again, with the same behaviour, and the slack is 0.119 ns.
 - **Icarus crashed in the sequencer's testbench.** vvp 13.0 segfaulted on a string function built from a case of string returns, and failed on foreach over a string and on string conditionals inside concatenations. The testbench uses if and else, plain loops and temporary strings.
+- **Sleep reference read once.** The logic bench's sleep reference read SLEEP, EN and DONE through declarations with initial values inside an always block. Icarus gives those a static lifetime and runs the initialisation once, so every edge used the levels of time 0, and POWER_DOWN and HOLD_MID failed against it. The levels are now assigned at each edge.
