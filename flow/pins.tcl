@@ -5,7 +5,7 @@
 # the input switches. The controller's pins are on the right edge, which is the macro's.
 # Every place lies on the layer's track grid, so the macro's routes meet the pins exactly
 # there.
-foreach {pin y} {upf 7.14 up 9.86 dn 13.26 dnf 15.98 preset 18.70 pump_en 21.42 power_down 24.14 hold_mid 26.86
+foreach {pin y} {upf 7.14 up 9.86 dn 13.26 dnf 15.98 preset 18.70 pump_en 21.42 power_down 24.14 hold_mid 26.18
                  dec 48.62 clk 66.98} {
   place_pin -pin_name $pin -layer met3 -location [list 0 $y] -pin_size {0.8 0.3} -force_to_die_boundary
 }

@@ -82,13 +82,15 @@ via3 23.8 62.4
 vwire metal4 23.8 62.4 $clock_y
 
 # LATCH OUTPUT
-# OUT climbs above the bias block before it turns towards the sequencer.
+# OUT climbs beside the bias block, 1.34 um clear of its wake capacitor (capm.11), before
+# it turns towards the sequencer.
 set out_y [expr {$latch_y + 15.2}]
 set out_track 91.0
+set out_x -31.7
 via2 [expr {$axis + 3.56}] $out_y
-hwire metal3 $out_y [expr {$axis + 3.56}] -31.0
-vwire metal3 -31.0 $out_y $out_track
-hwire metal3 $out_track -31.0 $right_edge
+hwire metal3 $out_y [expr {$axis + 3.56}] $out_x
+vwire metal3 $out_x $out_y $out_track
+hwire metal3 $out_track $out_x $right_edge
 
 # INPUT SWITCHES TO PREAMPLIFIER
 # inp_int and inn_int are mirror images about the axis. Each leaves the switches' top on
@@ -170,7 +172,7 @@ hwire metal3 $pump_en_y $pump_end $right_edge
 # and the latch's top edges.
 set power_down_y 54.14
 set power_down_track 94.0
-set power_down_x 137.2
+set power_down_x 136.6
 hwire metal3 $power_down_y $power_down_x $right_edge
 via3 $power_down_x $power_down_y
 vwire metal4 $power_down_x $power_down_y $power_down_track
@@ -181,6 +183,17 @@ foreach {x y} [list $latch_power_down_x [expr {$latch_y + 26.6}] [expr {$bias_x 
     via2 $x $power_down_track
     vwire metal2 $x $y $power_down_track
 }
+
+# HOLD_MID
+# From the pump's track at its right end, up on metal4 past PRESET and PUMP_EN to the right
+# edge, level with the sequencer's pin.
+set hold_mid_y 56.18
+set hold_mid_x 137.75
+hwire metal3 48.0 $pump_end $hold_mid_x
+via3 $hold_mid_x 48.0
+vwire metal4 $hold_mid_x 48.0 $hold_mid_y
+via3 $hold_mid_x $hold_mid_y
+hwire metal3 $hold_mid_y $hold_mid_x $right_edge
 
 # VU, VL to the bottom edge
 vwire metal2 -9.5 -14.3 $bottom_edge 0.37

@@ -39,9 +39,9 @@ foreach {name x pin_y} {upf 113.8 7.14 up 120.2 9.86 dn 126.6 13.26 dnf 133.0 15
     hwire metal3 $y $x [expr {$sequencer_x + 0.4}]
 }
 
-# PRESET AND PUMP ENABLE
-# The analog part brings both out on its right edge, level with the sequencer's pins.
-foreach {name pin_y} {preset 18.70 pump_en 21.42} {
+# PRESET, PUMP ENABLE, POWER-DOWN AND VMID HOLD
+# The analog part brings them out on its right edge, level with the sequencer's pins.
+foreach {name pin_y} {preset 18.70 pump_en 21.42 power_down 24.14 hold_mid 26.18} {
     hwire metal3 [sequencer_pin $pin_y] $analog_right [expr {$sequencer_x + 0.4}]
 }
 
@@ -114,6 +114,7 @@ foreach {name layer side place} [list \
     rst_n metal3 right [sequencer_pin 9.86] \
     en metal3 right [sequencer_pin 20.06] \
     refresh metal3 right [sequencer_pin 30.26] \
+    sleep metal3 right [sequencer_pin 40.46] \
     out metal4 top $out_x \
     done metal3 right [sequencer_pin 49.98] \
     fail metal3 right [sequencer_pin 60.18] \
