@@ -26,9 +26,8 @@ xmsink iref sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 cw_iref iref 0 20f
 
 * CLOCK AND CONTROL
-* The clock is stopped low through the 20 us sleep (clock_run in the schedule).
-vclk_free clk_free 0 pulse(0 1 5n 100p 100p 9.9n 20n)
-bclk clk_src 0 v = v(clk_free) * v(clock_run) * {vdd}
+* The clock runs in two stretches from the schedule and stops low through the 20 us sleep.
+bclk clk_src 0 v = (v(clock_first) + v(clock_second)) * {vdd}
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
 rrst rst_src rst_n 1k
@@ -44,7 +43,8 @@ rsleep sleep_src sleep 1k
 * the clock running, 20 us with the clock stopped, and two of 10 cycles. Each wake holds
 * its input level (+2, -2, +100 and -100 mV) from before W0, and small levels and
 * overloads follow; ramps after the first two wakes find the trip point again. Every
-* source moves 1 ns after a rising clock edge.
+* source moves 1 ns after a rising clock edge. The schedule also holds the clock and the
+* evaluation steps of benches/evaluation_steps.inc, both stopped with the clock.
 .include "$ROOT/benches/wake_schedule.inc"
 
 * INPUTS
@@ -61,9 +61,6 @@ rinp inp_src inp 200
 rinn inn_src inn 200
 bvcal vcal_src 0 v = v(inn_src) + v(random) * v(noise_on)
 rvcal vcal_src vcal 200
-
-* EVALUATION STEPS
-.include "$ROOT/benches/evaluation_steps.inc"
 
 * DEVICE UNDER TEST
 xdut inp inn vcal clk iref vu vl rst_n en refresh sleep out done fail busy vdd 0 zcd_channel

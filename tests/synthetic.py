@@ -309,13 +309,13 @@ def wake_run(busy_edges=(4, 4, 4, 4), trips=(0.2e-3, 0.3e-3, 0.1e-3), wrong_wake
     latched just before BUSY falls is inverted. The clock stops as the schedule says.
     """
     schedule = wake_schedule()
-    sources, wakes, stop_ns = schedule.schedule()
+    sources, wakes, (last_edge, restart), stop_ns = schedule.schedule()
     time = np.arange(0.0, stop_ns * 1e-9, 0.05e-9)
     levels = {}
     for source in sources:
         points_t, points_v = zip(*source.points)
         levels[source.node] = np.interp(time, np.array(points_t) * 1e-9, points_v)
-    running = levels["clock_run"] > 0.5
+    running = (time < schedule.edge_ns(last_edge + 1) * 1e-9 - 5e-9) | (time > schedule.edge_ns(restart) * 1e-9 - 5e-9)
     clk = clock(time) * running
     pattern = levels["pattern"] * 1e-3
     edges = schedule.FIRST_EDGE_NS * 1e-9 + PERIOD * np.arange(int(stop_ns / 20.0) + 1)

@@ -14,16 +14,17 @@ The pins are listed in the order of the subcircuit zcd_channel (spice/zcd_channe
 | INN | analog in | power ground reference, 0 V |
 | VCAL | analog in | calibration reference, tied to INN in use (an offset here sets the trip point) |
 | CLK | digital in | 50 MHz, 50 % duty |
-| IREF | analog in | 10 uA reference current sunk by the chip |
+| IREF | analog in | 10 uA reference current sunk by the chip; the channel opens the path in sleep, so the sink's output must tolerate falling to 0 V |
 | VU | analog in | upper pump rail from a reference, 0.6 V |
 | VL | analog in | lower pump rail from a reference, 0.2 V |
 | RST_N | digital in | asynchronous reset, active low |
 | EN | digital in | a rising EN starts calibration |
 | REFRESH | digital in | synchronous to CLK, high while the controller does not need OUT, which requests refresh windows after DONE without FAIL |
+| SLEEP | digital in | synchronous to CLK, high while the controller needs no decision; honoured after DONE and while EN is low, ignored during a calibration |
 | OUT | digital out | 1 when INP > INN |
 | DONE | digital out | calibration finished |
 | FAIL | digital out | calibration finished without dither |
-| BUSY | digital out | high from the edge that opens a refresh window until the first evaluation after it has been latched (OUT is not valid while BUSY is high) |
+| BUSY | digital out | high through a refresh window, a sleep and a wake, until the first valid evaluation after it has been latched (OUT is not valid while BUSY is high) |
 | VDD | supply | 1.8 V (1.62 to 1.98 V) |
 | VSS | supply | ground and power ground |
 
