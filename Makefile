@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The benches' post scripts call python3, which must be the one with numpy and scipy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all cosim venv layout macro layout-plots crossings sim test pytest signoff clean logic-bench reset-test model-bench plots distribution levers refresh-levers votes
+.PHONY: all cosim venv layout macro layout-plots crossings sleep-corners sim test pytest signoff clean logic-bench reset-test model-bench plots distribution levers refresh-levers votes
 
 all: cosim
 
@@ -142,6 +142,17 @@ crossings: cosim venv layout
 	  done; \
 	done
 	cat $(BUILD)/crossings/summary.log
+
+# SLEEP CURRENT AT SLOW AND FAST
+# The macro's sleep bench with its standard cells takes about 15 minutes a corner, so CI
+# runs it at tt only. This records the other two corners in build/sleep-corners.
+sleep-corners: venv layout macro
+	mkdir -p $(BUILD)/sleep-corners
+	for corner in slow fast; do \
+	  signoff sim signoff/zcd_macro.toml sleep --corner $$corner > $(BUILD)/sleep-corners/$$corner.log 2>&1; \
+	  echo "sleep $$corner exit $$?"; \
+	  grep -E "^sleep " $(BUILD)/sleep-corners/$$corner.log; \
+	done
 
 # RESIDUAL DISTRIBUTION
 # 10,000 model samples with offsets across the trim range, from the tt parameters of the

@@ -1,38 +1,40 @@
-Sleep current: drawn macro with the routed sequencer, detection and then sleep
+Sleep current: drawn macro with the routed sequencer, detection, sleep, wake and sleep again
+
+* The run starts from 0 V everywhere with VDD ramping up (uic). An operating point of the
+* macro's standard cells costs several minutes, and the sequencer is reset anyway.
 
 * SUPPLIES AND REFERENCES
 * Every current that the macro draws comes from vdd; the bias sink has its own supply.
-vdd vdd 0 pwl(0 0 100n {vdd})
-vvu vu_src 0 pwl(0 0 100n {0.6 + 0})
+vdd vdd 0 pwl(0 0 20n {vdd})
+vvu vu_src 0 pwl(0 0 20n {0.6 + 0})
 rvu vu_src vu 100
-vvl vl_src 0 pwl(0 0 100n {0.2 + 0})
+vvl vl_src 0 pwl(0 0 20n {0.2 + 0})
 rvl vl_src vl 100
 
 * CHIP'S BIAS SINK
 * An NMOS mirror with its own reference, as the chip's would be, wide enough to stay
-* saturated at the 0.28 V that the pin sits at, at slow. With the macro's IREF
-* path open in sleep it pulls the pin down to 0 V.
+* saturated at the 0.28 V that the pin sits at, at slow. With the macro's IREF path open
+* in sleep it pulls the pin down to 0 V.
 vsink sink_supply 0 {vdd}
-isink sink_supply sink_gate pwl(0 0 100n 10u)
+isink sink_supply sink_gate pwl(0 0 20n 10u)
 xmsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsink iref sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_iref iref 0 20f
 
 * CLOCK AND CONTROL
+* Rising edges at 5 ns + 20 ns k, the last at edge 17, after which the clock stays low.
 * EN stays low, so the sequencer rests in IDLE and clocks the same flops as after DONE
-* with no window open, and SLEEP is honoured. SLEEP rises 1 ns after the edge at 605 ns,
-* so the macro sleeps from the edge at 625 ns. The clock stops low from 1217 ns.
-vclk_free clk_free 0 pulse(0 1 5n 100p 100p 9.9n 20n)
-vclock_run clock_run 0 pwl(0 1 1217n 1 1217.001n 0)
-bclk clk_src 0 v = v(clk_free) * v(clock_run) * {vdd}
+* with no window open, and SLEEP is honoured. SLEEP is sampled high at edges 5 to 10 and
+* from 16 on, so W0 is edge 11 and BUSY falls at edge 15.
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n 18)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
+vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 rrst rst_src rst_n 1k
 ven en_src 0 0
 ren en_src en 1k
 vrefresh refresh_src 0 0
 rrefresh refresh_src refresh 1k
-vsleep sleep_src 0 pwl(0 0 606n 0 606.1n {vdd})
+vsleep sleep_src 0 pwl(0 0 86n 0 86.1n {vdd} 206n {vdd} 206.1n 0 306n 0 306.1n {vdd})
 rsleep sleep_src sleep 1k
 
 * INPUT
@@ -53,32 +55,52 @@ cfail fail 0 20f
 .control
 set num_threads=1
 save time v(vdd) v(clk) v(out) v(busy) v(sleep) i(vdd) v(iref)
-tran 20p 1800n 0 200p
+* The 1 ns largest step lets the 500 ns with the clock stopped cost few steps.
+tran 20p 845n 0 1n uic
 
 * DETECTION
-* Whole cycles from 305 ns to 605 ns, falling edge to falling edge.
-meas tran idd_detect avg i(vdd) from=315n to=595n
-meas tran vdd_level avg v(vdd) from=315n to=595n
+* Whole cycles, falling edge to falling edge, from edge 2 to edge 5.
+meas tran idd_detect avg i(vdd) from=55n to=115n
+meas tran vdd_level avg v(vdd) from=55n to=115n
 let power_detect_uw = -idd_detect * vdd_level * 1e6
+let detect_ua = -idd_detect * 1e6
 
 * SLEEP WITH THE CLOCK RUNNING
-* The first 10 cycles of sleep are left out, while pbias rises and the pin collapses.
-meas tran idd_running avg i(vdd) from=835n to=1195n
+* Three cycles from edge 8, after pbias has risen and the pin has collapsed.
+meas tran idd_running avg i(vdd) from=175n to=235n
 let sleep_running_ua = -idd_running * 1e6
+meas tran busy_asleep find v(busy) at=235n
+meas tran pin_asleep find v(iref) at=235n
+let busy_flag = busy_asleep > vdd_level / 2 ? 1 : 0
+
+* WAKE
+* The charge drawn from W0 (edge 11) until BUSY falls at edge 15.
+meas tran wake_charge integ i(vdd) from=225n to=305n
+let wake_charge_pc = -wake_charge * 1e12
+meas tran busy_awake find v(busy) at=318n
+let busy_ready = busy_awake < vdd_level / 2 ? 1 : 0
 
 * SLEEP WITH THE CLOCK STOPPED
-meas tran idd_stopped avg i(vdd) from=1700n to=1800n
+* The last 100 ns of 500 ns with the clock stopped low.
+meas tran idd_stopped avg i(vdd) from=745n to=845n
 let sleep_stopped_ua = -idd_stopped * 1e6
 
-* BUSY AND THE PIN IN SLEEP
-meas tran busy_asleep find v(busy) at=1195n
-meas tran pin_asleep find v(iref) at=1195n
-let busy_flag = busy_asleep > vdd_level / 2 ? 1 : 0
+* LIGHT LOAD
+* A wake of 200 cycles, awake for the wake's 4 and 12 detection cycles, and a refresh
+* window of 7 more in every fourth wake, taken at the detection current. The rest of the
+* 200 cycles sleep with the clock running.
+let awake_cycles = 4 + 12 + 7 / 4
+let light_load_ua = (wake_charge_pc * 1e-12 / 20e-9 + (12 + 7 / 4) * detect_ua * 1e-6 + (200 - awake_cycles) * sleep_running_ua * 1e-6) / 200 * 1e6
+let awake_share_pct = awake_cycles / 200 * 100
 
 echo "power_detect_uw = $&power_detect_uw"
 echo "sleep_running_ua = $&sleep_running_ua"
 echo "sleep_stopped_ua = $&sleep_stopped_ua"
 echo "busy_asleep = $&busy_flag"
+echo "busy_after_wake = $&busy_ready"
 echo "pin_asleep_v = $&pin_asleep"
+echo "wake_charge_pc = $&wake_charge_pc"
+echo "light_load_ua = $&light_load_ua"
+echo "awake_share_pct = $&awake_share_pct"
 .endc
 .end

@@ -209,10 +209,10 @@ def rtl_trace(decisions, folder, windows):
     steps = "\n".join(f"    dec = 1'b{dec}; @(posedge clk); #1 show();" for dec in decisions)
     bench = f"""`timescale 1ns / 1ps
 module trace_tb;
-  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, refresh = 1'b0, dec = 1'b0;
-  logic short_in, preset, pump_en, up, dn, upf, dnf, done, fail, busy;
-  zcd_sequencer #(.VoteWindows({windows})) dut (.clk, .rst_n, .en, .refresh, .dec, .short_in, .preset,
-    .pump_en, .up, .dn, .upf, .dnf, .done, .fail, .busy);
+  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, refresh = 1'b0, sleep = 1'b0, dec = 1'b0;
+  logic short_in, preset, pump_en, power_down, hold_mid, up, dn, upf, dnf, done, fail, busy;
+  zcd_sequencer #(.VoteWindows({windows})) dut (.clk, .rst_n, .en, .refresh, .sleep, .dec, .short_in, .preset,
+    .pump_en, .power_down, .hold_mid, .up, .dn, .upf, .dnf, .done, .fail, .busy);
   always #10 clk = ~clk;
   task automatic show();
     $display("%b%b%b%b%b%b%b%b%b", short_in, preset, pump_en, up, dn, upf, dnf, done, fail);
@@ -229,7 +229,7 @@ endmodule
     source.write_text(bench)
     binary = folder / "trace.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "rtl", "zcd_sequencer.sv"),
-                    str(source)], check=True, capture_output=True)
+                    os.path.join(ROOT, "rtl", "zcd_clock_gate.sv"), str(source)], check=True, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
     rows = [line for line in result.stdout.splitlines() if len(line) == len(OUTPUTS) and set(line) <= {"0", "1"}]
     return [tuple(int(bit) for bit in row) for row in rows]
