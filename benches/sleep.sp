@@ -57,6 +57,7 @@ set num_threads=1
 save time v(vdd) v(clk) v(out) v(busy) v(sleep) i(vdd) v(iref)
 * The 1 ns largest step lets the 500 ns with the clock stopped cost few steps.
 tran 20p 845n 0 1n uic
+write sleep.raw time v(vdd) v(clk) v(out) v(busy) v(sleep) i(vdd) v(iref)
 
 * DETECTION
 * Whole cycles, falling edge to falling edge, from edge 2 to edge 5.

@@ -33,7 +33,7 @@ vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
 rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 200n 0 200.1n {vdd})
 ren en_src en 1k
-vrefresh refresh_src 0 0
+brefresh refresh_src 0 v = v(refresh_level) * {vdd}
 rrefresh refresh_src refresh 1k
 bsleep sleep_src 0 v = v(sleep_level) * {vdd}
 rsleep sleep_src sleep 1k
@@ -42,7 +42,9 @@ rsleep sleep_src sleep 1k
 * After DONE a ramp with the noise off finds the trip point. Then four sleeps: 1 us with
 * the clock running, 20 us with the clock stopped, and two of 10 cycles. Each wake holds
 * its input level (+2, -2, +100 and -100 mV) from before W0, and small levels and
-* overloads follow; ramps after the first two wakes find the trip point again. Every
+* overloads follow; ramps after the first two wakes find the trip point again. REFRESH
+* rises in the last sleep, and the window that opens after that wake finds VCAL 1.5 mV
+* above INN, so it must apply a down packet. Every
 * source moves 1 ns after a rising clock edge. The schedule also holds the clock and the
 * evaluation steps of benches/evaluation_steps.inc, both stopped with the clock.
 .include "$ROOT/benches/wake_schedule.inc"
@@ -59,7 +61,7 @@ vinn inn_src 0 0
 binp inp_src 0 v = v(inn_src) + v(pattern) + v(random) * v(noise_on)
 rinp inp_src inp 200
 rinn inn_src inn 200
-bvcal vcal_src 0 v = v(inn_src) + v(random) * v(noise_on)
+bvcal vcal_src 0 v = v(inn_src) + v(vcal_offset) + v(random) * v(noise_on)
 rvcal vcal_src vcal 200
 
 * DEVICE UNDER TEST
@@ -69,10 +71,10 @@ cbusy busy 0 20f
 
 .control
 set num_threads=1
-save time v(vdd) v(clk) v(pattern) v(judge) v(phase) v(sleep) v(out) v(en) v(done) v(fail) v(busy) i(vdd) v(iref) v(noise_rms) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int)
+save time v(vdd) v(clk) v(pattern) v(judge) v(phase) v(sleep) v(out) v(en) v(done) v(fail) v(busy) v(refresh) v(xdut.upf) v(xdut.dnf) i(vdd) v(iref) v(noise_rms) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int)
 * A 1 ns largest step, so that the 20 us with the clock stopped costs few steps. The
 * clock's and the evaluation steps' breakpoints hold the step down around every edge.
-tran 20p 25985n 0 1n
-write wake.raw time v(vdd) v(clk) v(pattern) v(judge) v(phase) v(sleep) v(out) v(en) v(done) v(fail) v(busy) i(vdd) v(iref) v(noise_rms) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int)
+tran 20p 26065n 0 1n
+write wake.raw time v(vdd) v(clk) v(pattern) v(judge) v(phase) v(sleep) v(out) v(en) v(done) v(fail) v(busy) v(refresh) v(xdut.upf) v(xdut.dnf) i(vdd) v(iref) v(noise_rms) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int)
 .endc
 .end

@@ -23,6 +23,8 @@ SLEEPS = (                 # edges asleep, clock stopped, level held through the
     (10, False, -100),
 )
 RAMP_AFTER = (True, True, False, False)
+WINDOW_AFTER = (False, False, False, True)
+WINDOW_OFFSET_MV = 1.5     # VCAL above INN through the window, so that its four decisions agree
 LEVEL_LEAD_EDGES = 5       # the wake's level is set this long before W0
 
 # LEVELS AFTER EACH WAKE
@@ -72,8 +74,8 @@ class Source:
 def schedule():
     """Sources, the W0 edges and the stop time (ns).
 
-    Phases: 2 the ramp before the first sleep, 2k + 1 the judged evaluations after wake k,
-    2k + 2 the ramp after wake k.
+    Phases: 2 the ramp before the first sleep, 2k + 1 the judged evaluations after wake k
+    (with the refresh window of the last wake), 2k + 2 the ramp after wake k.
     """
     sleep = Source("vsleep_level", "sleep_level", 0)
     clock = None
@@ -81,6 +83,8 @@ def schedule():
     phase = Source("vphase", "phase", 0)
     judge = Source("vjudge", "judge", 0)
     noise = Source("vnoise_on", "noise_on", 1)
+    refresh = Source("vrefresh_level", "refresh_level", 0)
+    vcal = Source("vvcal_offset", "vcal_offset", 0)
     wakes = []
 
     # RAMP BEFORE SLEEP
@@ -92,7 +96,7 @@ def schedule():
     edge += 2 + RAMP_EDGES
     phase.set(edge, 0)
 
-    for index, ((asleep, stopped, level), ramp_after) in enumerate(zip(SLEEPS, RAMP_AFTER)):
+    for index, ((asleep, stopped, level), ramp_after, window) in enumerate(zip(SLEEPS, RAMP_AFTER, WINDOW_AFTER)):
         # SLEEP
         # SLEEP is sampled high at the next edge. The clock stops two edges after that
         # and restarts two edges before SLEEP is sampled low at W0.
@@ -113,6 +117,21 @@ def schedule():
         phase.set(w0, 2 * index + 3)
         judge.set(w0 + WAKE_CYCLES - 1, 1)
         edge = w0 + WAKE_CYCLES - 1 + HELD_EDGES
+
+        # REFRESH WINDOW AFTER THE WAKE
+        # REFRESH rises in the sleep and holds, so a window opens at the edge after BUSY
+        # falls (E0 = W0 + WAKE + 1) and applies its packet at E5. VCAL stands above INN
+        # from E0 until E5, and the evaluations of the window are not marked. The first
+        # one with the inputs released, at E5, is.
+        if window:
+            opens = w0 + WAKE_CYCLES + 1
+            refresh.set(w0 - LEVEL_LEAD_EDGES, 1)
+            refresh.set(opens + 5, 0)
+            vcal.set(opens, WINDOW_OFFSET_MV)
+            vcal.set(opens + 5, 0)
+            judge.set(opens, 0)
+            judge.set(opens + 5, 1)
+            edge = opens + 5
         for value in FOLLOWING_MV[index]:
             pattern.set(edge, value)
             edge += 1
@@ -129,7 +148,7 @@ def schedule():
             edge += 2 + RAMP_EDGES
             phase.set(edge, 0)
         edge += 1
-    return (sleep, pattern, phase, judge, noise), wakes, clock, edge_ns(edge + 1)
+    return (sleep, pattern, phase, judge, noise, refresh, vcal), wakes, clock, edge_ns(edge + 1)
 
 
 def clock_lines(clock):
@@ -158,7 +177,8 @@ def main():
     print("* W0 edges: " + " ".join(str(edge) for edge in wakes))
     for line in clock_lines(clock):
         print(line)
-    units = {"vsleep_level": "", "vpattern": "m", "vphase": "", "vjudge": "", "vnoise_on": ""}
+    units = {"vsleep_level": "", "vpattern": "m", "vphase": "", "vjudge": "", "vnoise_on": "",
+             "vrefresh_level": "", "vvcal_offset": "m"}
     for source in sources:
         for line in source.lines(units[source.name]):
             print(line)

@@ -115,6 +115,31 @@ def refresh_plot(run, out, corner="tt"):
     plt.close(figure)
 
 
+def sleep_plot(run, out):
+    """Supply current of the macro through detection, sleep, wake and sleep with CLK stopped."""
+    macro = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(run))), "zcd_macro", "spec")
+    data = read_raw(os.path.join(macro, "sleep", "tt", "sleep.raw"))
+    time = vector(data, "time")
+    current = -vector(data, "i(vdd)", "vdd#branch")
+    half = 0.5 * float(np.median(vector(data, "v(vdd)")))
+    keep = time > 40e-9
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.2),
+                                         gridspec_kw={"height_ratios": [1, 2]})
+    top.plot(time[keep] * 1e9, vector(data, "v(sleep)")[keep] > half, label="SLEEP", linewidth=1.0)
+    top.plot(time[keep] * 1e9, 1.2 + (vector(data, "v(busy)")[keep] > half), label="BUSY", linewidth=1.0)
+    top.plot(time[keep] * 1e9, 2.4 + 0.8 * (vector(data, "v(clk)")[keep] > half), label="CLK", linewidth=0.6)
+    top.set_yticks([])
+    top.legend(loc="upper right", fontsize=7, ncol=3)
+    top.set_title("Macro at tt: detection, sleep, wake, sleep with CLK stopped", fontsize=10)
+    bottom.semilogy(time[keep] * 1e9, np.clip(current[keep], 1e-8, None) * 1e6, linewidth=0.6)
+    bottom.set_ylim(0.01, 2000)
+    bottom.set_ylabel("VDD current (uA)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "sleep.png"), dpi=110)
+    plt.close(figure)
+
+
 def main(argv):
     run = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "zcd", "spec")
     out = argv[2] if len(argv) > 2 else "doc"
@@ -125,6 +150,8 @@ def main(argv):
         offset_plot(run, out)
     if only in (None, "refresh"):
         refresh_plot(run, out)
+    if only in (None, "sleep"):
+        sleep_plot(run, out)
     return 0
 
 

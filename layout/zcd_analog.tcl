@@ -172,7 +172,7 @@ hwire metal3 $pump_en_y $pump_end $right_edge
 # and the latch's top edges.
 set power_down_y 54.14
 set power_down_track 94.0
-set power_down_x 136.6
+set power_down_x 135.5
 hwire metal3 $power_down_y $power_down_x $right_edge
 via3 $power_down_x $power_down_y
 vwire metal4 $power_down_x $power_down_y $power_down_track

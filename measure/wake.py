@@ -115,6 +115,19 @@ def analyse(data):
         judged += wake_judged
         expected += wake_expected
     figures.append(("wake_cycles", latest))
+
+    # REFRESH WINDOW AFTER THE LAST WAKE
+    # BUSY falls once at the end of the wake, rises again at the window's E0 and falls at E6.
+    span = calibrate.phase_window(time, phase, 2.0 * (WAKES - 1) + 3)
+    ready = first(crossings(time, busy, half, -1), wakes[-1])
+    reopened = first(crossings(time, busy, half, +1), ready if ready is not None else np.inf)
+    opened = ready is not None and reopened is not None and reopened < span[1]
+    packets = 0
+    for line in ("v(xdut.upf)", "v(xdut.dnf)"):
+        rises = crossings(time, vector(data, line), half, +1)
+        packets += int(np.count_nonzero((rises > wakes[-1]) & (rises < span[1])))
+    figures.append(("window_opened", int(opened)))
+    figures.append(("window_packets", packets))
     figures.append(("detect_errors", errors))
     figures.append(("decisions_judged", judged))
     figures.append(("decisions_expected", expected))

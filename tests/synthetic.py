@@ -300,13 +300,15 @@ def wake_schedule():
 
 
 def wake_run(busy_edges=(4, 4, 4, 4), trips=(0.2e-3, 0.3e-3, 0.1e-3), wrong_wakes=(), sleep_current=1e-6,
-             delay=1.2e-9, cycles=47):
+             delay=1.2e-9, cycles=47, window_packet=True):
     """A wake run of an ideal channel on the bench's schedule.
 
     BUSY rises 1.2 ns after the edge that samples SLEEP high and falls busy_edges[k] edges
     after W0 of wake k. The comparator trips at trips[0] until the first wake, at trips[1]
     after it and at trips[2] after the second. wrong_wakes lists wakes whose evaluation
-    latched just before BUSY falls is inverted. The clock stops as the schedule says.
+    latched just before BUSY falls is inverted. The clock stops as the schedule says. After
+    the last wake a refresh window opens at the edge after BUSY falls, holds BUSY for six
+    edges and applies a down packet at its fifth edge, or none without window_packet.
     """
     schedule = wake_schedule()
     sources, wakes, (last_edge, restart), stop_ns = schedule.schedule()
@@ -334,6 +336,11 @@ def wake_run(busy_edges=(4, 4, 4, 4), trips=(0.2e-3, 0.3e-3, 0.1e-3), wrong_wake
         ready = w0 + busy_edges[index] * PERIOD
         busy[(time >= s0 + delay) & (time < ready + delay)] = 1.0
         asleep[(time >= s0 + delay) & (time < w0 + delay)] = 1.0
+    opens = wake_edges[-1] + (busy_edges[-1] + 1) * PERIOD
+    busy[(time >= opens + delay) & (time < opens + 6 * PERIOD + delay)] = 1.0
+    dnf = np.zeros_like(time)
+    if window_packet:
+        dnf[(time >= opens + 5 * PERIOD + delay) & (time < opens + 6 * PERIOD + delay)] = 1.0
 
     # COMPARATOR
     # Asleep, the latch rests and OUT holds.
@@ -367,6 +374,9 @@ def wake_run(busy_edges=(4, 4, 4, 4), trips=(0.2e-3, 0.3e-3, 0.1e-3), wrong_wake
         "v(done)": step(time, t_done),
         "v(fail)": np.zeros_like(time),
         "v(busy)": busy * VDD,
+        "v(refresh)": levels["refresh_level"] * VDD,
+        "v(xdut.upf)": np.zeros_like(time),
+        "v(xdut.dnf)": dnf * VDD,
         "i(vdd)": current,
         "v(iref)": np.full_like(time, 0.5),
         "v(noise_rms)": np.full_like(time, 0.33e-3),

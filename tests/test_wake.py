@@ -24,7 +24,7 @@ def test_busy_and_detection(working):
     assert missing == []
     assert figures["wake_cycles"] == 4
     assert figures["detect_errors"] == 0
-    assert figures["decisions_expected"] == 2 * (3 + 8) + 2 * (3 + 4)
+    assert figures["decisions_expected"] == 2 * (3 + 8) + (3 + 4) + (2 + 4)
     assert figures["decisions_judged"] >= figures["decisions_expected"]
     assert figures["cycles_to_done"] == 47
 
@@ -46,7 +46,9 @@ def test_a_shift_of_either_sign_counts():
 
 
 def test_latest_wake_counts_in_either_order():
-    for edges in ((4, 2, 2, 2), (2, 2, 2, 4)):
+    # The last wake keeps 4 edges, where the schedule expects its refresh window to open,
+    # so the other wakes are shorter in turn.
+    for edges in ((4, 2, 1, 4), (1, 4, 2, 4), (2, 1, 4, 4)):
         figures = dict(analyse(synthetic.wake_run(busy_edges=edges))[0])
         assert figures["wake_cycles"] == 4
         assert figures["detect_errors"] == 0
@@ -61,6 +63,16 @@ def test_a_late_busy_misses_the_marked_evaluations():
 def test_a_wrong_first_evaluation_is_an_error():
     figures = dict(analyse(synthetic.wake_run(wrong_wakes=(0, 3)))[0])
     assert figures["detect_errors"] == 2
+
+
+def test_window_after_the_last_wake(working):
+    figures, _ = working
+    assert figures["window_opened"] == 1
+    assert figures["window_packets"] == 1
+    figures = dict(analyse(synthetic.wake_run(window_packet=False))[0])
+    assert figures["window_opened"] == 1
+    assert figures["window_packets"] == 0
+    assert figures["detect_errors"] == 0
 
 
 def test_analog_sleep_current(working):
