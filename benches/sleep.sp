@@ -22,11 +22,11 @@ xmsink iref sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 cw_iref iref 0 20f
 
 * CLOCK AND CONTROL
-* Rising edges at 5 ns + 20 ns k, the last at edge 17, after which the clock stays low.
+* Rising edges at 5 ns + 20 ns k, the last at edge 20, after which the clock stays low.
 * EN stays low, so the sequencer rests in IDLE and clocks the same flops as after DONE
-* with no window open, and SLEEP is honoured. SLEEP is sampled high at edges 5 to 10 and
-* from 16 on, so W0 is edge 11 and BUSY falls at edge 15.
-vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n 18)
+* with no window open, and SLEEP is honoured. SLEEP is sampled high at edges 8 to 13 and
+* from 19 on, so W0 is edge 14 and BUSY falls at edge 18.
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n 21)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 rrst rst_src rst_n 1k
@@ -34,7 +34,7 @@ ven en_src 0 0
 ren en_src en 1k
 vrefresh refresh_src 0 0
 rrefresh refresh_src refresh 1k
-vsleep sleep_src 0 pwl(0 0 86n 0 86.1n {vdd} 206n {vdd} 206.1n 0 306n 0 306.1n {vdd})
+vsleep sleep_src 0 pwl(0 0 146n 0 146.1n {vdd} 266n {vdd} 266.1n 0 366n 0 366.1n {vdd})
 rsleep sleep_src sleep 1k
 
 * INPUT
@@ -55,35 +55,36 @@ cfail fail 0 20f
 .control
 set num_threads=1
 save time v(vdd) v(clk) v(out) v(busy) v(sleep) i(vdd) v(iref)
-* The 1 ns largest step lets the 500 ns with the clock stopped cost few steps.
-tran 20p 845n 0 1n uic
+* The 1 ns largest step lets the 490 ns with the clock stopped cost few steps.
+tran 20p 900n 0 1n uic
 write sleep.raw time v(vdd) v(clk) v(out) v(busy) v(sleep) i(vdd) v(iref)
 
 * DETECTION
-* Whole cycles, falling edge to falling edge, from edge 2 to edge 5.
-meas tran idd_detect avg i(vdd) from=55n to=115n
-meas tran vdd_level avg v(vdd) from=55n to=115n
+* Three whole cycles, falling edge to falling edge, once the bias has started.
+meas tran idd_detect avg i(vdd) from=95n to=155n
+meas tran vdd_level avg v(vdd) from=95n to=155n
 let power_detect_uw = -idd_detect * vdd_level * 1e6
 let detect_ua = -idd_detect * 1e6
 
 * SLEEP WITH THE CLOCK RUNNING
-* Three cycles from edge 8, after pbias has risen and the pin has collapsed.
-meas tran idd_running avg i(vdd) from=175n to=235n
+* Three cycles from 30 ns after S0, once pbias has risen and the pin has collapsed, and
+* before SLEEP falls at 266 ns.
+meas tran idd_running avg i(vdd) from=195n to=255n
 let sleep_running_ua = -idd_running * 1e6
-meas tran busy_asleep find v(busy) at=235n
-meas tran pin_asleep find v(iref) at=235n
+meas tran busy_asleep find v(busy) at=255n
+meas tran pin_asleep find v(iref) at=255n
 let busy_flag = busy_asleep > vdd_level / 2 ? 1 : 0
 
 * WAKE
-* The charge drawn from W0 (edge 11) until BUSY falls at edge 15.
-meas tran wake_charge integ i(vdd) from=225n to=305n
+* The charge drawn from W0 (edge 14) until BUSY falls at edge 18.
+meas tran wake_charge integ i(vdd) from=285n to=365n
 let wake_charge_pc = -wake_charge * 1e12
-meas tran busy_awake find v(busy) at=318n
+meas tran busy_awake find v(busy) at=378n
 let busy_ready = busy_awake < vdd_level / 2 ? 1 : 0
 
 * SLEEP WITH THE CLOCK STOPPED
-* The last 100 ns of 500 ns with the clock stopped low.
-meas tran idd_stopped avg i(vdd) from=745n to=845n
+* The last 100 ns of 490 ns with the clock stopped low.
+meas tran idd_stopped avg i(vdd) from=800n to=900n
 let sleep_stopped_ua = -idd_stopped * 1e6
 
 * LIGHT LOAD

@@ -371,8 +371,8 @@ as one macro.
 Review of the plan for start, idle and sleep
 --------------------------------------------
 
-Findings 4 and 5 are covered below. Findings 1 to 3 concern the sleep mode, which is not
-built yet.
+Every finding is covered below. Findings 4 and 5 were covered with the preset and the
+vote windows, findings 1 to 3 with the sleep mode.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +383,58 @@ built yet.
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - The trim pair's channel charge leaves and returns with its tail at sleep and
+       wake. vh (1.3 pF, held) takes it back, but vmid has only xc_mid behind the
+       divider's 160 kOhm, relaxes during sleep and takes 10 to 35 mV (2 to 7 mV
+       input-referred) again at wake, with 1 to 4 mV left at the first evaluation.
+     - Wrong decisions after a wake
+     - A minimum NMOS switch in the pump joins the divider's tap to vmid, with xc_mid
+       on vmid's side. HOLD_MID opens it at S0, with POWER_DOWN, and closes it at
+       W0 + 2, after the tails have restarted. The case was run on the drawn channel
+       at slow with HOLD_MID held low (a copy of the sequencer, wake bench): vmid
+       took +8.1 mV at wake (1.6 mV input-referred with Gt 0.194), not 10 to 35 mV,
+       vh - vmid was 2.9 mV off at the first evaluation after BUSY fell (0.56 mV
+       input-referred), and every evaluation at +-2 mV was right. The case holds in
+       kind and is two to four times smaller than stated. With the switch, vh - vmid
+       is 0.66 mV off at that evaluation (0.13 mV input-referred), and vmid is held
+       within 12 mV of its level through the sleep.
+     - Wake bench at every corner: rows ``wake_busy``, ``wake_detect``,
+       ``trip_shift_1us`` and ``trip_shift_20us``; pump bench
+       (``hold_open_step_mv``, ``hold_step_mv``)
+   * - 2
+     - In zcd_channel the sequencer is d_cosim and draws nothing from VDD, so a
+       sleep with its clock tree running would pass a 5 uA row, and a pattern with
+       a window in every wake kept BUSY high for all its awake cycles.
+     - Sleep current unseen
+     - Every flop of the sequencer stands behind the kit's clock gate
+       (sky130_fd_sc_hd__dlclkp_4), which stops in sleep, so only the gate's CLK pin
+       and the CLK route switch. The macro's sleep bench runs on zcd_macro with the
+       routed sequencer's standard cells, extracted. Setting up those cells takes
+       ngspice about 5 minutes and each cycle about half a minute, so CI runs it at
+       tt, where the limits are, and ``make sleep-corners`` records slow and fast.
+       The light-load pattern (awake for WAKE and 12 detection cycles of every 200,
+       a window of 7 cycles in every fourth wake) is composed in the same bench from
+       its wake charge, detection current and sleep current. The planted fault
+       ``sequencer_clock_ungated`` is aimed at the logic bench, which checks that the
+       gated clock does not toggle in sleep, because one run of the macro bench costs
+       more than the rest of the faults together.
+     - Macro rows ``sleep_current_running``, ``sleep_current_stopped``,
+       ``sleep_busy``, ``sleep_busy_after_wake``, ``light_load_current`` at tt,
+       ``make sleep-corners``, the logic bench and fault ``sequencer_clock_ungated``
+   * - 3
+     - IREF is pbias itself, so with the path kept the chip's sink draws its 10 uA
+       from VDD through the diode in sleep, twice the 5 uA row.
+     - Sleep current twice the row
+     - An NMOS switch between the IREF pin and pbias opens in sleep and a minimum
+       PMOS pulls pbias to VDD, which stops every PMOS mirror and the NMOS
+       reference. The benches' sink is an NMOS mirror with its own reference, so the
+       pin falls to 0 V in sleep. A 0.29 pF capacitor on the pin side (xc_wake)
+       shares its charge with pbias at wake, and pbias is back within 5 mV in 20,
+       16 and 24 ns at tt, slow and fast (bias bench, extracted).
+     - Row ``sleep_current_analog`` (wake bench), the macro's sleep rows, bias bench
+       (``sleep_ua``, ``pin_sleep_v``, ``wake_ns``), fault ``preamp_tails_on_iref``
+       (the tails biased from the pin)
    * - 4
      - Two equal NMOS preset switches land vh 30 to 50 mV below vmid at slow, about
        12 cycles, and a model that starts at vmid is off by as much against the

@@ -19,9 +19,9 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
                  |                     ^ up ^ dn ^ upf ^ dnf                        |
             +----------------------------------------------+                        |
             |  sequencer (SystemVerilog, d_cosim in SPICE) |<-----------------------+
-            |  short, steer, detect dither, done, fail,    |<-- CLK, RST_N, EN, REFRESH
-            |  refresh windows                             |----> DONE, FAIL, BUSY
-            +----------------------------------------------+
+            |  short, steer, detect dither, done, fail,    |<-- CLK, RST_N, EN, REFRESH,
+            |  refresh windows, sleep and wake             |    SLEEP
+            +----------------------------------------------+----> DONE, FAIL, BUSY
 ```
 
 ## Results
@@ -120,6 +120,26 @@ The held trim leaks (0.18 mV/ms input-referred at fast, 85 C), and an offset can
 
 OUT is valid again 7 cycles plus the clock-to-output delay after the controller raised REFRESH (142 ns at slow). The window length and rule (four decisions, all agreeing) were chosen on the loop model (doc/refresh.md).
 
+### Sleep
+
+In discontinuous conduction the controller needs no decision from the zero crossing until the next cycle's low-side on-time, and the channel can sleep there with its trim held on Ch. SLEEP is synchronous to CLK and is honoured after DONE (with or without FAIL) and while EN is low. It is ignored during a calibration. At the first edge S0 that samples SLEEP high, BUSY rises and POWER_DOWN and HOLD_MID rise inside the macro:
+
+- the IREF switch opens and a pull-up takes pbias to VDD, which stops the preamplifier's main and trim tails and the NMOS reference; the chip's sink then pulls the IREF pin to 0 V
+- the latch's clock buffer holds it in its reset phase, so its tail is off and the NOR latch holds OUT
+- PUMP_EN is low, so the pulse line rests, and SHORT, PRESET and the packet lines are low; a refresh window that SLEEP cuts ends with no packet
+- a switch in the pump isolates vmid from its divider, so that the trim pair's gates are both held while its tail stops and restarts
+- the sequencer's own clock gate stops every flop, so only the gate's clock pin and the CLK route switch
+
+At the first edge W0 that samples SLEEP low, POWER_DOWN falls and the bias restarts from the collapsed pin, which shares its charge (with xc_wake, 0.29 pF) with pbias. HOLD_MID falls at W0 + 2, once the tails run again, and BUSY falls at W0 + 4, once the first evaluation after the preamplifier has settled is latched. OUT is valid from then. SLEEP sampled high again during the wake returns the channel to sleep. A REFRESH held high through a sleep or a wake opens a window at the edge after BUSY falls. EN and REFRESH are sampled again from W0, except that EN falling in sleep lets one edge through the clock gate, which clears DONE and FAIL. CLK may stop, low, while the channel sleeps.
+
+| edge | SLEEP sampled | POWER_DOWN | HOLD_MID | BUSY | OUT |
+|---|---|---|---|---|---|
+| S0 | high | rises | rises | rises | held |
+| S0 + 1 to W0 - 1 | high | high | high | high | held |
+| W0 | low | falls | high | high | held |
+| W0 + 2 | any | low | falls | high | evaluations resume from W0 + 10 ns |
+| W0 + 4 | any | low | low | falls | valid, from the evaluation 10 ns before |
+
 ## Pins
 
 | pin | direction | description |
@@ -129,13 +149,14 @@ OUT is valid again 7 cycles plus the clock-to-output delay after the controller 
 | INN | analog in | power ground reference, 0 V |
 | VCAL | analog in | calibration reference, tied to INN in use (an offset here sets the trip point) |
 | CLK | digital in | 50 MHz, 50 % duty |
-| IREF | analog in | 10 uA reference current sunk by the chip |
+| IREF | analog in | 10 uA reference current sunk by the chip; open in sleep, so the sink's output must tolerate falling to 0 V |
 | VU, VL | analog in | pump rails from a reference, 0.6 V and 0.2 V |
 | RST_N, EN | digital in | asynchronous reset, active low; a rising EN starts calibration |
 | REFRESH | digital in | synchronous to CLK; high while the controller does not need OUT, which requests refresh windows after DONE without FAIL |
+| SLEEP | digital in | synchronous to CLK; high while the controller needs no decision for a while; honoured after DONE and while EN is low |
 | OUT | digital out | 1 when INP > INN |
 | DONE, FAIL | digital out | calibration finished; finished without dither |
-| BUSY | digital out | high from the edge that opens a refresh window until the first evaluation after it has been latched; OUT is not valid while BUSY is high |
+| BUSY | digital out | high through a refresh window, a sleep and a wake, until the first valid evaluation after it has been latched; OUT is not valid while BUSY is high |
 
 ## Blocks
 
@@ -143,13 +164,13 @@ OUT is valid again 7 cycles plus the clock-to-output delay after the controller 
 |---|---|---|
 | zcd_inswitch | spice/zcd_inswitch.spice | 1 um isolation and shorting switches, an always-on and an off dummy on INN that match them, SHORT inverters |
 | zcd_preamp | spice/zcd_preamp.spice | PMOS main pair (4 x 20/0.5 a side, own well, 40 uA), 9 kOhm res_high_po loads, LVT trim pair (15 uA, own well) |
-| zcd_latch | spice/zcd_latch.spice | PMOS-input StrongARM (16/0.15 inputs), NOR hold latch, output and clock buffers |
-| zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator behind a clock gate on PUMP_EN, two preset paths (res_high_po and NMOS switch) from VU and VL onto vh, res_high_po vmid divider |
-| zcd_bias | spice/zcd_bias.spice | PMOS diode for IREF and an NMOS reference for the pulse generator |
-| zcd_analog | spice/zcd_analog.spice | the five blocks, with SHORT, PRESET, PUMP_EN, UP, DN, UPF and DNF as pins |
-| zcd_channel | spice/zcd_channel.spice | the analog part and the sequencer in d_cosim with its bridges |
+| zcd_latch | spice/zcd_latch.spice | PMOS-input StrongARM (16/0.15 inputs), NOR hold latch, output buffer, clock buffer whose first stage is a NOR with POWER_DOWN |
+| zcd_pump | spice/zcd_pump.spice | Cu, Cl and 64-unit Ch of 3 x 3 um cap_mim_m3_1, fine Cuf and Clf of 1.5 x 1.5 um, minimum NMOS switches, current-starved pulse generator behind a clock gate on PUMP_EN, two preset paths (res_high_po and NMOS switch) from VU and VL onto vh, res_high_po vmid divider behind a hold switch on HOLD_MID |
+| zcd_bias | spice/zcd_bias.spice | PMOS diode for IREF and an NMOS reference for the pulse generator, an IREF switch and a pbias pull-up on POWER_DOWN, and the wake capacitor on the pin |
+| zcd_analog | spice/zcd_analog.spice | the five blocks, with SHORT, PRESET, PUMP_EN, POWER_DOWN, HOLD_MID, UP, DN, UPF and DNF as pins |
+| zcd_channel | spice/zcd_channel.spice | the analog part and the sequencer in d_cosim with its bridges, each output through 200 Ohm |
 | zcd_macro | spice/zcd_macro.spice | the analog part and the routed sequencer, as drawn in one macro |
-| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer with PRESET, PUMP_EN and the vote windows, and refresh windows; rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
+| zcd_sequencer | rtl/zcd_sequencer.sv | calibration sequencer with PRESET, PUMP_EN and the vote windows, refresh windows, and sleep and wake with POWER_DOWN and HOLD_MID behind the kit's clock gate (rtl/zcd_clock_gate.sv); rtl/zcd_sequencer_cosim.v wraps it for d_cosim, spice/zcd_sequencer_timing.spice gives its output delay at each corner |
 
 The loop model is model/zcd_model.py, and the measurement code that turns bench runs into figures is in measure/. Design notes are doc/design_review.rst (review findings and their coverage), doc/failures.md (design failures, causes and fixes), doc/residual.md (the residual levers and the vote windows compared on the model), doc/refresh.md (the refresh window chosen on the model) and doc/datasheet.md.
 
@@ -163,7 +184,7 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's device
 | zcd_latch | 13 x 41 | input pair A B B A with a dummy finger at each end in one well, cross-coupled and reset devices mirrored about its axis, hold latch and clock buffer at the far end |
 | zcd_pump | 162 x 89 | 64-unit Ch with Cu, Cl, Cuf and Clf in its outer row inside a ring of VSS dummies, vh on metal 4 and 5, logic row with the clock gate, preset paths and their gate, and divider outside the array |
 | zcd_inswitch | 6.5 x 7.9 | isolation and shorting switches on the INP side mirrored by the always-on and off dummies on the INN side, inp_int, vcal and inn_int out on metal 3 at the top, SHORT inverters under the INP side between the VSS and VDD rails |
-| zcd_bias | 12 x 10 | PMOS diode and half-unit output side by side between dummies in one well, NMOS diode between two dummies |
+| zcd_bias | 24 x 17 | PMOS diode and half-unit output side by side between dummies in one well, NMOS diode between two dummies, the wake capacitor left of them over the IREF switch, pull-up and inverter |
 | zcd_analog | 204 x 164 | preamplifier left of the pump with its trim inputs level with the holding array, latch above it turned by 180 degrees, input switches below it on its axis, bias above the pump's corner; supplies on two spines at the left edge |
 | zcd_macro | 291 x 172 | the analog part, and the routed sequencer right of the pump level with its steering, PRESET and PUMP_EN inputs; CLK, OUT, IREF, VDD and VSS on the top edge, the analog inputs on the bottom edge, the controller's pins on the right edge |
 

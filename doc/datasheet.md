@@ -144,6 +144,24 @@ The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A r
 
 ![Refresh after VCAL steps](refresh.png)
 
+## Sleep
+
+The controller raises SLEEP, synchronous to CLK, while it needs no decision for a while, for example from a zero crossing to the next low-side on-time in discontinuous conduction. SLEEP is honoured after DONE and while EN is low, and ignored during a calibration. The trim stays on Ch.
+
+| edge | SLEEP sampled | bias, latch, pump | vmid | BUSY | OUT |
+|---|---|---|---|---|---|
+| S0 | high | IREF path opens, pbias to VDD, latch held in reset | isolated from its divider | rises | held |
+| S0 + 1 to W0 - 1 | high | off, sequencer clock gated | held | high | held |
+| W0 | low | bias restarts from the collapsed pin | held | high | evaluations resume at W0 + 10 ns |
+| W0 + 2 | any | running | joined to its divider | high | |
+| W0 + 4 | any | running | | falls | valid, from the evaluation 10 ns before |
+
+SLEEP sampled high in the wake returns the channel to sleep. A REFRESH held high through a sleep or a wake opens a window at the edge after BUSY falls. CLK may stop, low, in sleep. The chip's IREF sink must tolerate its output falling to 0 V while the channel sleeps.
+
+SLEEP_FIGURES
+
+![Supply current through sleep and wake](sleep.png)
+
 ## Power and noise
 
 | figure | tt | slow | fast | limit |
@@ -179,14 +197,14 @@ The preamplifier stands left of the pump with its trim inputs level with the hol
 | INP, VCAL, INN | bottom | metal 4 |
 | VL, VU | bottom | metal 2 |
 | VDD, VSS, IREF, OUT, CLK | top | metal 5 (VDD), metal 4 |
-| RST_N, EN, REFRESH, DONE, FAIL, BUSY | right | metal 3 |
+| RST_N, EN, REFRESH, SLEEP, DONE, FAIL, BUSY | right | metal 3 |
 
 The macro asks of the chip:
 
 - CLK at 50 MHz, 50 % duty, one pin feeding both parts
-- EN, REFRESH and RST_N (its release) within 2 ns after the rising CLK edge at the pin, and held to the next edge
+- EN, REFRESH, SLEEP and RST_N (its release) within 2 ns after the rising CLK edge at the pin, and held to the next edge
 - at most 10 fF on DONE, FAIL and BUSY, which are valid 5 ns after the rising edge, and at most 20 fF on OUT
-- IREF sunk at 10 uA, VU and VL from references at 0.6 V and 0.2 V
+- IREF sunk at 10 uA by a sink that tolerates 0 V at its output, VU and VL from references at 0.6 V and 0.2 V
 
 Inside the macro the sequencer's outputs to the analog part are timed by the flow at the loads that the drawn routes put on them (UP, DN, UPF, DNF at most 20 fF, PRESET and PUMP_EN at most 25 fF, SHORT at most 35 fF), which rows steering_load_margin, control_load_margin and short_load_margin hold on the extracted macro. PRESET and PUMP_EN leave the analog part at its right edge, level with the sequencer's pins, and stay inside the macro, whose pins are unchanged.
 
