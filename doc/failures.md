@@ -95,3 +95,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **iref pad against the wake capacitor.** The first drawing put the iref pad 0.55 um above xc_wake's bottom plate, and `signoff run signoff/zcd_bias.toml` failed capm.2b_a in KLayout's deck (1.2 um from the bottom plate to other metal3) and capm.11 in Magic's (1.34 um from the MIM). The capacitor moved 0.75 um down.
 - **Ringing in the bias bench's sleep current.** The first power-down transient printed -0.17 uA from VDD at the end of the sleep at slow (`signoff sim signoff/zcd_bias.toml bias --schematic`). Trapezoidal integration leaves an undamped ringing of about 1 uA in the currents of nodes that sources hold, and the enable inverter alone showed 0.15 uA into its input source. With Gear integration the bench gives 36 pA at slow and 0.28 nA at tt.
 - **Hold bench on the bias's old ports.** With its power-down devices the bias gained IREF and POWER_DOWN ports, and the pump_hold bench still called zcd_bias with four. Its first run for the vmid hold (`signoff sim signoff/zcd.toml pump_hold --corner fast`) also needed the bias's drawing, which the bench does not measure. The bench now writes out the bias's three mirror devices, as the pump bench does, so the drawn pump is its only cell, and the hold leakage is the same 4.48 pA at fast.
+
+## Sleep mode in the analog part and the macro
+
+- **OUT against the wake capacitor.** The bias grew to hold xc_wake, and the analog part's OUT route on metal3 at x = -31 came within 0.62 um of the capacitor's bottom plate; `signoff run signoff/zcd_analog.toml` failed capm.2b_a (KLayout) and capm.11 (Magic). OUT now climbs at x = -31.7.
+- **HOLD_MID against a pump track.** The first HOLD_MID route reached the analog part's edge at y = 56.86, 0.29 um from a metal3 track of the pump at 57.4 um (met3.2 in both decks). The sequencer's pin moved to 26.18 um (56.18 in the macro), a free track.
+- **POWER_DOWN shorted to OUT in the macro.** POWER_DOWN climbed the analog part's right edge on metal4 at x = 136.6, under the macro's via4 that takes OUT to metal5 at x = 137 (metal4 pad 1.2 um wide). The analog part alone was clean, and the macro's LVS (`signoff run signoff/zcd_macro.toml`) found OUT joined to POWER_DOWN; the sleep bench on that macro read 105 uA in sleep. POWER_DOWN now climbs at x = 135.5.
+- **Clock tree root open in the macro's netlist.** The root buffer that the RTL places behind the clock gate is marked do-not-touch for CTS, and OpenROAD's global connection skips such instances, so its supply pins were open in the CDL and the macro's LVS failed. flow/write_cdl.tcl clears the mark and connects the supplies before writing the netlist; the drawn cell sat on the rails all along.
+- **Time step collapse in the wake bench.** With a 1 ns largest step, ngspice stopped at the first clock edges with "Timestep too small" on the bridge that drives SHORT (and with 200 ps, one edge later). The bridges' ideal sources sat straight on nets that the extraction couples to CLK. The channel now drives each sequencer output through 200 Ohm, and the bench runs with a 1 ns step.
+- **Stopped clock that still cost steps.** The first wake bench gated the clock but kept benches/evaluation_steps.inc, whose pulses went on through the 20 us with the clock stopped: 192,000 of the run's 264,000 time points fell in that sleep, and the run took 9 minutes at tt. The clock and the evaluation steps are now sources of two stretches from the schedule (pulse counts), and the run takes under 3 minutes.
+- **Macro bench too slow for every corner.** On the extracted macro with its standard cells, ngspice takes about 5 minutes to set up the 4,600 devices, with or without the wiring capacitors, and an operating point took several more (dynamic gmin stepping). The sleep bench starts from 0 V with uic and runs 21 clock cycles, and CI runs it at tt only; `make sleep-corners` covers slow and fast.
+- **Sleep current window across SLEEP's edge.** The first window for the sleep current with CLK running ended after SLEEP fell, and the input's switching read 2.97 uA against 0.85 uA in the cycles before it. The window now ends before the edge.
