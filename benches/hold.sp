@@ -45,8 +45,8 @@ vtrim vtrim 0 {0.4 + 0}
 vvmid vmid 0 {0.4 + 0}
 vgain_p gain_p 0 0
 vgain_n gain_n 0 0
-xpreamp4 gain_p gain_n vtrim vmid iref outp4 outn4 vdd 0 zcd_preamp
-xbias iref nbias vdd 0 zcd_bias
+xpreamp4 gain_p gain_n vtrim vmid pbias4 outp4 outn4 vdd 0 zcd_preamp
+xbias iref pbias4 nbias power_down vdd 0 zcd_bias
 
 .control
 set num_threads=1

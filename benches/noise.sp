@@ -9,8 +9,10 @@ vdd vdd 0 {vdd}
 vdd_pre vdd_pre 0 {vdd}
 
 * BIAS
-iref pbias 0 10u
-xbias pbias nbias vdd 0 zcd_bias
+* The bias awake, its IREF switch closed.
+iref iref_pin 0 10u
+vpower_down power_down 0 0
+xbias iref_pin pbias nbias power_down vdd 0 zcd_bias
 
 * INPUTS
 vinp src_p 0 dc 0 ac 1

@@ -194,7 +194,7 @@ The bias mirror's diode and output are single fingers of the same sizes as the p
 
 The xschem symbol views/zcd_channel.sym places the channel with its pins in the order of the subcircuit: inputs on the left, outputs on the right, VDD at the top and VSS at the bottom. With views/ on XSCHEM_LIBRARY_PATH, an instance netlists as a call of zcd_channel, and the deck must include spice/zcd_channel.spice, its blocks and the sequencer's d_cosim model. tests/test_views.py netlists a one-instance schematic in batch and compares the nets with the .subckt line.
 
-The behavioural model views/zcd_channel.sv is the module zcd_channel with the same ports, for the chip's digital verification. INP, INN and VCAL are real (volts). The supplies and references are logic, and every output is X unless VDD, IREF, VU and VL are 1 and VSS is 0. Its parameters are the datasheet's typical figures, and its trim range is the one searched at slow. A calibration ends in DONE after the typical cycle count with the trip point at VCAL plus the residual, or in DONE and FAIL after 168 packets (192 less the vote windows' 24 decisions) when VCAL lies outside the trim range. OUT is the latch's decision at each falling CLK edge after its delay, and it is X until a calibration has ended without FAIL and while BUSY is high. REFRESH and BUSY follow the sequencer edge for edge, and a complete window whose four decisions agree moves the trip point one fine step towards VCAL.
+The behavioural model views/zcd_channel.sv is the module zcd_channel with the same ports, for the chip's digital verification. INP, INN and VCAL are real (volts). The supplies and references are logic, and every output is X unless VDD, IREF, VU and VL are 1 and VSS is 0. Its parameters are the datasheet's typical figures, and its trim range is the one searched at slow. A calibration ends in DONE after the typical cycle count with the trip point at VCAL plus the residual, or in DONE and FAIL after 168 packets (192 less the vote windows' 24 decisions) when VCAL lies outside the trim range. OUT is the latch's decision at each falling CLK edge after its delay, and it is X until a calibration has ended without FAIL and while BUSY is high. REFRESH and BUSY follow the sequencer edge for edge, and a complete window whose four decisions agree moves the trip point one fine step towards VCAL. SLEEP, BUSY and the wake (parameter WakeCycles, 4) follow the sequencer too: OUT is X while BUSY is high, through the sleep and the wake, and the trip point is kept.
 
 The model leaves out:
 
@@ -213,7 +213,7 @@ make test         # what CI runs: the build, pytest, then signoff run on every c
 make model-bench  # runs the channel's behavioural model through its testbench in build/views
 ```
 
-Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, and `make crossings` runs calibrate and delay where the corners' ranges cross.
+Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, `make crossings` runs calibrate and delay where the corners' ranges cross, and `make sleep-corners` runs the macro's sleep bench at slow and fast (doc/sleep.md).
 
 The whole of `bash .ci/run` on commit 8e426fe in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) took 33 minutes 22 seconds and 10,184 CPU-seconds (170 CPU-minutes) on 8 cores, measured with /usr/bin/time, against a budget of 180 CPU-minutes; on a 2-core machine that would be at least 85 minutes of CI's 120. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the trim search and the planted faults. A second run, on commit 139c9bd after the pump script's helpers were shared (same GDS), ended SIGNOFF PASS with values.csv identical to the first, in 31 minutes and 9,095 CPU-seconds (152 CPU-minutes). The run of commit 87d5c02 took 38 minutes and 182 CPU-minutes.
 

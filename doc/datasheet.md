@@ -186,7 +186,7 @@ The channel is delivered as one macro, zcd_macro, which holds the analog part (z
 | zcd_preamp | 28.2 x 97.0 | 0, 0 | match |
 | zcd_latch | 13.4 x 40.7 | 0, 0 | match |
 | zcd_pump | 162.2 x 89.4 | 0, 0 | match |
-| zcd_bias | 11.8 x 10.3 | 0, 0 | match |
+| zcd_bias | 24.1 x 16.6 | 0, 0 | match |
 | zcd_analog | 204.3 x 164.2 | 0, 0 | match |
 | zcd_macro | 291.0 x 172.0 | 0, 0 | match, standard cells included |
 
@@ -206,7 +206,7 @@ The macro asks of the chip:
 - at most 10 fF on DONE, FAIL and BUSY, which are valid 5 ns after the rising edge, and at most 20 fF on OUT
 - IREF sunk at 10 uA by a sink that tolerates 0 V at its output, VU and VL from references at 0.6 V and 0.2 V
 
-Inside the macro the sequencer's outputs to the analog part are timed by the flow at the loads that the drawn routes put on them (UP, DN, UPF, DNF at most 20 fF, PRESET and PUMP_EN at most 25 fF, SHORT at most 35 fF), which rows steering_load_margin, control_load_margin and short_load_margin hold on the extracted macro. PRESET and PUMP_EN leave the analog part at its right edge, level with the sequencer's pins, and stay inside the macro, whose pins are unchanged.
+Inside the macro the sequencer's outputs to the analog part are timed by the flow at the loads that the drawn routes put on them (UP, DN, UPF, DNF at most 20 fF, PRESET and PUMP_EN at most 25 fF, POWER_DOWN and HOLD_MID at most 50 fF, SHORT at most 35 fF), which rows steering_load_margin, control_load_margin, sleep_load_margin and short_load_margin hold on the extracted macro. PRESET, PUMP_EN, POWER_DOWN and HOLD_MID leave the analog part at its right edge, level with the sequencer's pins, and stay inside the macro. POWER_DOWN climbs the analog part's right edge and crosses its top to the bias and the latch.
 
 ![Analog part](zcd_analog.png)
 
