@@ -35,19 +35,19 @@ rsleep sleep_src sleep 1k
 * The pattern (phase 1) and then a ramp with the noise off (phase 2) start at the third
 * rising clock edge after DONE (or FAIL) (benches/pattern_start.inc), so the run ends soon
 * after a short calibration. Steps land 1 ns after a rising clock edge, so each is 9 ns old
-* at the next evaluation. The ramp runs 0.1 mV a cycle over +-2.5 mV, so the trip point is
-* found to 0.1 mV.
+* at the next evaluation. The ramp runs 0.1 mV a cycle over +-1.6 mV, just beyond the
+* specification's residual, so the trip point is found to 0.1 mV.
 .include "$ROOT/benches/pattern_start.inc"
 bpattern pattern 0 v = pwl(v(now) - v(start), -1000, 0,
 + 0, 0, 0.001, 0, 0.002, 2m, 0.061, 2m, 0.062, -2m, 0.121, -2m, 0.122, 5m, 0.181, 5m,
 + 0.182, -5m, 0.241, -5m, 0.242, 10m, 0.301, 10m, 0.302, -10m, 0.361, -10m, 0.362, 20m,
 + 0.421, 20m, 0.422, -20m, 0.481, -20m, 0.482, 50m, 0.541, 50m, 0.542, -50m, 0.601, -50m,
 + 0.602, 100m, 0.661, 100m, 0.662, -100m, 0.721, -100m, 0.722, 2m, 0.781, 2m, 0.782, -2m,
-+ 0.841, -2m, 0.842, -2.5m, 0.881, -2.5m, 1.881, 2.5m, 1000, 2.5m)
++ 0.841, -2m, 0.842, -1.6m, 0.881, -1.6m, 1.521, 1.6m, 1000, 1.6m)
 bphase phase 0 v = pwl(v(now) - v(start), -1000, 0, -0.005, 0, -0.004999, 1, 0.841, 1,
-+ 0.841001, 0, 0.881, 0, 0.881001, 2, 1.881, 2, 1.881001, 0, 1000, 0)
++ 0.841001, 0, 0.881, 0, 0.881001, 2, 1.521, 2, 1.521001, 0, 1000, 0)
 bnoise_on noise_on 0 v = pwl(v(now) - v(start), -1000, 1, 0.841, 1, 0.841001, 0, 1000, 0)
-bfinish finish 0 v = pwl(v(now) - v(start), -1000, 0, 1.885, 0, 1.886, 1, 1000, 1)
+bfinish finish 0 v = pwl(v(now) - v(start), -1000, 0, 1.525, 0, 1.526, 1, 1000, 1)
 bstop stop 0 v = {stop_after_done} > 0.5 ? v(phase) : v(finish)
 * The draw changes 1.5 ns before each rising clock edge through a 100 ps RC, so its
 * steps never coincide with the pattern's corners (ngspice stalls where they do).

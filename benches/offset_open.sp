@@ -17,11 +17,12 @@ rclk clk_src clk 50
 
 * INPUT
 * mode 0: coarse ramp, 2 mV a cycle over +-30 mV, finds the trip point within one step
-* mode 1: fine ramp (phase 2), 0.1 mV a cycle over the coarse trip point +-2 mV
+* mode 1: fine ramp (phase 2), 0.1 mV a cycle over the coarse trip point +-1.2 mV, which
+* the coarse search leaves within 1 mV of the trip point
 vcoarse coarse 0 pwl(0 -30m 206n -30m 806n 30m 900n 30m)
-vfine fine 0 pwl(0 {center - 2m} 206n {center - 2m} 1006n {center + 2m} 1100n {center + 2m})
+vfine fine 0 pwl(0 {center - 1.2m} 206n {center - 1.2m} 686n {center + 1.2m} 780n {center + 1.2m})
 bpattern pattern 0 v = {mode} < 0.5 ? v(coarse) : v(fine)
-vphase phase 0 pwl(0 0 206n 0 206.001n 2 1006n 2 1006.001n 0)
+vphase phase 0 pwl(0 0 206n 0 206.001n 2 686n 2 686.001n 0)
 rinp pattern inp 200
 vinn inn_src 0 0
 rinn inn_src inn 200
@@ -56,7 +57,7 @@ reset
 
 * FINE SEARCH
 * A mismatch sample keeps its mismatch across alterparam and reset.
-tran 100p 1100n 0 100p
+tran 100p 780n 0 100p
 write offset_open.raw time v(vdd) v(clk) v(pattern) v(inn_src) v(inn) v(out) v(phase)
 .endc
 .end

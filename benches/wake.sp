@@ -74,7 +74,7 @@ set num_threads=1
 save time v(vdd) v(clk) v(pattern) v(judge) v(phase) v(sleep) v(out) v(en) v(done) v(fail) v(busy) v(refresh) v(xdut.upf) v(xdut.dnf) i(vdd) v(iref) v(noise_rms) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int)
 * A 1 ns largest step, so that the 20 us with the clock stopped costs few steps. The
 * clock's and the evaluation steps' breakpoints hold the step down around every edge.
-tran 20p 26065n 0 1n
+tran 20p 25105n 0 1n
 write wake.raw time v(vdd) v(clk) v(pattern) v(judge) v(phase) v(sleep) v(out) v(en) v(done) v(fail) v(busy) v(refresh) v(xdut.upf) v(xdut.dnf) i(vdd) v(iref) v(noise_rms) v(xdut.xanalog.vh) v(xdut.xanalog.inp_int) v(xdut.xanalog.inn_int)
 .endc
 .end

@@ -14,8 +14,8 @@ WAKE_CYCLES = 4            # BUSY must fall within this many edges of W0
 # Edges are counted from the first rising clock edge. EN rises before edge 10 and the
 # calibration from the preset takes about 47 cycles at balance, so DONE comes near edge 57.
 FIRST_EDGE = 66
-RAMP_EDGES = 32
-RAMP_MV = 0.8              # 0.05 mV a cycle, well beyond the residual on either side
+RAMP_EDGES = 16
+RAMP_MV = 0.8              # 0.1 mV a cycle, well beyond the residual on either side
 SLEEPS = (                 # edges asleep, clock stopped, level held through the wake
     (50, False, 2),
     (1000, True, -2),

@@ -72,7 +72,7 @@ def pattern_start(t_done):
 def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=False,
                   noise=0.3e-3, noise_rms=0.33e-3, kickback=0.0, seed=7, ramp_noise=False, reach=1.0):
     """A calibrate run: EN at 200 ns, DONE after the given cycles, the pattern from the third
-    rising edge after DONE, then the ramp, and the run's end 1886 ns after the pattern starts.
+    rising edge after DONE, then the ramp, and the run's end 1526 ns after the pattern starts.
 
     The preamplifier's inputs differ by a seeded draw of exactly noise rms at the evaluations
     of the calibration, and both carry the INN pin's kickback.
@@ -80,20 +80,20 @@ def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=Fa
     t_en = 200.1e-9
     t_done = done_time(cycles, t_en)
     start = pattern_start(t_done)
-    time = np.arange(0.0, start + 1886e-9, 0.05e-9)
+    time = np.arange(0.0, start + 1526e-9, 0.05e-9)
     pattern_points = [(0, 0), (start + 1e-9, 0)]
     level_time = start
     for level in (2e-3, -2e-3, 5e-3, -5e-3, 10e-3, -10e-3, 20e-3, -20e-3,
                   50e-3, -50e-3, 100e-3, -100e-3, 2e-3, -2e-3):
         pattern_points += [(level_time + 2e-9, level), (level_time + 61e-9, level)]
         level_time += 60e-9
-    pattern_points += [(start + 842e-9, -2.5e-3), (start + 881e-9, -2.5e-3), (start + 1881e-9, 2.5e-3),
-                       (time[-1], 2.5e-3)]
+    pattern_points += [(start + 842e-9, -1.6e-3), (start + 881e-9, -1.6e-3), (start + 1521e-9, 1.6e-3),
+                       (time[-1], 1.6e-3)]
     pattern_x, pattern_y = zip(*pattern_points)
     pattern = np.interp(time, pattern_x, pattern_y)
     phase = np.zeros_like(time)
     phase[(time >= start - 5e-9) & (time < start + 841e-9)] = 1.0
-    phase[(time >= start + 881e-9) & (time < start + 1881e-9)] = 2.0
+    phase[(time >= start + 881e-9) & (time < start + 1521e-9)] = 2.0
     first_edge = done_time(1, t_en) - 1.3e-9
 
     # NOISE AND KICKBACK
@@ -128,14 +128,14 @@ def calibrate_run(offset=0.7e-3, cycles=97, failed=False, wrong=(), reset_low=Fa
 
 def open_run(offset, center=None):
     """An offset_open run as written after its coarse search: the fine ramp of 0.1 mV a cycle
-    over center +-2 mV (phase 2), the trim at vmid. center defaults to the trip point, -offset,
+    over center +-1.2 mV (phase 2), the trim at vmid. center defaults to the trip point, -offset,
     less 0.7 mV, as a coarse search of 2 mV steps may leave it."""
     if center is None:
         center = -offset - 0.7e-3
-    time = np.arange(0.0, 1100e-9, 0.05e-9)
-    pattern = np.interp(time, [0, 206e-9, 1006e-9, 1100e-9],
-                        [center - 2e-3, center - 2e-3, center + 2e-3, center + 2e-3])
-    phase = np.where((time >= 206e-9) & (time < 1006e-9), 2.0, 0.0)
+    time = np.arange(0.0, 780e-9, 0.05e-9)
+    pattern = np.interp(time, [0, 206e-9, 686e-9, 780e-9],
+                        [center - 1.2e-3, center - 1.2e-3, center + 1.2e-3, center + 1.2e-3])
+    phase = np.where((time >= 206e-9) & (time < 686e-9), 2.0, 0.0)
     return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(clk)": clock(time),
             "v(pattern)": pattern, "v(inn_src)": np.zeros_like(time), "v(inn)": np.zeros_like(time),
             "v(out)": comparator(time, pattern, offset), "v(phase)": phase}

@@ -26,9 +26,9 @@ def figures_of(data):
 
 # TRIP POINT
 
-@pytest.mark.parametrize("offset, trip_mv", [(0.7e-3, -0.705), (-0.9e-3, 0.895), (1.6e-3, -1.605)])
+@pytest.mark.parametrize("offset, trip_mv", [(0.7e-3, -0.705), (-0.9e-3, 0.895), (1.5e-3, -1.505)])
 def test_trip_point_of_known_offset(offset, trip_mv):
-    # The ramp is sampled at -2.455 mV + 0.1 mV a cycle, and the trip point is the midpoint
+    # The ramp is sampled at -1.555 mV + 0.1 mV a cycle, and the trip point is the midpoint
     # of the two samples around -offset.
     figures, missing = figures_of(synthetic.calibrate_run(offset=offset))
     assert figures["trip_point_mv"] == pytest.approx(trip_mv, abs=0.005)
@@ -46,7 +46,7 @@ def test_ramp_direction_does_not_matter():
     data = synthetic.calibrate_run(offset=0.5e-3)
     time = data["time"]
     rising, falling, period = clock_edges(time, data["v(clk)"], 0.9)
-    window = (START + 881e-9, START + 1881e-9)
+    window = (START + 881e-9, START + 1521e-9)
     falling_ramp = -data["v(pattern)"]
     out = synthetic.comparator(time, falling_ramp, 0.5e-3)
     trip = trip_point(time, falling_ramp, out, falling, period, window, 0.9)

@@ -124,6 +124,6 @@ def test_open_offset_sign(offset):
 
 
 def test_fine_ramp_that_misses_the_trip_point_fails():
-    # A coarse search 3 mV out leaves the trip point off the fine ramp's +-2 mV.
+    # A coarse search 3 mV out leaves the trip point off the fine ramp's +-1.2 mV.
     with pytest.raises(MeasurementError, match="never changes"):
         offset_analyse(synthetic.open_run(3.1e-3, center=-3.1e-3 + 3e-3))

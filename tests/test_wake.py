@@ -9,8 +9,8 @@ import synthetic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The ramps run 0.05 mV a cycle from -0.8 mV, so a trip point is found at the midpoint of
-# the two evaluations around it, within 0.025 mV of the comparator's own.
+# The ramps run 0.1 mV a cycle from -0.8 mV, so a trip point is found at the midpoint of
+# the two evaluations around it, within 0.05 mV of the comparator's own.
 
 
 @pytest.fixture(scope="module")
@@ -31,18 +31,18 @@ def test_busy_and_detection(working):
 
 def test_trip_points_across_sleep(working):
     figures, _ = working
-    assert figures["trip_before_mv"] == pytest.approx(0.2, abs=0.026)
-    assert figures["trip_after_1us_mv"] == pytest.approx(0.3, abs=0.026)
-    assert figures["trip_after_20us_mv"] == pytest.approx(0.1, abs=0.026)
-    assert figures["trip_shift_1us_mv"] == pytest.approx(0.1, abs=0.051)
-    assert figures["trip_shift_20us_mv"] == pytest.approx(0.1, abs=0.051)
+    assert figures["trip_before_mv"] == pytest.approx(0.2, abs=0.051)
+    assert figures["trip_after_1us_mv"] == pytest.approx(0.3, abs=0.051)
+    assert figures["trip_after_20us_mv"] == pytest.approx(0.1, abs=0.051)
+    assert figures["trip_shift_1us_mv"] == pytest.approx(0.1, abs=0.101)
+    assert figures["trip_shift_20us_mv"] == pytest.approx(0.1, abs=0.101)
 
 
 def test_a_shift_of_either_sign_counts():
     figures, _ = analyse(synthetic.wake_run(trips=(0.0, -0.4e-3, 0.4e-3)))
     figures = dict(figures)
-    assert figures["trip_shift_1us_mv"] == pytest.approx(0.4, abs=0.051)
-    assert figures["trip_shift_20us_mv"] == pytest.approx(0.4, abs=0.051)
+    assert figures["trip_shift_1us_mv"] == pytest.approx(0.4, abs=0.101)
+    assert figures["trip_shift_20us_mv"] == pytest.approx(0.4, abs=0.101)
 
 
 def test_latest_wake_counts_in_either_order():
