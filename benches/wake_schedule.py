@@ -3,11 +3,14 @@
 Run from the project's root: python3 benches/wake_schedule.py > benches/wake_schedule.inc
 """
 
+import os
 import sys
 
-PERIOD_NS = 20.0
-FIRST_EDGE_NS = 5.0
-CHANGE_NS = 1.0            # every source moves this long after a rising clock edge
+# The refresh bench's schedule script lies beside this one and gives the edge timing and
+# the PWL sources.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from refresh_schedule import FIRST_EDGE_NS, PERIOD_NS, Source, edge_ns  # noqa: E402
+
 WAKE_CYCLES = 4            # BUSY must fall within this many edges of W0
 
 # SCHEDULE
@@ -34,41 +37,11 @@ HELD_EDGES = 3
 FOLLOWING_MV = ((-2, -2, 100, -100, 2, -100, 100, -2), (2, 2, -100, 100, -2, 100, -100, 2),
                 (-100, 2, -2, 100), (100, -2, 2, -100))
 
-
-def edge_ns(edge):
-    return FIRST_EDGE_NS + PERIOD_NS * edge
-
-
 # EVALUATION STEPS
 # As benches/evaluation_steps.inc, breakpoints every 80 ps over the 640 ps after each falling
 # edge, but only while the clock runs, so that the stopped clock costs no time steps.
 STEP_SPACING_PS = 80
 STEPS = 8
-
-
-class Source:
-    """A PWL source whose value changes CHANGE_NS after given edges, with 1 ps transitions."""
-
-    def __init__(self, name, node, initial):
-        self.name, self.node = name, node
-        self.points = [(0.0, initial)]
-
-    def set(self, edge, value):
-        time = edge_ns(edge) + CHANGE_NS
-        last = self.points[-1][1]
-        if value != last:
-            self.points += [(time, last), (time + 0.001, value)]
-
-    def ramp(self, edge, edges, start, stop):
-        self.set(edge, start)
-        self.points.append((edge_ns(edge + edges) + CHANGE_NS, stop))
-
-    def lines(self, unit):
-        pairs = [f"{time:.3f}n {value:g}{unit}" for time, value in self.points]
-        rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
-        lines = [f"{self.name} {self.node} 0 pwl({rows[0]}"] + [f"+ {row}" for row in rows[1:]]
-        lines[-1] += ")"
-        return lines
 
 
 def schedule():

@@ -397,8 +397,8 @@ vote windows, findings 1 to 3 with the sleep mode.
        vh - vmid was 2.9 mV off at the first evaluation after BUSY fell (0.56 mV
        input-referred), and every evaluation at +-2 mV was right. The case holds in
        kind and is two to four times smaller than stated. With the switch, vh - vmid
-       is 0.66 mV off at that evaluation (0.13 mV input-referred), and vmid is held
-       within 12 mV of its level through the sleep.
+       is 0.66 mV off at that evaluation (0.13 mV input-referred). Held, vmid moves
+       by 11.5 mV through the sleep and takes it back when the tail restarts.
      - Wake bench at every corner: rows ``wake_busy``, ``wake_detect``,
        ``trip_shift_1us`` and ``trip_shift_20us``; pump bench
        (``hold_open_step_mv``, ``hold_step_mv``)
@@ -464,4 +464,7 @@ vote windows, findings 1 to 3 with the sleep mode.
        new faults are aimed at one typical calibrate run each.
      - The whole of ``bash .ci/run`` under ``/usr/bin/time`` in a clean clone
        with an empty HOME, given in the README: commit 8e426fe took 33 minutes
-       and 170 CPU-minutes on 8 cores against the 180 CPU-minute budget
+       and 170 CPU-minutes on 8 cores against the 180 CPU-minute budget. With the
+       sleep mode, commit 8eda53d took 51 minutes and 211 CPU-minutes, over the
+       budget, after two attempts (faults aimed at the wake and logic benches, the
+       macro's sleep bench at tt only, shorter ramps); signoff/pending lists it

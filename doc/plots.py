@@ -131,9 +131,16 @@ def sleep_plot(run, out):
     top.set_yticks([])
     top.legend(loc="upper right", fontsize=7, ncol=3)
     top.set_title("Macro at tt: detection, sleep, wake, sleep with CLK stopped", fontsize=10)
-    bottom.semilogy(time[keep] * 1e9, np.clip(current[keep], 1e-8, None) * 1e6, linewidth=0.6)
-    bottom.set_ylim(0.01, 2000)
-    bottom.set_ylabel("VDD current (uA)")
+    # Mean over each clock period, falling edge to falling edge
+    starts = np.arange(55e-9, time[-1] - 20e-9, 20e-9)
+    means = []
+    for start in starts:
+        grid = np.linspace(start, start + 20e-9, 2001)
+        means.append(np.trapezoid(np.interp(grid, time, current), grid) / 20e-9)
+    bottom.step(starts * 1e9, np.clip(np.array(means), 1e-9, None) * 1e6, where="post", linewidth=1.0)
+    bottom.set_yscale("log")
+    bottom.set_ylim(0.005, 500)
+    bottom.set_ylabel("VDD current, mean a cycle (uA)")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "sleep.png"), dpi=110)

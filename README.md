@@ -26,7 +26,7 @@ amity-null is a self-calibrating zero-current-detect (ZCD) comparator for the lo
 
 ## Results
 
-The figures below come from four runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, the core figures from commit 0669f83, where the preamplifier, latch and pump were simulated each extracted alone with estimated routes between them, the whole-channel figures from commit 87d5c02, where the drawn analog part (all five blocks and the routes between them) is extracted whole, and the preset figures from commit 8e426fe, the same whole channel with the preset of vh, six vote windows before DONE and the pump's pulse line gated by PUMP_EN. The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases. Since commit 87d5c02 the calibrate bench finds the trip point on a ramp of 0.1 mV a cycle (0.05 mV before), so its residuals are resolved to 0.05 mV.
+The figures below come from five runs of `bash .ci/run` in a clean clone with an empty HOME, each ending SIGNOFF PASS: the schematic figures from commit 0f85928, before any block was drawn, the core figures from commit 0669f83, where the preamplifier, latch and pump were simulated each extracted alone with estimated routes between them, the whole-channel figures from commit 87d5c02, where the drawn analog part (all five blocks and the routes between them) is extracted whole, the preset figures from commit 8e426fe, the same whole channel with the preset of vh, six vote windows before DONE and the pump's pulse line gated by PUMP_EN, and the sleep figures from commit 8eda53d, which adds the sleep mode (the bias's IREF switch and pull-up, the latch's power-down NOR, the pump's vmid hold switch and the sequencer's clock gate). The calibrate and trim benches inject 0.33 mV rms of seeded noise, an estimate from .noise, that reaches the preamplifier in both phases. Since commit 87d5c02 the calibrate bench finds the trip point on a ramp of 0.1 mV a cycle (0.05 mV before), so its residuals are resolved to 0.05 mV; since commit 8eda53d the ramp spans +-1.6 mV (+-2.5 mV before).
 
 | figure | limit | source | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -34,58 +34,81 @@ The figures below come from four runs of `bash .ci/run` in a clean clone with an
 | | | core | 0.20 | 0.10 | 0.45 |
 | | | whole channel | 0.30 | 0.20 | 0.20 |
 | | | preset and votes | 0.005 | 0.20 | 0.10 |
+| | | sleep mode | 0.005 | 0.005 | 0.10 |
 | residual offset, 20 mismatch samples at tt, worst (mV) | at most 1.5 (stretch 0.75, own row 0.5) | schematic | 0.50 | | |
 | | | core | 0.45 | | |
 | | | whole channel | 0.70 | | |
 | | | preset and votes | 0.30 | | |
+| | | sleep mode | 0.20 | | |
 | clock-to-output delay at 2 mV overdrive (ns) | at most 3 | schematic | 0.86 | 1.33 | 0.66 |
 | | | core | 1.22 | 2.08 | 0.91 |
 | | | whole channel | 1.32 | 2.21 | 0.99 |
 | | | preset and votes | 1.32 | 2.21 | 0.99 |
+| | | sleep mode | 1.33 | 2.24 | 0.99 |
 | held-trim drift over 100 us / 1 ms (mV) | at most 1 at fast (1 ms stretch) | schematic | | | 0.021 / 0.21 |
 | | | core | | | 0.018 / 0.18 |
 | | | whole channel | | | 0.019 / 0.19 |
-| | | preset and votes | | | 0.070 / 0.70 |
+| | | preset and votes, sleep mode | | | 0.070 / 0.70 |
 | packet ratio Ch / Cu | at least 55 (own row) | schematic | 60.5 | 60.7 | 60.2 |
 | | | core, whole channel | 59.6 | 60.0 | 59.2 |
-| | | preset and votes | 60.2 | 60.6 | 59.9 |
+| | | preset and votes, sleep mode | 60.2 | 60.6 | 59.9 |
 | cycles from EN to DONE | at most 200 (own row 60) | whole channel | 88 | 87 | 88 |
-| | | preset and votes | 47 | 47 | 48 |
+| | | preset and votes, sleep mode | 47 | 47 | 48 |
 | supply power at 50 MHz, detecting (uW) | at most 300, at tt (own row 150) | schematic | 159 | 137 | 190 |
 | | | core | 189 | 161 | 227 |
 | | | whole channel | 191 | 162 | 230 |
 | | | preset and votes | 149 | 128 | 173 |
+| | | sleep mode | 149 | 128 | 174 |
 
-Every other row of the run of commit 8e426fe:
+Every other row of the run of commit 8eda53d:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | detect errors, whole channel with the sequencer, 41 decisions | 0 | 0 | 0 | 0 | extracted |
 | residual offset, 10,000 offsets across the trim range, 99.9th percentile (mV) | at most 0.5 (own row) | 0.41 | 0.37 | 0.44 | model |
-| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 2.72 | | | extracted |
-| largest offset calibrated out from power-up within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 29.8 / 29.4 (186 and 193 cycles) | | extracted, search run |
+| untrimmed offset sigma, 20 mismatch samples (mV) | reported | 5.33 | | | extracted |
+| largest offset calibrated out from power-up within 200 cycles, above and below the trip point (mV) | at least 20, at slow | | 29.5 / 29.6 (181 and 191 cycles) | | extracted, search run |
 | cycles from EN to DONE against 20 mV above and below the trip point | at most 120, at slow (own rows) | | 95 / 94 | | extracted, search run |
-| cycles from EN to DONE, 20 mismatch samples | at most 200 | 46 to 56 | | | extracted |
+| cycles from EN to DONE, 20 mismatch samples | at most 200 | 47 to 65 | | | extracted |
 | preset landing, vh less vmid (mV) | reported | -0.33 | -1.20 | -2.42 | extracted pump |
 | packet ratio after ten cycles with the pulse line at rest | at least 55 (own row) | 60.2 | 60.6 | 59.9 | extracted pump |
-| model cycles-to-done against transistors (%) | at most 15 | 0.0 | 0.0 | 2.1 | model |
+| model cycles-to-done against transistors (%) | at most 15 | 2.2 | 0.0 | 2.1 | model |
 | sequencer testbench failures, unknown outputs from reset through DONE and FAIL | 0, 0 | 0, 0 | | | RTL |
-| routed sequencer setup / hold slack against the pin-timed budgets at the macro's loads (ns), violations | at least 0, 0 | 0.084 / 0.125, 0 | | | flow |
-| extracted load on UP, DN, UPF, DNF / PRESET, PUMP_EN / SHORT against the flow's 20 / 25 / 35 fF (fF) | within (own rows) | 15.5 / 23.8 / 29.8 | | | macro |
+| routed sequencer setup / hold slack against the pin-timed budgets at the macro's loads (ns), violations | at least 0, 0 | 0.165 / 0.147, 0 | | | flow |
+| extracted load on UP, DN, UPF, DNF / PRESET, PUMP_EN / POWER_DOWN, HOLD_MID / SHORT against the flow's 20 / 25 / 50 / 35 fF (fF) | within (own rows) | 15.7 / 24.7 / 36.7 / 30.2 | | | macro |
 | wiring of outp against outn, inp_int against inn_int (fF) | within 1 (own row) | 0.40, 0.29 | | | analog part |
 
-The trim range is searched at targets of 20, 25 and 30 mV either side of the untrimmed trip point, then 2.5 mV beyond the largest one reached. Both ends reached 30 mV, in 186 and 193 cycles, and the calibrations at 32.5 mV ended in FAIL. At the specification's 20 mV the calibrations took 95 and 94 cycles against the 120-cycle rows. The held-trim drift rose because the preset switches add about 3.3 pA of junction leakage to vh at fast (hold leakage 4.48 pA against 1.15 pA), and it still holds both drift rows. The untrimmed sigma over the same 20 seeds fell from 4.23 mV; the pump gained devices in this change, which can change the mismatch that each seed draws, and we have not traced it further. The power figures are those of the calibrate bench's detection pattern after DONE, with the d_cosim sequencer drawing nothing. They fell from 191 to 149 uW at tt, and the pump bench gives 33.0 uA for the running pulse line against 0.013 uA at rest.
+The trim range is searched at targets of 20, 25 and 30 mV either side of the untrimmed trip point, then 2.5 mV beyond the largest one reached. Both ends reached 30 mV, in 181 and 191 cycles, and the calibrations at 32.5 mV ended in FAIL. At the specification's 20 mV the calibrations took 95 and 94 cycles against the 120-cycle rows. The held-trim drift rose in commit 8e426fe because the preset switches add about 3.3 pA of junction leakage to vh at fast (hold leakage 4.48 pA against 1.15 pA), and it still holds both drift rows; the vmid hold switch left it unchanged. The untrimmed sigma over the same 20 seeds was 4.23 mV before commit 8e426fe, 2.72 mV at it and 5.33 mV at commit 8eda53d. Each of those changes added devices to the drawn blocks, which can change the mismatch that each seed draws, and we have not traced it further. The power figures are those of the calibrate bench's detection pattern after DONE, with the d_cosim sequencer drawing nothing. They fell from 191 to 149 uW at tt with PUMP_EN, and the pump bench gives 33.0 uA for the running pulse line against 0.013 uA at rest. The macro with its routed sequencer draws 427 uW in detection at tt (below), because the sequencer's clock tree and flops run in every awake cycle; signoff/pending lists it against the specification's 300 uW.
 
-Background refresh, from the refresh bench of the run of commit 8e426fe (analog part extracted, seeded noise in the loop, calibration from power-up with the preset), and from the loop model with the parameters that the run's model bench fitted at each corner:
+Background refresh, from the refresh bench of the run of commit 8eda53d (analog part extracted, seeded noise in the loop, calibration from power-up with the preset), and from the loop model with the parameters that the run's model bench fitted at each corner:
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.01 | 0.16 | 0.16 | extracted |
+| trip point less VCAL after refresh windows, +2.5 mV then -2.5 mV steps, worst (mV) | within 0.75 (own row) | 0.16 | 0.16 | 0.01 | extracted |
 | detect errors, 204 evaluations with BUSY low judged relative to VCAL | 0 (own row) | 0 | 0 | 0 | extracted |
-| fine packets to follow the +2.5 mV / -5 mV move | | 11 / 22 | 11 / 21 | 12 / 23 | extracted |
+| fine packets to follow the +2.5 mV / -5 mV move | | 11 / 22 | 11 / 21 | 11 / 22 | extracted |
 | held residual with a window every 2500 cycles, 99.9th percentile over a second (mV) | at most 0.75 (own row) | 0.47 | 0.47 | 0.54 | model |
 
-The project's own rows in the run of commit 8e426fe also hold at every corner. The dump gate opens 1.14 to 1.37 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 4.77 ns after CLK rises. The fine packet ratio is 168 to 169. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_inswitch.toml, signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml, signoff/zcd_bias.toml), as do the analog part (signoff/zcd_analog.toml) and the macro with the routed sequencer's standard cells (signoff/zcd_macro.toml, with its LEF): zero DRC errors in KLayout's and Magic's decks, an LVS match, and each its own rows on the extracted cell. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
+Sleep, from the wake bench of the run of commit 8eda53d (whole channel, analog part extracted, seeded noise in the loop, calibrated from power-up, then four sleeps), the macro's sleep bench (zcd_macro extracted with the routed sequencer's standard cells; tt in that run, slow and fast from `make sleep-corners`, doc/sleep.md), the bias and pump benches (extracted blocks) and the loop model:
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| macro's supply current asleep, CLK running (uA) | at most 5, at tt | 0.87 | 0.78 | 2.25 | extracted macro |
+| macro's supply current asleep, CLK stopped (uA) | at most 0.5, at tt | 0.014 | 0.024 | 1.32 | extracted macro |
+| analog part's supply current asleep, CLK running (uA) | at most 0.5, at tt (own row) | 0.007 | 0.000 | 1.24 | extracted, channel |
+| edges from W0 to BUSY falling | at most 4 | 4 | 4 | 4 | extracted, channel |
+| wrong evaluations after four wakes, of 35 judged at +-2 mV and +-100 mV from the first one on | 0 | 0 | 0 | 0 | extracted, channel |
+| trip point shift after 1 us asleep with CLK running / 20 us with CLK stopped (mV) | within 0.3 | 0.00 / 0.10 | 0.00 / 0.00 | 0.00 / 0.00 | extracted, channel |
+| packets of the refresh window that REFRESH held through a sleep opens | at least 1 | 1 | 1 | 1 | extracted, channel |
+| pbias back within 5 mV of its level after POWER_DOWN falls (ns) | | 20.4 | 15.6 | 24.0 | extracted bias |
+| vmid step while HOLD_MID holds it, and 100 ns after it lets go (mV) | | -2.51, 0.14 | -1.51, 0.17 | -3.83, 0.09 | extracted pump |
+| macro's supply power in detection, sequencer included (uW) | reported (signoff/pending) | 427 | 343 | 466 | extracted macro |
+| macro's mean current in the light-load pattern, awake share | reported | 22.0 uA, 8.9 % | 19.5 uA | 23.6 uA | extracted macro, composed |
+| held residual with a window every 800 cycles, 99.9th percentile over a second (mV) | at most 0.75, at fast (own row) | 0.47 | 0.47 | 0.48 | model |
+
+The trip points are found on ramps of 0.1 mV a cycle, so a shift reads 0 or 0.1 mV. The light-load pattern is awake for the wake's 4 cycles and 12 detection cycles of every 200, with a refresh window of 7 cycles in every fourth wake. The macro bench composes it from its own wake charge, detection current and sleep current, and counts the window's cycles at the detection current. Without the vmid hold switch (a copy of the sequencer with HOLD_MID held low, wake bench at slow), vmid took +8.1 mV at wake and vh - vmid was 2.9 mV off at the first evaluation after BUSY fell, 0.56 mV input-referred, against 0.66 mV (0.13 mV input-referred) with it; every evaluation was right in both (doc/design_review.rst).
+
+The project's own rows in the run of commit 8eda53d also hold at every corner. The dump gate opens 1.14 to 1.37 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 4.77 ns after CLK rises. The fine packet ratio is 168 to 169. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_inswitch.toml, signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml, signoff/zcd_bias.toml), as do the analog part (signoff/zcd_analog.toml) and the macro with the routed sequencer's standard cells (signoff/zcd_macro.toml, with its LEF): zero DRC errors in KLayout's and Magic's decks, an LVS match, and each its own rows on the extracted cell. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
 
 ## Operation
 
@@ -215,7 +238,7 @@ make model-bench  # runs the channel's behavioural model through its testbench i
 
 Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, `make crossings` runs calibrate and delay where the corners' ranges cross, and `make sleep-corners` runs the macro's sleep bench at slow and fast (doc/sleep.md).
 
-The whole of `bash .ci/run` on commit 8e426fe in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) took 33 minutes 22 seconds and 10,184 CPU-seconds (170 CPU-minutes) on 8 cores, measured with /usr/bin/time, against a budget of 180 CPU-minutes; on a 2-core machine that would be at least 85 minutes of CI's 120. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the trim search and the planted faults. A second run, on commit 139c9bd after the pump script's helpers were shared (same GDS), ended SIGNOFF PASS with values.csv identical to the first, in 31 minutes and 9,095 CPU-seconds (152 CPU-minutes). The run of commit 87d5c02 took 38 minutes and 182 CPU-minutes.
+The whole of `bash .ci/run` on commit 8eda53d in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) ended SIGNOFF PASS on every configuration and took 51 minutes and 12,686 CPU-seconds (211 CPU-minutes) on 8 cores, measured with /usr/bin/time. That is over the budget of 180 CPU-minutes (about 95 minutes on a 2-core machine, against CI's 120), and signoff/pending lists it. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the wake bench at 3 corners with its 3 planted faults, the macro's sleep bench on its extracted standard cells (about 19 minutes on one core, most of it ngspice's setup) and the trim search. The run of commit 8e426fe, before the sleep mode, took 33 minutes and 170 CPU-minutes, and a second run of the same design on commit 139c9bd 152 CPU-minutes.
 
 `make votes` compares the count of vote windows on the loop model from the parameters of the last `make test` and writes doc/vote_windows.md.
 

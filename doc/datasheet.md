@@ -2,7 +2,7 @@
 
 amity-null is a clocked zero-current-detect comparator with a self-calibrated input offset. A start-up calibration presets the holding capacitor's voltage near the middle of its range, then steers charge packets onto the 64-unit capacitor, whose voltage drives a trim pair in the preamplifier, until the comparator dithers about its own trip point. Coarse packets approach the balance, a fine pair of about a third of the step dithers about it from the first reversal on, and six vote windows, each of four decisions that must all agree, end the calibration. The trim is then held with the clock running or stopped, and the pump's pulse line rests until a packet can come.
 
-Figures come from the sign-off run of `bash .ci/run` on commit 8e426fe in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The channel is simulated from the drawn analog part, zcd_analog, extracted whole with the routes between its five blocks, and from the sequencer's d_cosim model at the delays that the routed sequencer meets at the macro's extracted loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases. The calibrate bench finds the trip point after calibration on a ramp of 0.1 mV a cycle with the noise off, so residuals are resolved to 0.05 mV; the offset bench finds the untrimmed trip point on a ramp of 2 mV a cycle and then on one of 0.1 mV a cycle around it.
+Figures come from the sign-off run of `bash .ci/run` on commit 8eda53d in a clean clone (signoff run on every configuration in signoff/, SIGNOFF PASS) unless a line names another. The channel is simulated from the drawn analog part, zcd_analog, extracted whole with the routes between its five blocks, and from the sequencer's d_cosim model at the delays that the routed sequencer meets at the macro's extracted loads. Noise figures are estimates from .noise, since ngspice's devices are silent in transient. The calibrate and trim benches inject a seeded input noise of 0.33 mV rms, the largest of the three corners' estimates, once a cycle and in series with both INP and VCAL, so it reaches the preamplifier in both phases. The calibrate bench finds the trip point after calibration on a ramp of 0.1 mV a cycle over +-1.6 mV with the noise off, so residuals are resolved to 0.05 mV; the offset bench finds the untrimmed trip point on a ramp of 2 mV a cycle and then on one of 0.1 mV a cycle over 1.2 mV either side of it.
 
 ## Pins
 
@@ -43,9 +43,9 @@ Bench conditions: 50 MHz clock with 100 ps edges through 50 Ohm, IREF 10 uA, VU 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
 | untrimmed trip point, no mismatch (mV) | -0.10 | -0.10 | 0.10 | extracted |
-| untrimmed offset sigma, 20 mismatch samples (mV) | 2.72 | | | extracted |
-| residual offset after calibration, no mismatch (mV) | 0.005 | 0.20 | 0.10 | extracted |
-| residual offset, 20 mismatch samples: worst, rms (mV) | 0.30, 0.12 | | | extracted |
+| untrimmed offset sigma, 20 mismatch samples (mV) | 5.33 | | | extracted |
+| residual offset after calibration, no mismatch (mV) | 0.005 | 0.005 | 0.10 | extracted |
+| residual offset, 20 mismatch samples: worst, rms (mV) | 0.20, 0.09 | | | extracted |
 | residual offset, 10,000 offsets across +-20 mV: 99th, 99.9th percentile, worst (mV) | 0.33, 0.41, 0.55 | 0.31, 0.37, 0.51 | 0.36, 0.44, 0.48 | model |
 
 The 10,000-sample line comes from the model bench of the same run, which fits the loop model from the extracted blocks at each corner and draws each calibration's noise from that corner's own estimate (230, 168 and 304 uV rms). It found no failed calibration and at most 99 cycles, which bounds the model's rate of calibrations beyond 1.5 mV below 3.0e-4 at 95 % confidence. doc/residual.md compares the fine pair with the other levers, and the count of vote windows.
@@ -72,17 +72,17 @@ A rising EN starts a calibration. The inputs are shorted to VCAL for four cycles
 | preset landings from 0 V and from 0.6 V, difference (mV) | 0.01 | 0.11 | 0.001 | |
 | current from VU into VL while the preset paths are closed (uA) | 170 | 150 | 191 | |
 | cycles from EN to DONE, no mismatch | 47 | 47 | 48 | at most 200 (own row 60) |
-| cycles from EN to DONE, 20 mismatch samples | 46 to 56 | | | at most 200 |
+| cycles from EN to DONE, 20 mismatch samples | 47 to 65 | | | at most 200 |
 | cycles from EN to DONE against 20 mV above and below the trip point | | 95, 94 | | at most 120 (own rows) |
-| largest offset calibrated out from power-up within 200 cycles, above and below the trip point (mV) | | 29.8, 29.4 | | at least 20, at slow |
-| cycles to calibrate it, above and below | | 186, 193 | | at most 200 |
+| largest offset calibrated out from power-up within 200 cycles, above and below the trip point (mV) | | 29.5, 29.6 | | at least 20, at slow |
+| cycles to calibrate it, above and below | | 181, 191 | | at most 200 |
 | trim gain Gt at vh = vmid | 0.197 | 0.194 | 0.194 | |
 | packet ratio Ch / Cu, with parasitics | 60.2 | 60.6 | 59.9 | at least 55 |
 | packet ratio after ten cycles with the pulse line at rest | 60.2 | 60.6 | 59.9 | at least 55 (own row) |
 | fine packet ratio Ch / Cuf, with parasitics | 168.5 | 167.5 | 169.0 | at least 150 |
-| model cycles-to-done against transistors (%) | 0.0 | 0.0 | 2.1 | at most 15 |
+| model cycles-to-done against transistors (%) | 2.2 | 0.0 | 2.1 | at most 15 |
 
-The preset figures come from the pump bench on the extracted pump. The model starts each calibration from the landing that the pump bench prints at its corner, and six vote windows were chosen on it (doc/residual.md). The trim range is searched by calibrating the whole channel from power-up against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Targets of 20, 25 and 30 mV a side run in parallel, then one 2.5 mV step above the largest one reached. At slow both ends reached 30 mV (trip points 29.8 and 29.4 mV from the untrimmed one) and the calibrations at 32.5 mV ended in FAIL. These figures come from the trim range bench of the same sign-off run.
+The preset figures come from the pump bench on the extracted pump. The model starts each calibration from the landing that the pump bench prints at its corner, and six vote windows were chosen on it (doc/residual.md). The trim range is searched by calibrating the whole channel from power-up against VCAL set beyond the untrimmed trip point, then ramping the input 1.5 mV either side of VCAL. A target counts as calibrated out when DONE comes without FAIL within 200 cycles and the trip point lies on that ramp. Targets of 20, 25 and 30 mV a side run in parallel, then one 2.5 mV step above the largest one reached. At slow both ends reached 30 mV (trip points 29.5 and 29.6 mV from the untrimmed one) and the calibrations at 32.5 mV ended in FAIL. These figures come from the trim range bench of the same sign-off run.
 
 ![Calibration from power-up](calibration.png)
 
@@ -91,14 +91,14 @@ The preset figures come from the pump bench on the extracted pump. The model sta
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | detect errors, 41 decisions of +-2 to +-100 mV, OUT sampled in both clock phases | 0 | 0 | 0 | 0 |
-| clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.21, 1.32 | 2.04, 2.21 | 0.90, 0.99 | at most 3 |
+| clock-to-output delay at 2 mV overdrive, rising and falling OUT (ns) | 1.22, 1.33 | 2.07, 2.24 | 0.91, 0.99 | at most 3 |
 | sequencer outputs at the pump, from CLK rising, as simulated (ns) | 1.20 | 2.30 | 0.95 | |
-| routed sequencer's delay from the CLK pin to its slowest output to the pump, at the macro's loads (ns) | 1.01 | 2.12 | 0.69 | |
+| routed sequencer's delay from the CLK pin to its slowest output to the pump, at the macro's loads (ns) | 0.94 | 2.02 | 0.62 | |
 | dump switch closes, from CLK rising (ns) | 2.61 | 3.61 | 2.12 | |
 | dump or preset gate opens after its input arrives (ns) | 1.37 | 1.18 | 1.14 | at least 0.3 |
 | dump switch opens, from CLK rising (ns) | 3.40 | 4.77 | 2.71 | before CLK falls (10 ns) |
 
-The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.3, 1.2 and 0.95 ns), with the loads that the macro's drawn routes and the gates they drive put on its outputs (20 fF on UP, DN, UPF and DNF, 25 fF on PRESET and PUMP_EN and 35 fF on SHORT, against 15.5, 23.8 and 29.8 fF extracted). It meets them with 0.084 ns of setup slack and 0.125 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The clock-to-output delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn and the drawn OUT route across the analog part.
+The routed sequencer is timed from the CLK pin against the delay that the channel's d_cosim model uses at each corner (2.3, 1.2 and 0.95 ns), with the loads that the macro's drawn routes and the gates they drive put on its outputs (20 fF on UP, DN, UPF and DNF, 25 fF on PRESET and PUMP_EN, 50 fF on POWER_DOWN and HOLD_MID and 35 fF on SHORT, against 15.7, 24.7, 36.7 and 30.2 fF extracted, the worst of each group at fast). It meets them with 0.165 ns of setup slack and 0.147 ns of hold slack, with no routing violation. Its slow corner is timed with the largest wire RC and its fast corner with the least. The clock-to-output delay is longer than the schematic's (0.86, 1.33 and 0.66 ns), mostly from the latch's own wiring on sp, sn, xp and xn and the drawn OUT route across the analog part.
 
 ## Hold
 
@@ -140,7 +140,7 @@ The refresh bench calibrates the whole channel with the analog part extracted an
 | windows until the first without a correcting packet, after each step | 12, 21 | 12, 21 | 12, 21 | |
 | detect errors, 204 evaluations with BUSY low | 0 | 0 | 0 | 0 (own row) |
 
-The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet leaves the trip point 2.5 mV from VCAL after the first step (the planted fault refresh_no_packet in the same sign-off run), so the row catches it.
+The ramp moves 0.15 mV a cycle, so the trip points are resolved to 0.075 mV. A refresh that applies no packet would leave the trip point 2.5 mV from VCAL after the first step. The planted fault refresh_no_packet is judged on the shorter wake bench, whose window after the last wake must apply a packet (row wake_refresh_window_typical).
 
 ![Refresh after VCAL steps](refresh.png)
 
@@ -158,7 +158,21 @@ The controller raises SLEEP, synchronous to CLK, while it needs no decision for 
 
 SLEEP sampled high in the wake returns the channel to sleep. A REFRESH held high through a sleep or a wake opens a window at the edge after BUSY falls. CLK may stop, low, in sleep. The chip's IREF sink must tolerate its output falling to 0 V while the channel sleeps.
 
-SLEEP_FIGURES
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| supply current of the macro asleep, CLK running at 50 MHz (uA) | 0.87 | 0.78 | 2.25 | at most 5, at tt |
+| supply current of the macro asleep, CLK stopped (uA) | 0.014 | 0.024 | 1.32 | at most 0.5, at tt |
+| supply current of the analog part asleep, CLK running (uA) | 0.007 | 0.000 | 1.24 | at most 0.5, at tt (own row) |
+| edges from W0 to BUSY falling | 4 | 4 | 4 | at most 4 |
+| wrong evaluations after four wakes, of 35 judged from the first one on | 0 | 0 | 0 | 0 |
+| trip point shift after 1 us asleep, CLK running (mV) | 0.00 | 0.00 | 0.00 | within 0.3 |
+| trip point shift after 20 us asleep, CLK stopped (mV) | 0.10 | 0.00 | 0.00 | within 0.3 |
+| pbias back within 5 mV after POWER_DOWN falls (ns) | 20.4 | 15.6 | 24.0 | |
+| charge drawn over the 4 wake cycles (pC) | 19.8 | 17.0 | 21.5 | |
+| mean current in the light-load pattern (uA) | 22.0 | 19.5 | 23.6 | |
+| held residual with a window every 800 cycles, 99.9th percentile over a second (mV) | 0.47 | 0.47 | 0.48 | at most 0.75, at fast (own row), model |
+
+The macro's figures come from its sleep bench on zcd_macro extracted whole, with the routed sequencer's standard cells: tt in the sign-off run, slow and fast from `make sleep-corners` (doc/sleep.md). The analog part's current, the wake and the trip points come from the wake bench of the sign-off run on the whole channel, calibrated and with the seeded noise in the loop. Each wake holds its input (+2, -2, +100 or -100 mV) from before W0, and every evaluation that OUT presents while BUSY is low is judged. The trip points are found on ramps of 0.1 mV a cycle with the noise off, so a shift reads 0 or 0.1 mV. The light-load pattern is awake for the wake's 4 cycles and 12 detection cycles of every 200, with a refresh window of 7 cycles in every fourth wake (a 250 kHz burst); it is composed from the bench's wake charge, detection current and sleep current, with the window's cycles at the detection current. The model's figure assumes a window every fourth wake and no other packet.
 
 ![Supply current through sleep and wake](sleep.png)
 
@@ -166,7 +180,7 @@ SLEEP_FIGURES
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| supply power at 50 MHz, detecting, pulse line at rest (uW) | 149 | 128 | 173 | at most 300, at tt (own row 150) |
+| supply power at 50 MHz, detecting, pulse line at rest (uW) | 149 | 128 | 174 | at most 300, at tt (own row 150) |
 | pump supply current, pulse line running, and at rest (uA) | 33.0, 0.013 | 29.6, 0.002 | 40.3, 0.88 | |
 | preamplifier input-referred noise, estimate (uV rms) | 202 | 149 | 258 | |
 | input switches' share (uV rms) | 86 | 70 | 101 | |
@@ -174,7 +188,7 @@ SLEEP_FIGURES
 | latch input-referred noise at its own input, estimate (uV rms) | 202 | 137 | 281 | |
 | total at the channel input, estimate (uV rms) | 230 | 168 | 305 | |
 
-The sequencer's own power is not included. The pump's delay line, resized for its drawn wiring, draws 33 uA at tt while it runs, and PUMP_EN stops it whenever no packet can come, so in detection after DONE the pump draws only its leakage (0.88 uA at fast, 85 C). The power in detection fell from 191 uW at tt in the run of commit 87d5c02, where the line ran every cycle. The pump figures come from the pump bench on the extracted pump. The total noise is the root sum of the preamplifier, the switches and the latch divided by the preamplifier gain (2.8, 3.8 and 2.2).
+The sequencer's own power is not included in these rows. The macro's sleep bench, with the routed sequencer's standard cells, gives 427 uW for the whole macro in detection at tt, because the sequencer's clock tree and flops run in every awake cycle; signoff/pending lists it against the specification's 300 uW. The pump's delay line, resized for its drawn wiring, draws 33 uA at tt while it runs, and PUMP_EN stops it whenever no packet can come, so in detection after DONE the pump draws only its leakage (0.88 uA at fast, 85 C). The power in detection fell from 191 uW at tt in the run of commit 87d5c02, where the line ran every cycle. The pump figures come from the pump bench on the extracted pump. The total noise is the root sum of the preamplifier, the switches and the latch divided by the preamplifier gain (2.8, 3.8 and 2.2).
 
 ## Layout and macro
 

@@ -106,3 +106,4 @@ Each entry is a failure met while building the channel, with its cause and the f
 - **Stopped clock that still cost steps.** The first wake bench gated the clock but kept benches/evaluation_steps.inc, whose pulses went on through the 20 us with the clock stopped: 192,000 of the run's 264,000 time points fell in that sleep, and the run took 9 minutes at tt. The clock and the evaluation steps are now sources of two stretches from the schedule (pulse counts), and the run takes under 3 minutes.
 - **Macro bench too slow for every corner.** On the extracted macro with its standard cells, ngspice takes about 5 minutes to set up the 4,600 devices, with or without the wiring capacitors, and an operating point took several more (dynamic gmin stepping). The sleep bench starts from 0 V with uic and runs 21 clock cycles, and CI runs it at tt only; `make sleep-corners` covers slow and fast.
 - **Sleep current window across SLEEP's edge.** The first window for the sleep current with CLK running ended after SLEEP fell, and the input's switching read 2.97 uA against 0.85 uA in the cycles before it. The window now ends before the edge.
+- **CI over its CPU budget.** The first clean-clone run with the sleep mode (commit 46b1fab) failed on two benches whose bias instances still had four ports, and its channel configuration alone took 158 CPU-minutes. Moving the clock-gate fault to the logic bench and the tails and refresh faults to the wake bench, and running the macro's sleep bench at tt only, was the first attempt. The second (commit 8eda53d) shortened the calibrate bench's ramp to +-1.6 mV, the open-loop offset's fine ramp to +-1.2 mV and the wake bench's ramps to 0.1 mV a cycle; that run ended SIGNOFF PASS on every configuration and took 211 CPU-minutes (51 minutes on 8 cores), over the 180-minute budget. It stays in signoff/pending.
