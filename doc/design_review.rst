@@ -392,7 +392,8 @@ vote windows, findings 1 to 3 with the sleep mode.
      - A minimum NMOS switch in the pump joins the divider's tap to vmid, with xc_mid
        on vmid's side. HOLD_MID opens it at S0, with POWER_DOWN, and closes it at
        W0 + 2, after the tails have restarted. The case was run on the drawn channel
-       at slow with HOLD_MID held low (a copy of the sequencer, wake bench): vmid
+       at slow with HOLD_MID held low (a copy of the sequencer at commit c25b7a0,
+       wake bench): vmid
        took +8.1 mV at wake (1.6 mV input-referred with Gt 0.194), not 10 to 35 mV,
        vh - vmid was 2.9 mV off at the first evaluation after BUSY fell (0.56 mV
        input-referred), and every evaluation at +-2 mV was right. The case holds in
@@ -401,7 +402,9 @@ vote windows, findings 1 to 3 with the sleep mode.
        by 11.5 mV through the sleep and takes it back when the tail restarts.
      - Wake bench at every corner: rows ``wake_busy``, ``wake_detect``,
        ``trip_shift_1us`` and ``trip_shift_20us``; pump bench
-       (``hold_open_step_mv``, ``hold_step_mv``)
+       (``hold_open_step_mv``, ``hold_step_mv``, printed). These rows did not
+       fail without the hold switch in the run above, so no planted fault
+       removes it: the case is smaller than the rows' margins.
    * - 2
      - In zcd_channel the sequencer is d_cosim and draws nothing from VDD, so a
        sleep with its clock tree running would pass a 5 uA row, and a pattern with

@@ -106,7 +106,7 @@ Sleep, from the wake bench of the run of commit 8eda53d (whole channel, analog p
 | macro's mean current in the light-load pattern, awake share | reported | 22.0 uA, 8.9 % | 19.5 uA | 23.6 uA | extracted macro, composed |
 | held residual with a window every 800 cycles, 99.9th percentile over a second (mV) | at most 0.75, at fast (own row) | 0.47 | 0.47 | 0.48 | model |
 
-The trip points are found on ramps of 0.1 mV a cycle, so a shift reads 0 or 0.1 mV. The light-load pattern is awake for the wake's 4 cycles and 12 detection cycles of every 200, with a refresh window of 7 cycles in every fourth wake. The macro bench composes it from its own wake charge, detection current and sleep current, and counts the window's cycles at the detection current. Without the vmid hold switch (a copy of the sequencer with HOLD_MID held low, wake bench at slow), vmid took +8.1 mV at wake and vh - vmid was 2.9 mV off at the first evaluation after BUSY fell, 0.56 mV input-referred, against 0.66 mV (0.13 mV input-referred) with it; every evaluation was right in both (doc/design_review.rst).
+The trip points are found on ramps of 0.1 mV a cycle, so a shift reads 0 or 0.1 mV. The light-load pattern is awake for the wake's 4 cycles and 12 detection cycles of every 200, with a refresh window of 7 cycles in every fourth wake. The macro bench composes it from its own wake charge, detection current and sleep current, and counts the window's cycles at the detection current. Without the vmid hold switch (a copy of the sequencer at commit c25b7a0 with HOLD_MID held low, wake bench at slow, extracted), vmid took +8.1 mV at wake and vh - vmid was 2.9 mV off at the first evaluation after BUSY fell, 0.56 mV input-referred, against 0.66 mV (0.13 mV input-referred) with it; every evaluation was right in both (doc/design_review.rst).
 
 The project's own rows in the run of commit 8eda53d also hold at every corner. The dump gate opens 1.14 to 1.37 ns after its steering input arrives at the simulated sequencer delay, and the dump ends by 4.77 ns after CLK rises. The fine packet ratio is 168 to 169. The trim settles in at most 4.05 ns after the dump, and the preamplifier recovers from a 100 mV overload within 5.6 ns. The noise at the preamplifier's inputs during calibration equals the seeded draw, the latch holds OUT through every reset phase, and the sequencer holds the smaller step in every unequal-step case with 0.066 mV to spare. Each drawn block also signs off alone (signoff/zcd_inswitch.toml, signoff/zcd_preamp.toml, signoff/zcd_latch.toml, signoff/zcd_pump.toml, signoff/zcd_bias.toml), as do the analog part (signoff/zcd_analog.toml) and the macro with the routed sequencer's standard cells (signoff/zcd_macro.toml, with its LEF): zero DRC errors in KLayout's and Magic's decks, an LVS match, and each its own rows on the extracted cell. doc/crossings.md gives calibrate and delay where the corners' ranges cross.
 
