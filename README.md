@@ -130,7 +130,7 @@ PUMP_EN gates the pump's clock. The sequencer holds it high from the first edge 
 
 ### Background refresh
 
-The held trim leaks (0.70 mV/ms input-referred at fast, 85 C), and an offset can drift while the converter runs. In discontinuous conduction the controller does not need OUT from the zero crossing to the next cycle, so it can raise REFRESH there and the channel re-trims itself with fine packets. A window opens at the first rising edge E0 that samples REFRESH high after DONE without FAIL. SHORT rises at E0 and ties the preamplifier's + input to VCAL. The evaluation after E0 is discarded while the input switch and the preamplifier settle. The next four evaluations, read at E2 to E5, are counted, and at E5 one fine packet is applied only if all four agree, in the direction that corrects them. SHORT falls at E5, and BUSY falls at E6, once the first evaluation with the inputs released has been latched. REFRESH sampled low at any edge from E1 to E5 ends the window at that edge with no packet. REFRESH is ignored before DONE, after FAIL, while EN is low and in reset.
+The held trim leaks 0.70 mV/ms input-referred at fast, 85 C (4.48 pA on vh, from the extracted pump in the sign-off run of commit 8eda53d), and an offset can drift while the converter runs. In discontinuous conduction the controller does not need OUT from the zero crossing to the next cycle, so it can raise REFRESH there and the channel re-trims itself with fine packets. A window opens at the first rising edge E0 that samples REFRESH high after DONE without FAIL. SHORT rises at E0 and ties the preamplifier's + input to VCAL. The evaluation after E0 is discarded while the input switch and the preamplifier settle. The next four evaluations, read at E2 to E5, are counted, and at E5 one fine packet is applied only if all four agree, in the direction that corrects them. SHORT falls at E5, and BUSY falls at E6, once the first evaluation with the inputs released has been latched. REFRESH sampled low at any edge from E1 to E5 ends the window at that edge with no packet. REFRESH is ignored before DONE, after FAIL, while EN is low and in reset.
 
 | edge | time from the controller's edge (cycles) | REFRESH sampled | SHORT | BUSY | packet |
 |---|---|---|---|---|---|
