@@ -238,7 +238,7 @@ make model-bench  # runs the channel's behavioural model through its testbench i
 
 Both build their own Python environment in build/venv on first use. `make sim` prints detect_errors, cycles_to_done, offset_residual_mv and power_uw of one calibration at tt. `make plots` redraws the datasheet's curves from the last `make test`, `make distribution` writes the model's 10,000 tt samples to build/distribution.csv, `make levers` rewrites the model comparison of the residual levers in doc/residual_levers.md, and `make refresh-levers` rewrites the comparison of refresh windows in doc/refresh_levers.md. `make macro` runs the sequencer through the flow and builds the macro's GDS and LEF in build/layout, `make flow` runs the sequencer alone through the stock OpenROAD flow, `make crossings` runs calibrate and delay where the corners' ranges cross, and `make sleep-corners` runs the macro's sleep bench at slow and fast (doc/sleep.md).
 
-The whole of `bash .ci/run` on commit 8eda53d in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) ended SIGNOFF PASS on every configuration and took 51 minutes and 12,686 CPU-seconds (211 CPU-minutes) on 8 cores, measured with /usr/bin/time. That is over the budget of 180 CPU-minutes (about 95 minutes on a 2-core machine, against CI's 120), and signoff/pending lists it. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the wake bench at 3 corners with its 3 planted faults, the macro's sleep bench on its extracted standard cells (about 19 minutes on one core, most of it ngspice's setup) and the trim search. The run of commit 8e426fe, before the sleep mode, took 33 minutes and 170 CPU-minutes, and a second run of the same design on commit 139c9bd 152 CPU-minutes.
+The whole of `bash .ci/run` on commit 7ba6723 in a clean clone with an empty HOME (the README's `make sim` and `make test`, with the build) ended SIGNOFF PASS on every configuration and took 51 minutes and 12,600 CPU-seconds (210 CPU-minutes) on 8 cores, measured with /usr/bin/time; the run of commit 8eda53d, the same design, took 51 minutes and 211 CPU-minutes. That is over the budget of 180 CPU-minutes (about 95 minutes on a 2-core machine, against CI's 120), and signoff/pending lists it. Most of it is the calibrate bench at 3 corners and 20 mismatch samples, the refresh bench, the wake bench at 3 corners with its 3 planted faults, the macro's sleep bench on its extracted standard cells (about 19 minutes on one core, most of it ngspice's setup) and the trim search. The run of commit 8e426fe, before the sleep mode, took 33 minutes and 170 CPU-minutes, and a second run of the same design on commit 139c9bd 152 CPU-minutes.
 
 `make votes` compares the count of vote windows on the loop model from the parameters of the last `make test` and writes doc/vote_windows.md.
 
